@@ -1,0 +1,77 @@
+# ============================================================================
+# Makefile : build and check every view of the edtree library
+# ============================================================================
+
+BUILD   := build
+EDTREE  := $(BUILD)/cmake/edtree
+CELLS   := $(basename $(notdir $(wildcard sizing/*.toml)))
+JOBS    ?= $(shell nproc)
+SOURCES := $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp) CMakeLists.txt
+
+GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
+CDL     := $(CELLS:%=$(BUILD)/cdl/%.cdl)
+LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
+
+.PHONY: all install generator views commit-views rules unit pytest signoff check clean
+
+all: install views
+
+install:
+	@bash .ci/install
+
+# ----------------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------------
+
+generator: $(EDTREE)
+
+$(EDTREE): $(SOURCES)
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+	@touch $@
+
+rules: $(EDTREE)
+	$(EDTREE) rules
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+views: $(GDS) $(CDL) $(LEF)
+
+$(BUILD)/gds/%.gds: sizing/%.toml rules/sg13g2.rules $(EDTREE)
+	$(EDTREE) gds --out $(BUILD)/gds $*
+
+$(BUILD)/cdl/%.cdl: sizing/%.toml $(EDTREE)
+	$(EDTREE) cdl --out $(BUILD)/cdl $*
+
+$(BUILD)/lef/%.lef: sizing/%.toml rules/sg13g2.rules $(EDTREE)
+	$(EDTREE) lef --out $(BUILD)/lef $*
+
+# The committed views are copies of the built ones; signoff's rebuilt check
+# compares the two.
+commit-views: views
+	mkdir -p views/cdl views/lef
+	cp $(CDL) views/cdl/
+	cp $(LEF) views/lef/
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+unit: $(EDTREE)
+	ctest --test-dir $(BUILD)/cmake --output-on-failure
+
+pytest: views
+	python3 -m pytest -q tests
+
+signoff: views
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+	@echo "-------------------------"
+	signoff run signoff/edtree.toml
+
+check: all unit pytest signoff
+
+clean:
+	rm -rf $(BUILD)

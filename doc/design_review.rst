@@ -1,0 +1,256 @@
+======================
+edtree Design Review
+======================
+
+
+1 Reviews
+=========
+
+The plan of edtree has been reviewed twice by reading. The first review was
+made before any design work by three readers who had only the requirements
+and the plan. Each worked concrete cases through the whole design for one kind
+of failure (ordinary operation, limits and errors, budgets). Its thirteen
+findings are entries 1 to 13 below, and no requirement was eased by them. The
+second review read the plan and the specification, and its five cases are
+entries 14 to 18.
+
+The project has simulated nothing yet. The figures in entries 1 to 13 are the
+first review's own estimates and pre-layout probes, and they have not been
+reproduced by the project's benches. Entries 14 to 18 were found by reading
+alone, and nothing was simulated for them, so their severity is given as not
+yet simulated. No test or run named in the last column exists yet, and each
+is given with the step of the order of work that will add it.
+
+
+2 Order of work
+===============
+
+The steps of the order of work are named as below and are cited by number
+and name in the review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Step
+     - Name
+     - Content
+   * - 1
+     - Foundations
+     - template, rule table, geometry core, the D-latch and the selector
+       through DRC, LVS, extraction and LEF in ``signoff run`` in CI
+   * - 2
+     - Characterisation
+     - the flip-flop, td1 and the distributor delay cell, the characteriser,
+       Liberty and Verilog at both corners
+   * - 3
+     - Delay benches
+     - the delay benches with their faults, and a routed block that uses
+       every cell of build stage 1
+   * - 4
+     - Stage-2 cells
+     - the cells of build stage 2, the distributor bench and the margin sweep
+   * - 5
+     - Full proof
+     - both builds, STA slack, the PRBS run and the comparison with the kit
+   * - 6
+     - Fast corner and release 2
+     - the fast corner, the CML output driver and the 1:8 deserialiser set
+
+
+3 Findings
+==========
+
+Each finding is listed below with its failing case, its severity, the fix now
+in the plan or the specification, and the test or run that will cover it.
+Section numbers in the fix column refer to the edtree Specification unless
+another document is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Stage 5 had one td2 on its clock line, so td1 + tsel of stage 4
+       (about 300 ps at tt and 470 ps at ss in a pre-layout probe) was left
+       uncompensated and every margin row failed.
+     - high
+     - Stage 5 is clocked through td2, a dummy load of two flip-flops and
+       one latch, and a second td2 (section 1.1).
+     - The margins bench rows at every binding rate, and a test of
+       block/tree.toml that counts the td2 cells and dummy loads on each
+       clock line (step 4, Stage-2 cells).
+   * - 2
+     - The tree sampled on the edge that moves the data, which left hold at
+       most (cover - 1)(td1 + tsel), about 0.03 UI at 1 Gb/s. The polarity
+       of the distributor delay cell was not stated.
+     - high
+     - Compensated stages receive their clock pair crossed, block/tree.toml
+       states the phase of every clock pin, and every cell is non-inverting
+       at its pins (sections 1.2 and 2.2).
+     - The hold row of the margins bench at 1 Gb/s (step 4, Stage-2 cells)
+       and the bit order check of the Icarus PRBS run (step 5, Full proof).
+   * - 3
+     - Ratios took clock-to-Q at its slower edge and the delay cells at
+       their faster edge. A distributor delay cell matching the flip-flop
+       edge for edge read 9.3 % against the 8 % limit, and td2_cover read
+       0.958 for a nominal design.
+     - medium to high
+     - Pair delays are taken at the pair crossing, and each ratio is the
+       worst over every clock and data edge pair that meets in the tree
+       (sections 2.2 and 5). The locked text was corrected before the lock.
+     - A unit test of the figure code with unequal edges in both orders,
+       and a hand calculation of td1.ratio from one transient (step 3,
+       Delay benches).
+   * - 4
+     - CK3 drives about nine clock loads (24 fF) and CK1 and CK2 about
+       2.5 fF each. A 1X kit buffer then adds about 60 ps to CK3, and a
+       bench with equal loads could not see it.
+     - high
+     - CK1 and CK2 carry dummy loads that match CK3, and every bench cell
+       drives its tree fan-out plus routed wire capacitance (sections 1.4
+       and 6).
+     - The dccd bench with tree loads (step 4, Stage-2 cells) and the
+       distributor load test on the routed netlist (step 5, Full proof).
+   * - 5
+     - One dummy divider is about 2.8 fF of clock load and moves a path by
+       7 ps to 10 ps, close to the 3 % limit, so dccd_dummy_removed might
+       not trip spec:dccd_skew.
+     - medium
+     - The fault is also judged by the distributor load test, and a miss of
+       spec:dccd_skew stays listed with the measured shift (section 7).
+     - The two [[fault]] entries for dccd_dummy_removed (step 4, Stage-2
+       cells, with the load test from step 5, Full proof).
+   * - 6
+     - A pseudo-differential divider with no reset can hold Q = QN for
+       good. A schematic probe settled at Q = QN = 0 for 6 ns, and the
+       ``start`` state of signoff hides it from the logic check.
+     - high
+     - The halves of every storage node are cross-coupled by weak
+       inverters, and every divider is started from all four (Q, QN)
+       states (sections 2.2 and 6).
+     - A divider start-up bench from each of the four states at tt and ss
+       (step 4, Stage-2 cells). The weak inverters are drawn in the D-latch
+       from step 1, Foundations.
+   * - 7
+     - At-limit rule windows drew LU.b and chip-wide density markers in one
+       run_drc.py run, so the test of clean at-limit windows failed at once.
+     - medium
+     - Every window carries its own ties, markers are assigned by location,
+       density rules have no window pair and the run uses --no_density
+       (edtree Architecture, section 5.2).
+     - The rule-case test with one at-limit and one past-limit window for
+       each rule of the table (step 1, Foundations).
+   * - 8
+     - The platform's tap script only cuts rows, and the stated 30 um width
+       did not follow from LU.a and LU.b. The 50 um to 70 um MUX module could
+       be neither checked alone between taps nor placed between taps every
+       20 um.
+     - medium
+     - Tapless cells are at most 36 um wide, wider cells carry their own
+       ties, and the flow places sg13g2_fill_2 taps in a checkerboard
+       (sections 3 and 8).
+     - signoff drc on each cell between taps (step 1, Foundations) and
+       signoff routed on the block (step 3, Delay benches).
+   * - 9
+     - Characterisation at three corners came to about 250 CPU-minutes and
+       CI to at least 78 minutes against a 60-minute limit.
+     - high
+     - Budgets are in CPU-minutes checked against 2 cores, decks are split
+       per table with shared pair simulations and warm-started fixed-step
+       searches, and the fast corner is deferred (section 4, and edtree
+       Architecture, sections 6, 9 and 11).
+     - The simulation count and CPU time that the characteriser prints
+       (step 2, Characterisation), and the CI time recorded at every step.
+   * - 10
+     - A static divider from the planned latch stopped toggling at about
+       3.8 GHz at tt and 2.3 GHz at ss before extraction, while the binding
+       rows asked for 4 Gb/s at tt and 2.5 Gb/s at ss.
+     - medium to high
+     - Binding rates are 1 to 3 Gb/s at tt and 1 to 2 Gb/s at ss, and the
+       higher rates are stretch rows (section 5.2).
+     - The margins bench, which prints no margin when a divider or stage
+       fails (step 4, Stage-2 cells).
+   * - 11
+     - With an upper td2_cover limit of 1.20 the sampling point could lag
+       the bit centre by about 0.24 UI at 4 Gb/s.
+     - low
+     - td2_cover is limited to 1.00 to 1.10 (section 5.1).
+     - The td2_cover row at tt and ss, run once edtree_td2_1 exists (step 4,
+       Stage-2 cells).
+   * - 12
+     - A fault build that runs the whole ``make`` can stop with an error in
+       extraction or characterisation, and signoff counts a crash as no
+       catch.
+     - medium
+     - Each fault's build regenerates only the views that its check reads
+       (section 7).
+     - The faults check in every CI run, from the first faults of step 3,
+       Delay benches.
+   * - 13
+     - Clock tree synthesis might rebuild the distributor's nets despite
+       dont_touch, and an inserted buffer would break equation (1) of the
+       reference while the benches pass. This was not shown on a run.
+     - medium
+     - The distributor's nets are left out of clock tree synthesis, and a
+       test requires the routed netlist to connect exactly the cells that
+       block/tree.toml gives each net (section 8).
+     - The routed-netlist connection test (step 5, Full proof).
+   * - 14
+     - Stage 3 had no td2 but captured on the crossed phase. Its input data
+       moves a divider delay plus td1 + tsel after the clock edge, estimated
+       at 860 ps to 1050 ps at ss, against a capture edge 1000 ps later at
+       2 Gb/s. The margins bench and STA looked only at stages 4 and 5.
+     - not yet simulated
+     - Stages 2 and 3 capture on the uncrossed phase, and every stage must
+       show positive setup and hold slack at tt and ss (section 1.2).
+     - STA slack of every stage of the routed edtree build at tt and ss
+       (step 5, Full proof).
+   * - 15
+     - Separate level-a dividers for CK2 and CK3, with no reset, could
+       start in opposite states. Stage 4 would then sample on the data
+       transition at every rate, while the skew, the margins bench and
+       Icarus all passed.
+     - not yet simulated
+     - One level-a divider drives both the CK2 level-b delay cell and the
+       CK3 level-b divider, and only the CK1 level-a output carries a dummy
+       divider (section 1.4).
+     - A test of block/tree.toml for the shared divider and the dccd bench
+       (step 4, Stage-2 cells).
+   * - 16
+     - The protection covered only the distributor, so synthesis could drop
+       the dummy load between the td2 cells and clock tree synthesis could
+       buffer a td2 output. One 60 ps buffer at 3 Gb/s moves a centred
+       0.50 UI margin to 0.32 UI, while the margins bench, built from
+       block/tree.toml, still passes.
+     - not yet simulated
+     - Keep, dont_touch, the clock tree exclusion and the routed connection
+       test extend to both td2 lines, their dummy loads and the clock and
+       data pairs of stages 3 to 5 (section 8).
+     - The routed-netlist connection test over the protected set (step 5,
+       Full proof).
+   * - 17
+     - Free placement and routing cannot hold the distributor's node loads
+       within 2 %. A level-a or level-b node carries 10 fF to 20 fF, so 2 %
+       is about 2 um to 4 um of wire, and the result would change with
+       every placement.
+     - not yet simulated
+     - The distributor is placed as a fixed symmetric group with matched
+       pair routing (section 8).
+     - The distributor load test and dccd_skew with routed wire loads
+       (step 5, Full proof). The group must be planned before the pins of
+       edtree_dcd_1 are frozen in step 2, Characterisation.
+   * - 18
+     - No edtree cell has a set or reset, so a PRBS source that powers up
+       all zero stays there and the serialiser sends only zeros. Icarus
+       needs a non-zero start state, so its run passed.
+     - not yet simulated
+     - The PRBS source has a seed input or an all-zero detector that
+       injects a 1 into the feedback (section 8).
+     - An Icarus case that starts the source from all zeros and must
+       recover (step 5, Full proof).

@@ -1,0 +1,665 @@
+=====================
+edtree Specification
+=====================
+
+Pseudo-differential row cells for IHP SG13G2.
+
+
+1 Design
+========
+
+1.1 Serialiser
+--------------
+
+edtree is a library of row cells from which the delay-compensated binary-tree
+16:1 serialiser of "A CMOS 16:1 Binary-Tree Multiplexer Applying Delay
+Compensation Techniques" is built. The reference was designed in a 0.18 um
+CMOS process at 1.8 V. edtree ports it to the thin-oxide devices sg13_lv_nmos
+and sg13_lv_pmos at 1.2 V, with L = 0.13 um for every device.
+
+The tree has five stages, as in Section II.1 of the reference. Stages 1 to 4
+are built from 2:1 MUX modules, and stage 5 is a full-rate retiming flip-flop.
+The stages are listed below for a serial rate R.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 14 12 30 14
+
+   * - Stage
+     - Modules
+     - Clock
+     - Output rate
+     - Clock line
+     - Capture phase
+   * - 1
+     - 8
+     - R/16
+     - R/8
+     - plain divider
+     - crossed
+   * - 2
+     - 4
+     - R/8
+     - R/4
+     - plain divider
+     - uncrossed
+   * - 3
+     - 2
+     - R/4 (CK3)
+     - R/2
+     - distributor
+     - uncrossed
+   * - 4
+     - 1
+     - R/2 (CK2)
+     - R
+     - distributor, then td2
+     - crossed
+   * - 5
+     - retimer
+     - R (CK1)
+     - R
+     - distributor, td2, dummy load, td2
+     - crossed
+
+Every module contains a td1 cell. Stage 4 is clocked through one td2, so that
+its sampling follows the output delay td1 + tsel of stage 3. Stage 5 is
+clocked through two td2 cells in series, because its data has passed both the
+td2 of stage 4 and the td1 + tsel of stage 4 itself. Two flip-flops and one
+latch are placed between the two td2 cells as a dummy load, so the first td2
+drives the same load as the td2 of stage 4 (Section III of the reference).
+Stages 1 to 3 have no td2, as in Section II.1.c of the reference.
+
+1.2 Capture phase
+-----------------
+
+Delay compensation aligns every data transition at the inputs of stages 4 and
+5 with an edge of that stage's clock. These stages capture on the opposite
+phase, which places the sampling edge in the middle of the bit at every rate.
+A cell that captures on the opposite phase receives its clock pair crossed
+(the net CKN on its CK pin and the net CK on its CKN pin), which costs no
+extra cell.
+
+Stages 2 and 3 have no td2, so their input data changes a divider delay plus
+td1 + tsel after their own clock edge. At ss this delay is estimated to
+reach the opposite clock edge within the binding rates. Stages 2 and 3
+therefore capture on the uncrossed phase, which makes hold equal to the path
+delay and leaves nearly a full bit for setup. Stage 1 captures on the crossed phase, half an
+R/16 period after the edge that launches its parallel inputs.
+
+block/tree.toml states the phase of every clock pin. Every stage of the routed
+edtree build must show positive setup and hold slack at tt and at ss.
+
+1.3 2:1 MUX module
+------------------
+
+A module is the modified 5-latch MUX of Section II.1.b and Fig. 3(b) of the
+reference. It contains two flip-flops, one D-latch, one 2:1 selector and one
+td1 cell. Flip-flop A samples D0 and flip-flop B samples D1 on the module
+clock. The latch follows flip-flop B during the other half period, so D1
+reaches the selector half a period later. The selector passes A during one
+half of the delayed clock and the latch output during the other.
+
+The select is the module clock delayed by td1, so the selector switches only
+after both of its inputs have settled. td1 must therefore exceed the
+clock-to-Q delay of flip-flop A and of the latch.
+
+1.4 Clock distributor
+---------------------
+
+The delay-compensated clock distributor divides the full-rate clock and delays
+each output so that CK1, CK2 and CK3 leave it together, as in Section II.1.a
+and equation (1) of the reference. Each path passes two cell delays (level a
+and level b) and one buffer, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Output
+     - Level a
+     - Level b
+     - Buffer
+   * - CK1 (R)
+     - distributor delay cell
+     - distributor delay cell
+     - pseudo-differential buffer
+   * - CK2 (R/2)
+     - shared divide-by-2
+     - distributor delay cell
+     - pseudo-differential buffer
+   * - CK3 (R/4)
+     - shared divide-by-2
+     - divide-by-2
+     - pseudo-differential buffer
+
+A single level-a divide-by-2 drives both the level-b delay cell of CK2 and the
+level-b divider of CK3. The dividers have no reset, and two separate level-a
+dividers could power up in opposite states and stay so, which would move CK3
+onto the falling edges of CK2.
+
+Every level-a output drives one divide-by-2 clock input and one distributor
+delay cell input, so tcq,FF,a is the same on all three paths. The shared
+divider meets this by itself, and only the level-a output of CK1 carries a
+dummy divider. Every level-b output drives one buffer and one dummy divider,
+which matches tcq,FF,b.
+
+Equation (1) of the reference assumes equal buffer delays, so each of the
+three buffers drives the same load. CK3 feeds two stage-3 modules and the R/8
+divider, which in turn clocks the R/16 divider. CK1 and CK2 feed one td2 each,
+and they carry dummy loads that make up the difference.
+
+The distributor delay cell is a transparent latch followed by a 1X inverter,
+as in Fig. 5(b) of the reference. The inversion of the inner inverter is
+absorbed by crossing the pair inside the cell, so its pins are non-inverting.
+
+The tree and the distributor are described once, in block/tree.toml. The
+command ``edtree tree`` writes from it the structural Verilog of both builds
+and the SPICE subcircuit that the distributor and margins benches include.
+
+
+2 Cells
+=======
+
+2.1 Cell list
+-------------
+
+The cells of the library are listed below. They are built in two build
+stages, named so to keep them apart from the stages of the tree. Build stage
+2 starts only after every cell of build stage 1 passes DRC, LVS and
+simulation and has been routed in the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 34 22 14
+
+   * - Cell
+     - Build stage
+     - Function
+     - Pins
+     - Kit counterpart
+   * - edtree_dff_1
+     - 1
+     - master-slave flip-flop, rising CK
+     - D DN CK CKN Q QN
+     - sg13g2_dfrbp_1
+   * - edtree_dlat_1
+     - 1
+     - D-latch, transparent while CK is high
+     - D DN CK CKN Q QN
+     - sg13g2_dlhq_1
+   * - edtree_sel_1
+     - 1
+     - 2:1 selector, Y = S ? A : B
+     - A AN B BN S SN Y YN
+     - sg13g2_mux2_1
+   * - edtree_td1_1
+     - 1
+     - td1, two transparent latches
+     - A AN Y YN
+     - none
+   * - edtree_dcd_1
+     - 1
+     - distributor delay cell, transparent latch and 1X inverter
+     - A AN Y YN
+     - none
+   * - edtree_td2_1
+     - 2
+     - td2, three transparent latches
+     - A AN Y YN
+     - none
+   * - edtree_div2_1
+     - 2
+     - divide-by-2, flip-flop with inverted feedback
+     - CK CKN Q QN
+     - none
+   * - edtree_mux21_1
+     - 2
+     - modified 5-latch 2:1 MUX module
+     - D0 D0N D1 D1N CK CKN Y YN
+     - none
+   * - edtree_dff_2, edtree_dff_4
+     - 2
+     - flip-flop, two more drives
+     - as edtree_dff_1
+     - sg13g2_dfrbp_2
+   * - edtree_xdff_1
+     - 2
+     - flip-flop with XOR input, Q = A ^ B at rising CK
+     - A AN B BN CK CKN Q QN
+     - none
+
+The flip-flop, the latch and the selector are sized alike, so that their
+delays align as Section III of the reference requires. A transparent latch is
+the D-latch with its clock tied on, so td1, td2 and the distributor delay cell
+reuse the devices of the latch and track it over corners. The divider has no
+reset and declares a legal power-up state to signoff with ``start``.
+
+Release 2 adds the three-stage CML output driver of Fig. 6 of the reference
+and a 1:8 deserialiser cell set after "Design of a 9 Gb/s CMOS Demultiplexer
+Using Redundant Multi-Valued Logic". Both are listed as unbuilt until they
+exist.
+
+2.2 Pin convention
+------------------
+
+Every cell is pseudo-differential, as in Section III of the reference. The
+pin pairs and their rules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Pins
+     - Direction
+     - Convention
+   * - D DN, D0 D0N, D1 D1N, A AN, B BN
+     - input
+     - data pair, switching together
+   * - S SN
+     - input
+     - select pair (Y = S ? A : B)
+   * - CK CKN
+     - input
+     - clock pair, received crossed by a cell that captures on the opposite
+       phase (the net CKN on pin CK and the net CK on pin CKN)
+   * - Q QN
+     - output
+     - non-inverting, Q follows D (A ^ B for edtree_xdff_1, toggling for
+       edtree_div2_1)
+   * - Y YN
+     - output
+     - non-inverting, Y follows A for the delay cells and the selected input
+       for the selector and the module
+
+The pairs are declared to signoff with ``legal = "(D ^ DN) & (CK ^ CKN)"``
+and switch together in its simulations. A pair's delay is measured where the
+pair crosses (X = XN), because the following transmission gates switch there.
+This removes most of the rise and fall asymmetry of a single output.
+
+Liberty gives each flip-flop and latch its arcs and its setup and hold checks
+from both CK and CKN, each on its own edge (CKN on the edge opposite to CK).
+OpenSTA therefore times the later of the two phases.
+
+The two halves of every storage node are cross-coupled by weak inverters, so
+the state Q = QN is unstable. Without them a divider with no reset can power
+up with both halves equal and never toggle, because each half copies the
+other.
+
+
+3 Cell template
+===============
+
+The template matches sg13g2_stdcell, so edtree cells abut kit cells in the
+same row. The values below are taken from the kit's GDS and LEF, and a test
+re-reads them from the kit on every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Value
+   * - Height
+     - 3.78 um
+   * - Site
+     - CoreSite, 0.48 um
+   * - Rails
+     - Metal1, 0.44 um wide, centred on y = 0 and y = 3.78 um
+   * - NWell
+     - y = 1.75 um to 4.17 um, 0.24 um beyond each side
+   * - pSD
+     - y = 1.76 um to 3.60 um over the PMOS, 0.07 um beyond each side
+   * - Boundary
+     - prBoundary (189/4), 0 to W by 0 to 3.78 um
+   * - Pins
+     - Metal1 (8/0) with pin shapes on 8/2 and labels on 8/25, in the top cell
+   * - Pin access
+     - each signal pin covers a point x = k * 0.48 um, y = j * 0.42 um with
+       room for a Via1
+   * - Grid
+     - 0.005 um, cell width a multiple of 0.48 um
+
+Cells are tapless. The kit ships no separate tap cell, but its fill cells
+sg13g2_fill_1 and sg13g2_fill_2 carry both well ties. sg13g2_fill_2 serves as
+the tap in rows and in signoff (``library.tap``).
+
+Latch-up rules LU.a and LU.b allow 20 um from any diffusion to a tie. A
+tapless cell placed between two taps must keep its middle within that
+distance, so a tapless cell is at most 36 um wide. A wider cell carries its
+own ties at both ends, with no more than 36 um between ties, and its
+datasheet states this. The 5-latch MUX module (50 um to 70 um) is such a cell.
+
+Signal pins leave Metal2 free where possible. Metal2 inside a cell is covered
+by OBS in the LEF.
+
+
+4 Corners
+=========
+
+Every cell is characterised at the two corners below, on the netlist that
+``signoff extract`` writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 16 50
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - Liberty file
+   * - tt
+     - mos_tt
+     - 1.20 V
+     - 25 C
+     - edtree_typ_1p20V_25C.lib
+   * - ss
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - edtree_slow_1p08V_125C.lib
+
+Thresholds follow the kit's Liberty (50 % for delay, 20 % to 80 % for slew).
+
+The fast corner (mos_ff, 1.32 V, -40 C) is deferred. It is added once the
+characterisation budget of 40 CPU-minutes for every cell of build stages 1 and
+2 at both corners holds with room for a third corner.
+
+
+5 Limits
+========
+
+The limits below are the rows of the locked limits file. They were fixed
+before any cell was simulated, and none has been measured yet. Every row holds
+on extracted netlists at tt and ss unless its corners say otherwise.
+
+Each ratio is computed for every pair of clock and data edges that meet in the
+tree, and the worst pair is reported. For td1 this is the td1 delay after a
+clock edge over the slower data edge of the clock-to-Q that the same edge
+launches. The mismatch rows run 30 samples with fixed seeds at tt, and every
+sample must hold.
+
+5.1 Delay invariants
+--------------------
+
+The delay rows are measured on cell benches and do not depend on the serial
+rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 10 44
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - td1_ratio
+     - td1.ratio
+     - 1.25 to 2.00
+     - tt, ss
+     - td1 holds the select back until flip-flop A and the latch have
+       settled, so it must exceed their clock-to-Q.
+   * - td1_ratio_mismatch
+     - td1.ratio
+     - at least 1.10 in each of 30 samples
+     - tt
+     - Device mismatch must not bring td1 below the clock-to-Q that it
+       covers in any sample.
+   * - td2_cover
+     - td2.cover
+     - 1.00 to 1.10
+     - tt, ss
+     - td2 must cover td1 + tsel of the previous stage, and the upper limit
+       keeps the sampling point within 0.10 UI of the bit centre at the
+       highest binding rate.
+   * - dcd_tracking
+     - dcd.track_pct
+     - at most 8 %
+     - tt, ss
+     - The distributor delay cell stands in for a divider's clock-to-Q on
+       the CK1 and CK2 paths, so the three clocks leave together only if it
+       tracks that delay.
+   * - dcd_tracking_mismatch
+     - dcd.track_pct
+     - at most 12 % in each of 30 samples
+     - tt
+     - The tracking must also survive device mismatch in every sample.
+   * - dccd_skew
+     - dccd.skew_pct
+     - at most 3 %
+     - tt, ss
+     - The largest CK1, CK2 and CK3 delay difference over their mean is
+       taken with the loads of the tree, because unequal buffer loads alone
+       shift one clock by far more than this limit.
+
+5.2 Full-rate margins
+---------------------
+
+The margin rows are measured at the data pin of the full-rate retimer
+(stages 4 and 5, extracted) at the serial rates given. The binding rates sit
+below the static divider's toggle limit, which is estimated before extraction
+at about 3.8 GHz at tt and 2.3 GHz at ss. Stretch rows lie beyond it and are
+not binding. They are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 9 7 10 8 31
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner
+     - Rates
+     - Binding
+     - Reason
+   * - setup_margin_tt
+     - margins.setup_ui
+     - at least 0.35 UI
+     - tt
+     - 1, 2 and 3 Gb/s
+     - yes
+     - Setup is bound over the tt rate range, which stays below the toggle
+       limit at tt.
+   * - hold_margin_tt
+     - margins.hold_ui
+     - at least 0.35 UI
+     - tt
+     - 1, 2 and 3 Gb/s
+     - yes
+     - Hold is bound over the same range, because capture on the opposite
+       phase centres the sampling edge in the bit.
+   * - setup_margin_ss
+     - margins.setup_ui
+     - at least 0.35 UI
+     - ss
+     - 1 and 2 Gb/s
+     - yes
+     - Each corner has its own rate range, and the ss range stays below the
+       lower toggle limit at ss.
+   * - hold_margin_ss
+     - margins.hold_ui
+     - at least 0.35 UI
+     - ss
+     - 1 and 2 Gb/s
+     - yes
+     - Hold is bound over the same ss range as setup.
+   * - setup_margin_tt_fast
+     - margins.setup_ui
+     - at least 0.35 UI
+     - tt
+     - 4 and 5 Gb/s
+     - no, stretch
+     - These rates lie beyond the estimated toggle limit at tt.
+   * - hold_margin_tt_fast
+     - margins.hold_ui
+     - at least 0.35 UI
+     - tt
+     - 4 and 5 Gb/s
+     - no, stretch
+     - These rates lie beyond the estimated toggle limit at tt.
+   * - setup_margin_ss_fast
+     - margins.setup_ui
+     - at least 0.35 UI
+     - ss
+     - 2.5 and 3.2 Gb/s
+     - no, stretch
+     - These rates lie beyond the estimated toggle limit at ss.
+   * - hold_margin_ss_fast
+     - margins.hold_ui
+     - at least 0.35 UI
+     - ss
+     - 2.5 and 3.2 Gb/s
+     - no, stretch
+     - These rates lie beyond the estimated toggle limit at ss.
+
+The 0.5 UI margins and the 0.05 UI spread that the reference reports are
+context and not pass marks.
+
+
+6 Benches
+=========
+
+The benches are ngspice decks in benches/ that signoff runs on extracted
+cells. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Bench
+     - Cells
+     - Prints
+   * - td1
+     - edtree_dff_1, edtree_dlat_1, edtree_td1_1
+     - tcq_ps, td1_ps, ratio
+   * - dcd
+     - edtree_dff_1, edtree_dcd_1
+     - tcq_ps, dcd_ps, track_pct
+   * - td2
+     - edtree_td1_1, edtree_sel_1, edtree_td2_1
+     - td1_ps, tsel_ps, td2_ps, cover
+   * - dccd
+     - the distributor subcircuit from block/tree.toml with its loads
+     - ck1_ps, ck2_ps, ck3_ps, skew_pct
+   * - margins
+     - stages 4 and 5 with the distributor and both td2 lines
+     - setup_ui, hold_ui, at rate_gbps
+
+Each bench holds only the cells that its rows need, because any ngspice error
+voids the whole run. Every cell in a bench drives the load it has in the
+tree, which is its fan-out from block/tree.toml plus the wire capacitance of
+that net in the routed block.
+
+Until edtree_div2_1 exists, the dcd bench compares the distributor delay cell
+with the clock-to-Q of edtree_dff_1, and afterwards with that of the divider.
+
+The margins bench drives stage 4 with PRBS data. At the D pin of the retimer
+it measures the time from each data crossing to the sampling edge (setup) and
+from that edge to the next crossing (hold), and it prints the smallest of each
+in UI. It also compares the retimed bits with the expected ones and prints no
+margin when any bit is wrong, so a broken stage fails its row. Stages 1 to 3
+are judged by the slack of the routed block (section 8).
+
+Every divider is started from each of the four (Q, QN) states at tt and ss,
+and it must toggle within two cycles.
+
+
+7 Faults
+========
+
+Each fault is a [[fault]] entry of signoff/edtree.toml whose patch a named
+check must catch. The faults are listed below, and each is added with the
+part that it tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - td1_one_latch
+     - td1 shortened to one transparent latch in its sizing file, and so in
+       layout and schematic
+     - spec:td1_ratio
+   * - latch_d_ck_swapped
+     - D and CK swapped on the latch in its sizing netlist
+     - logic
+   * - selector_node_cut
+     - the inner node of the selector cut in the layout only
+     - lvs
+   * - dccd_dummy_removed
+     - one dummy divider removed from block/tree.toml
+     - the distributor load test, and spec:dccd_skew
+
+Each patch starts by stating that it is a deliberate test bug. A fault's
+build regenerates only the views that its check reads, because signoff counts
+a crash as no catch.
+
+Removing one dummy divider is estimated to shift one path by 7 ps to 10 ps,
+which is close to the 3 % skew limit. The load test catches it by
+construction. If spec:dccd_skew does not, that entry stays as a listed miss
+with the measured shift.
+
+
+8 Block
+=======
+
+The 16:1 tree is built twice by Yosys and OpenROAD through
+OpenROAD-flow-scripts on the ihp-sg13g2 platform. Both netlists come from
+block/tree.toml, and the two builds are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 50 35
+
+   * - Build
+     - Cells
+     - Tree
+   * - edtree
+     - edtree cells with kit buffers
+     - delay-compensated
+   * - kit
+     - sg13g2_dfrbp_1, sg13g2_dlhq_1, sg13g2_mux2_1
+     - conventional, without delay compensation
+
+The platform's tap script only cuts rows, so the flow has its own step that
+places sg13g2_fill_2 as taps in a checkerboard before placement. The pitch is
+taken from LU.a and LU.b and leaves room for the widest cell between two
+taps. Rows are finished with sg13g2_fill cells.
+
+Dummy dividers, dummy loads and delay cells have no logical purpose, so
+synthesis would delete them and the resizer would change them. The protected
+set contains:
+
+- every cell and net of the distributor, its dummy dividers and dummy loads,
+- both td2 lines, with the two flip-flops and the latch between the td2 cells
+  of stage 5,
+- the clock and data pairs of stages 3 to 5.
+
+Every cell of the protected set carries a keep attribute. The flow sets
+dont_touch on the cells and nets of the set and leaves those nets out of
+clock tree synthesis. A test reads the routed netlist and requires every net of the
+protected set to connect exactly the cells that block/tree.toml gives it,
+with no inserted buffer.
+
+The distributor is placed as a fixed symmetric group, and its pairs are
+routed as matched pairs. A second test sums the Liberty pin capacitance and
+the routed wire capacitance of each distributor node and requires the three
+paths to match within 2 % at each level.
+
+OpenSTA reports the setup and hold slack of every stage of both builds at tt
+and ss, with parasitics extracted from the routed layout, at the serial rate
+set in the block's SDC. The routed edtree build is the block that signoff's
+routed check reads, and the density rules are judged on it.
+
+Icarus runs a 2^16-1 PRBS (x^16 + x^14 + x^13 + x^11 + 1) through the routed
+netlist of each build, with cell models whose specify delays come from
+Liberty. The reference bit stream is computed by a separate model, and any
+mismatch fails, bit order included. The PRBS source is built from
+edtree_xdff_1 cells once that cell exists. It has either a seed input or an
+all-zero detector that injects a 1 into the feedback, because no edtree cell
+has a set or reset and a register that powers up all zero stays there. A
+second Icarus case starts the source from all zeros and must recover.

@@ -1,0 +1,744 @@
+// ============================================================================
+// layout.cpp : transistor row layout of one cell
+// ============================================================================
+#include "layout.hpp"
+
+#include "cell_template.hpp"
+#include "error.hpp"
+
+#include <algorithm>
+#include <array>
+#include <climits>
+#include <functional>
+#include <set>
+
+namespace edtree {
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Derived dimensions
+// ----------------------------------------------------------------------------
+
+struct Dimensions {
+    Coord pitch;           // column pitch, one site
+    Coord contact;         // Cnt.a
+    Coord contact_space;   // Cnt.b
+    Coord active_cover;    // Cnt.c
+    Coord poly_cover;      // Cnt.d
+    Coord poly_contact_to_active;  // Cnt.e
+    Coord endcap;          // Gat.c
+    Coord metal1_width;    // column strips, wide enough for Via1
+    Coord metal1_space;    // M1.b
+    Coord metal1_endcap;   // M1.c1
+    Coord metal1_least_height;     // from M1.d
+    Coord via;             // V1.a
+    Coord via_metal1_side; // V1.c
+    Coord via_metal1_end;  // V1.c1
+    Coord via_metal2_side; // M2.c
+    Coord via_metal2_end;  // M2.c1
+    Coord metal2_space;    // M2.b
+    Coord rail_half;
+    Coord n_bottom;        // N active bottom edge
+    Coord p_top;           // P active top edge
+    Coord n_top_limit;     // highest N active edge (NW.d, pSD.j)
+    Coord p_bottom_limit;  // lowest P active edge (NW.c, pSD.i)
+    Coord n_metal_floor;   // lowest Metal1 of a net other than VSS
+    Coord p_metal_ceiling; // highest Metal1 of a net other than VDD
+};
+
+Coord snap_down(Coord value)
+{
+    Coord remainder = ((value % kGrid) + kGrid) % kGrid;
+    return value - remainder;
+}
+
+Coord snap_up(Coord value)
+{
+    return -snap_down(-value);
+}
+
+Dimensions dimensions(const RuleTable& rules)
+{
+    const CellTemplate& t = cell_template();
+    Dimensions d{};
+    d.pitch          = t.site_width;
+    d.contact        = rules.dbu("Cnt.a");
+    d.contact_space  = rules.dbu("Cnt.b");
+    d.active_cover   = rules.dbu("Cnt.c");
+    d.poly_cover     = rules.dbu("Cnt.d");
+    d.poly_contact_to_active = rules.dbu("Cnt.e");
+    d.endcap         = rules.dbu("Gat.c");
+    d.via            = rules.dbu("V1.a");
+    d.via_metal1_side = rules.dbu("V1.c");
+    d.via_metal1_end  = rules.dbu("V1.c1");
+    d.via_metal2_side = rules.dbu("M2.c");
+    d.via_metal2_end  = rules.dbu("M2.c1");
+    d.metal2_space   = rules.dbu("M2.b");
+    d.metal1_width   = std::max({rules.dbu("M1.a"), d.contact, d.via + 2 * d.via_metal1_side});
+    d.metal1_space   = rules.dbu("M1.b");
+    d.metal1_endcap  = rules.dbu("M1.c1");
+    double area_nm2  = rules.area_um2("M1.d") * 1e6;
+    d.metal1_least_height = snap_up(static_cast<Coord>(area_nm2 / d.metal1_width + 0.999));
+    d.rail_half      = t.rail_width / 2;
+
+    d.n_metal_floor   = d.rail_half + d.metal1_space;
+    d.p_metal_ceiling = t.height - d.rail_half - d.metal1_space;
+    // Kit cells tie the substrate under the ground rail, so N gates keep pSD.j
+    // from that pSD strip.
+    d.n_bottom = std::max(d.n_metal_floor + d.metal1_endcap - d.active_cover,
+                          t.psd_rail_half + rules.dbu("pSD.j"));
+    d.p_top    = std::min(t.psd_top - rules.dbu("pSD.i"), t.nwell_top - rules.dbu("NW.c"));
+    d.n_top_limit    = std::min(t.psd_bottom - rules.dbu("pSD.j"), t.nwell_bottom - rules.dbu("NW.d"));
+    d.p_bottom_limit = std::max(t.psd_bottom + rules.dbu("pSD.i"), t.nwell_bottom + rules.dbu("NW.c"));
+
+    if (d.pitch < rules.dbu("Gat.b") + std::max(rules.dbu("Gat.a"), d.contact + 2 * d.poly_cover)
+        || d.pitch - d.metal1_width < d.metal1_space)
+        throw InputError(rules.path(), 0, "Gat.b", "column pitch of one site is too small");
+    return d;
+}
+
+// ----------------------------------------------------------------------------
+// Columns
+// ----------------------------------------------------------------------------
+
+enum class Kind { Gate, Contact, Empty };
+
+struct RowColumn {
+    const Device* device = nullptr;  // gate columns
+    bool          diffusion = false;
+    bool          contacted = false;
+    std::string   net;               // diffusion net of contact and empty columns
+    Coord         height = 0;        // active height
+};
+
+struct Column {
+    Kind      kind = Kind::Empty;
+    Coord     x    = 0;
+    RowColumn row[2];  // 0 = P, 1 = N
+};
+
+struct Oriented {
+    const Device* device = nullptr;
+    std::string   left, right;
+};
+
+// Flip devices so that neighbours share diffusion wherever they can.
+std::vector<Oriented> orient_row(const std::vector<const Device*>& slots)
+{
+    size_t count = slots.size();
+    std::vector<std::array<int, 2>> best(count, {0, 0});
+    std::vector<std::array<int, 2>> from(count, {0, 0});
+    auto ends = [&](size_t index, int flip) {
+        const Device* device = slots[index];
+        return flip ? std::make_pair(device->drain, device->source)
+                    : std::make_pair(device->source, device->drain);
+    };
+    for (size_t i = 0; i < count; ++i) {
+        for (int flip = 0; flip < 2; ++flip) {
+            best[i][flip] = 0;
+            from[i][flip] = 0;
+            if (!slots[i] || i == 0 || !slots[i - 1])
+                continue;
+            int chosen = -1, score = INT_MIN;
+            for (int previous = 0; previous < 2; ++previous) {
+                int value = best[i - 1][previous]
+                          + (ends(i - 1, previous).second == ends(i, flip).first ? 1 : 0);
+                if (value > score) {
+                    score  = value;
+                    chosen = previous;
+                }
+            }
+            best[i][flip] = score;
+            from[i][flip] = chosen;
+        }
+    }
+
+    std::vector<Oriented> result(count);
+    int flip = 0;
+    for (size_t back = count; back-- > 0;) {
+        if (!slots[back])
+            continue;
+        bool last_of_run = back + 1 == count || !slots[back + 1];
+        if (last_of_run)
+            flip = best[back][1] > best[back][0] ? 1 : 0;
+        auto [left, right] = ends(back, flip);
+        result[back] = Oriented{slots[back], left, right};
+        if (back > 0 && slots[back - 1])
+            flip = from[back][flip];
+    }
+    return result;
+}
+
+struct NetUse {
+    int diffusion = 0;
+    int gate      = 0;
+};
+
+// ----------------------------------------------------------------------------
+// Metal1 segments and routing
+// ----------------------------------------------------------------------------
+
+struct Segment {
+    int         column = 0;
+    std::string net;
+    Coord       low = 0, high = 0;
+    int         side = 0;   // +1 grows upward first, -1 downward
+    bool        rail = false;
+};
+
+struct Trunk {
+    std::string      net;
+    std::vector<int> columns;
+    bool             metal2 = true;   // false: pin access point only
+    bool             optional_track = false;
+};
+
+class Router {
+public:
+    Router(const Dimensions& d, const std::vector<Column>& columns, std::vector<Segment> segments,
+           std::vector<Trunk> trunks, std::vector<Coord> tracks, std::vector<Coord> access_tracks,
+           const std::string& cell)
+        : d_(d), columns_(columns), segments_(std::move(segments)), trunks_(std::move(trunks)),
+          tracks_(std::move(tracks)), access_tracks_(std::move(access_tracks)), cell_(cell)
+    {
+    }
+
+    void solve()
+    {
+        std::sort(trunks_.begin(), trunks_.end(), [](const Trunk& a, const Trunk& b) {
+            if (a.metal2 != b.metal2)
+                return a.metal2;
+            if (a.columns.size() != b.columns.size())
+                return a.columns.size() > b.columns.size();
+            return a.net < b.net;
+        });
+        choice_.assign(trunks_.size(), -1);
+        best_cost_ = LLONG_MAX;
+        search(0);
+        if (best_cost_ == LLONG_MAX)
+            throw InputError("sizing/" + cell_ + ".toml", 0, "placement",
+                             "no routing fits the placement; reorder the rows");
+        choice_ = best_;
+    }
+
+    Coord track_of(size_t trunk) const
+    {
+        const auto& pool = trunks_[trunk].metal2 ? tracks_ : access_tracks_;
+        return pool[static_cast<size_t>(choice_[trunk])];
+    }
+
+    const std::vector<Trunk>& trunks() const { return trunks_; }
+
+    std::vector<Segment> final_segments() const { return build(choice_.size()); }
+
+private:
+    Coord via_half_height() const { return d_.via / 2 + d_.via_metal1_end; }
+
+    std::vector<Segment> build(size_t assigned) const
+    {
+        std::vector<Segment> result = segments_;
+        for (size_t i = 0; i < assigned; ++i) {
+            Coord y = track_of_choice(i);
+            for (int column : trunks_[i].columns) {
+                bool found = false;
+                for (Segment& segment : result) {
+                    if (segment.column != column || segment.net != trunks_[i].net)
+                        continue;
+                    segment.low  = std::min(segment.low, y - via_half_height());
+                    segment.high = std::max(segment.high, y + via_half_height());
+                    found = true;
+                }
+                if (!found)
+                    throw std::logic_error("trunk column without segment");
+            }
+        }
+        merge(result);
+        for (Segment& segment : result)
+            grow(segment);
+        return result;
+    }
+
+    Coord track_of_choice(size_t trunk) const
+    {
+        const auto& pool = trunks_[trunk].metal2 ? tracks_ : access_tracks_;
+        return pool[static_cast<size_t>(choice_[trunk])];
+    }
+
+    static void merge(std::vector<Segment>& segments)
+    {
+        std::vector<Segment> merged;
+        for (const Segment& segment : segments) {
+            bool joined = false;
+            for (Segment& other : merged) {
+                if (other.column == segment.column && other.net == segment.net) {
+                    other.low  = std::min(other.low, segment.low);
+                    other.high = std::max(other.high, segment.high);
+                    other.rail = other.rail || segment.rail;
+                    joined = true;
+                }
+            }
+            if (!joined)
+                merged.push_back(segment);
+        }
+        segments = merged;
+    }
+
+    void grow(Segment& segment) const
+    {
+        if (segment.rail || segment.high - segment.low >= d_.metal1_least_height)
+            return;
+        Coord missing = d_.metal1_least_height - (segment.high - segment.low);
+        if (segment.side > 0) {
+            Coord room = d_.p_metal_ceiling - segment.high;
+            Coord up   = std::min(missing, std::max<Coord>(room, 0));
+            segment.high += up;
+            segment.low  -= missing - up;
+        } else if (segment.side < 0) {
+            Coord room = segment.low - d_.n_metal_floor;
+            Coord down = std::min(missing, std::max<Coord>(room, 0));
+            segment.low  -= down;
+            segment.high += missing - down;
+        } else {
+            segment.low  -= snap_down(missing / 2);
+            segment.high += missing - snap_down(missing / 2);
+        }
+    }
+
+    // Cost of the segments so far, or -1 where two of them clash.
+    long long check(size_t assigned) const
+    {
+        std::vector<Segment> built = build(assigned);
+        long long cost = 0;
+        for (const Segment& segment : built) {
+            if (!segment.rail && (segment.low < d_.n_metal_floor || segment.high > d_.p_metal_ceiling))
+                return -1;
+            cost += segment.high - segment.low;
+        }
+        for (size_t i = 0; i < built.size(); ++i)
+            for (size_t j = i + 1; j < built.size(); ++j) {
+                const Segment& a = built[i];
+                const Segment& b = built[j];
+                if (a.column != b.column)
+                    continue;
+                Coord gap = std::max(a.low, b.low) - std::min(a.high, b.high);
+                if (gap < d_.metal1_space)
+                    return -1;
+            }
+
+        // Metal2 trunks sharing a track
+        for (size_t i = 0; i < assigned; ++i) {
+            if (!trunks_[i].metal2)
+                continue;
+            for (size_t j = i + 1; j < assigned; ++j) {
+                if (!trunks_[j].metal2 || choice_[i] != choice_[j])
+                    continue;
+                auto [a0, a1] = trunk_span(i);
+                auto [b0, b1] = trunk_span(j);
+                if (std::max(a0, b0) - std::min(a1, b1) < d_.metal2_space)
+                    return -1;
+            }
+        }
+        return cost;
+    }
+
+    std::pair<Coord, Coord> trunk_span(size_t trunk) const
+    {
+        Coord low = INT_MAX, high = INT_MIN;
+        for (int column : trunks_[trunk].columns) {
+            low  = std::min(low, columns_[static_cast<size_t>(column)].x);
+            high = std::max(high, columns_[static_cast<size_t>(column)].x);
+        }
+        Coord end = d_.via / 2 + d_.via_metal2_end;
+        return {low - end, high + end};
+    }
+
+    void search(size_t index)
+    {
+        long long cost = check(index);
+        if (cost < 0 || cost >= best_cost_)
+            return;
+        if (index == trunks_.size()) {
+            best_cost_ = cost;
+            best_      = choice_;
+            return;
+        }
+        const auto& pool = trunks_[index].metal2 ? tracks_ : access_tracks_;
+        for (size_t track = 0; track < pool.size(); ++track) {
+            choice_[index] = static_cast<int>(track);
+            search(index + 1);
+        }
+        choice_[index] = -1;
+    }
+
+    const Dimensions&           d_;
+    const std::vector<Column>&  columns_;
+    std::vector<Segment>        segments_;
+    std::vector<Trunk>          trunks_;
+    std::vector<Coord>          tracks_;
+    std::vector<Coord>          access_tracks_;
+    std::string                 cell_;
+    std::vector<int>            choice_, best_;
+    long long                   best_cost_ = LLONG_MAX;
+};
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Cell
+// ----------------------------------------------------------------------------
+
+CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
+{
+    const CellTemplate& t = cell_template();
+    const Dimensions d = dimensions(rules);
+    const std::string& file = sizing.path;
+
+    // device sizes against the row
+    Coord n_width = 0, p_width = 0;
+    for (const Device& device : sizing.devices) {
+        if (device.length < rules.dbu("Gat.a"))
+            throw InputError(file, device.line, device.name, "l is below Gat.a");
+        if (device.width < rules.dbu("Act.a"))
+            throw InputError(file, device.line, device.name, "w is below Act.a");
+        Coord& widest = device.polarity == Polarity::P ? p_width : n_width;
+        widest = std::max(widest, device.width);
+    }
+    Coord contact_height = d.contact + 2 * d.active_cover;
+    Coord n_top    = d.n_bottom + std::max(n_width, contact_height);
+    Coord p_bottom = d.p_top - std::max(p_width, contact_height);
+    if (n_top > d.n_top_limit)
+        throw InputError(file, 0, "devices", "NMOS width does not fit the row (NW.d, pSD.j)");
+    if (p_bottom < d.p_bottom_limit)
+        throw InputError(file, 0, "devices", "PMOS width does not fit the row (NW.c, pSD.i)");
+
+    // gate contact rows
+    Coord n_pad = n_top + d.poly_contact_to_active + d.contact / 2;
+    Coord p_pad = p_bottom - d.poly_contact_to_active - d.contact / 2;
+    Coord shared_pad = snap_down((n_pad + p_pad) / 2);
+    Coord pad_poly_half = d.contact / 2 + d.poly_cover;
+    if ((p_pad - pad_poly_half) - (n_pad + pad_poly_half) < rules.dbu("Gat.b"))
+        throw InputError(file, 0, "devices", "NMOS and PMOS widths leave no room for gate contacts");
+
+    // net use
+    std::map<std::string, NetUse> use;
+    for (const Device& device : sizing.devices) {
+        ++use[device.drain].diffusion;
+        ++use[device.source].diffusion;
+        ++use[device.gate].gate;
+    }
+    auto needs_contact = [&](const std::string& net) {
+        const NetUse& u = use[net];
+        return sizing.is_port(net) || u.gate > 0 || u.diffusion > 2;
+    };
+    for (const auto& [net, u] : use)
+        if (u.diffusion + u.gate < 2 && !sizing.is_port(net))
+            throw InputError(file, 0, net, "net is connected to one terminal only");
+    for (const Device& device : sizing.devices) {
+        if (device.gate == kSupply || device.gate == kGround)
+            throw InputError(file, device.line, device.name, "gates tied to a rail are not drawn yet");
+        for (const std::string* net : {&device.drain, &device.source}) {
+            bool wrong = device.polarity == Polarity::P ? *net == kGround : *net == kSupply;
+            if (wrong)
+                throw InputError(file, device.line, device.name,
+                                 "diffusion on the opposite rail is not drawn");
+        }
+    }
+
+    // rows to columns
+    size_t slots = sizing.pmos_row.size();
+    std::vector<const Device*> row_slots[2];
+    for (int r = 0; r < 2; ++r) {
+        const auto& names = r == 0 ? sizing.pmos_row : sizing.nmos_row;
+        for (const std::string& name : names)
+            row_slots[r].push_back(name.empty() ? nullptr : &sizing.device(name));
+    }
+    std::vector<Oriented> oriented[2] = {orient_row(row_slots[0]), orient_row(row_slots[1])};
+
+    std::vector<Column> columns;
+    for (size_t gap = 0; gap <= slots; ++gap) {
+        enum class Need { None, Single, Triple };
+        Need need[2];
+        for (int r = 0; r < 2; ++r) {
+            const Oriented* left  = gap > 0 && oriented[r][gap - 1].device ? &oriented[r][gap - 1] : nullptr;
+            const Oriented* right = gap < slots && oriented[r][gap].device ? &oriented[r][gap] : nullptr;
+            if (!left && !right)
+                need[r] = Need::None;
+            else if (!left || !right)
+                need[r] = Need::Single;
+            else if (left->right == right->left)
+                need[r] = needs_contact(left->right) ? Need::Single : Need::None;
+            else
+                need[r] = Need::Triple;
+        }
+        size_t count = (need[0] == Need::Triple || need[1] == Need::Triple) ? 3
+                     : (need[0] == Need::Single || need[1] == Need::Single) ? 1 : 0;
+
+        for (size_t k = 0; k < count; ++k) {
+            Column column;
+            column.kind = (count == 3 && k == 1) ? Kind::Empty : Kind::Contact;
+            for (int r = 0; r < 2; ++r) {
+                const Oriented* left  = gap > 0 && oriented[r][gap - 1].device ? &oriented[r][gap - 1] : nullptr;
+                const Oriented* right = gap < slots && oriented[r][gap].device ? &oriented[r][gap] : nullptr;
+                RowColumn& cell = column.row[r];
+                Coord widest = std::max(left ? left->device->width : 0, right ? right->device->width : 0);
+                if (need[r] == Need::Triple) {
+                    if (k == 0) {
+                        cell = RowColumn{nullptr, true, true, left->right, std::max(left->device->width, contact_height)};
+                    } else if (k == count - 1) {
+                        cell = RowColumn{nullptr, true, true, right->left, std::max(right->device->width, contact_height)};
+                    }
+                } else if (left && right) {
+                    bool contacted = need[r] == Need::Single && k == 0;
+                    cell = RowColumn{nullptr, true, contacted, left->right,
+                                     contacted ? std::max(widest, contact_height) : widest};
+                } else if (left) {
+                    if (k == 0)
+                        cell = RowColumn{nullptr, true, true, left->right, std::max(widest, contact_height)};
+                } else if (right) {
+                    if (k == count - 1)
+                        cell = RowColumn{nullptr, true, true, right->left, std::max(widest, contact_height)};
+                }
+            }
+            columns.push_back(column);
+        }
+
+        if (gap < slots) {
+            Column column;
+            column.kind = Kind::Gate;
+            for (int r = 0; r < 2; ++r) {
+                if (oriented[r][gap].device)
+                    column.row[r] = RowColumn{oriented[r][gap].device, true, false, "",
+                                              oriented[r][gap].device->width};
+            }
+            columns.push_back(column);
+        }
+    }
+
+    // Contact and empty columns between diffusion keep the larger neighbour's
+    // height, so the active outline steps only beside a gate.
+    for (size_t i = 0; i < columns.size(); ++i)
+        columns[i].x = d.pitch * static_cast<Coord>(i + 1);
+    Coord width = d.pitch * static_cast<Coord>(columns.size() + 1);
+    if (width > t.tapless_width)
+        throw InputError(file, 0, "placement", "cell is wider than a tapless cell may be");
+
+    CellLayout layout;
+    layout.cell   = Cell(sizing.cell);
+    layout.width  = width;
+    layout.height = t.height;
+    Cell& cell = layout.cell;
+
+    // ------------------------------------------------------------------------
+    // Wells, implant, boundary
+    // ------------------------------------------------------------------------
+
+    cell.add("NWell", Box{-t.nwell_overhang, t.nwell_bottom, width + t.nwell_overhang, t.nwell_top});
+    cell.add("pSD", Box{-t.psd_overhang, t.psd_bottom, width + t.psd_overhang, t.psd_top});
+    cell.add("pSD", Box{-t.psd_overhang, -t.psd_rail_half, width + t.psd_overhang, t.psd_rail_half});
+    cell.add("prBoundary.boundary", Box{0, 0, width, t.height});
+
+    // ------------------------------------------------------------------------
+    // Active and diffusion contacts
+    // ------------------------------------------------------------------------
+
+    Coord half_pitch = d.pitch / 2;
+    Coord end_extent = d.contact / 2 + d.active_cover;
+    std::vector<Segment> segments;
+    for (size_t i = 0; i < columns.size(); ++i) {
+        const Column& column = columns[i];
+        for (int r = 0; r < 2; ++r) {
+            const RowColumn& here = column.row[r];
+            if (!here.diffusion)
+                continue;
+            bool left_open  = i == 0 || !columns[i - 1].row[r].diffusion;
+            bool right_open = i + 1 == columns.size() || !columns[i + 1].row[r].diffusion;
+            Coord x0 = column.x - (left_open ? end_extent : half_pitch);
+            Coord x1 = column.x + (right_open ? end_extent : half_pitch);
+            Coord y0 = r == 0 ? d.p_top - here.height : d.n_bottom;
+            Coord y1 = r == 0 ? d.p_top : d.n_bottom + here.height;
+            cell.add("Activ", Box{x0, y0, x1, y1});
+            if (!here.contacted)
+                continue;
+
+            bool rail = here.net == (r == 0 ? kSupply : kGround);
+            Coord low  = y0 + d.active_cover;
+            Coord high = y1 - d.active_cover;
+            if (!rail && r == 1)
+                low = std::max(low, d.n_metal_floor + d.metal1_endcap);
+            if (!rail && r == 0)
+                high = std::min(high, d.p_metal_ceiling - d.metal1_endcap);
+            Coord span = high - low;
+            if (span < d.contact)
+                throw InputError(file, 0, here.net, "no room for a diffusion contact");
+            int count = 1 + (span - d.contact) / (d.contact + d.contact_space);
+            Coord total = d.contact + (count - 1) * (d.contact + d.contact_space);
+            Coord start = low + snap_down((span - total) / 2);
+            for (int k = 0; k < count; ++k) {
+                Coord y = start + k * (d.contact + d.contact_space);
+                cell.add("Cont", Box{column.x - d.contact / 2, y, column.x + d.contact / 2, y + d.contact});
+            }
+            Segment segment;
+            segment.column = static_cast<int>(i);
+            segment.net    = here.net;
+            segment.low    = start - d.metal1_endcap;
+            segment.high   = start + total + d.metal1_endcap;
+            segment.side   = r == 0 ? -1 : +1;
+            if (rail) {
+                segment.rail = true;
+                if (r == 0)
+                    segment.high = t.height;
+                else
+                    segment.low = 0;
+            }
+            segments.push_back(segment);
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Gates and gate contacts
+    // ------------------------------------------------------------------------
+
+    for (size_t i = 0; i < columns.size(); ++i) {
+        const Column& column = columns[i];
+        if (column.kind != Kind::Gate)
+            continue;
+        const Device* p = column.row[0].device;
+        const Device* n = column.row[1].device;
+        if (p && n && p->length != n->length)
+            throw InputError(file, p->line, p->name, "devices sharing a column differ in l");
+
+        auto pad = [&](Coord y, const std::string& net, int side) {
+            cell.add("GatPoly", centred(column.x, y, 2 * pad_poly_half, 2 * pad_poly_half));
+            cell.add("Cont", centred(column.x, y, d.contact, d.contact));
+            Segment segment;
+            segment.column = static_cast<int>(i);
+            segment.net    = net;
+            segment.low    = y - d.contact / 2 - d.metal1_endcap;
+            segment.high   = y + d.contact / 2 + d.metal1_endcap;
+            segment.side   = side;
+            segments.push_back(segment);
+        };
+
+        if (p && n && p->gate == n->gate) {
+            Coord half = p->length / 2;
+            cell.add("GatPoly", Box{column.x - half, d.n_bottom - d.endcap,
+                                    column.x + p->length - half, d.p_top + d.endcap});
+            pad(shared_pad, p->gate, 0);
+            continue;
+        }
+        if (p) {
+            Coord half = p->length / 2;
+            cell.add("GatPoly", Box{column.x - half, p_pad, column.x + p->length - half, d.p_top + d.endcap});
+            pad(p_pad, p->gate, +1);
+        }
+        if (n) {
+            Coord half = n->length / 2;
+            cell.add("GatPoly", Box{column.x - half, d.n_bottom - d.endcap, column.x + n->length - half, n_pad});
+            pad(n_pad, n->gate, -1);
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Routing
+    // ------------------------------------------------------------------------
+
+    std::map<std::string, std::set<int>> net_columns;
+    for (const Segment& segment : segments)
+        if (!segment.rail)
+            net_columns[segment.net].insert(segment.column);
+    std::vector<Trunk> trunks;
+    for (const auto& [net, used] : net_columns) {
+        Trunk trunk;
+        trunk.net     = net;
+        trunk.columns = std::vector<int>(used.begin(), used.end());
+        if (used.size() > 1)
+            trunks.push_back(trunk);
+        else if (sizing.is_port(net)) {
+            trunk.metal2 = false;
+            trunks.push_back(trunk);
+        }
+    }
+    for (const std::string& port : sizing.ports())
+        if (port != kSupply && port != kGround && !net_columns.count(port))
+            throw InputError(file, 0, port, "port reaches no Metal1; it only joins diffusion");
+
+    // Metal2 stays clear of the rails' via stacks; pin access may use any row.
+    std::vector<Coord> tracks, access;
+    for (Coord y = t.track_pitch; y < t.height; y += t.track_pitch) {
+        access.push_back(y);
+        if (y >= 2 * t.track_pitch && y <= t.height - 2 * t.track_pitch)
+            tracks.push_back(y);
+    }
+    Router router(d, columns, segments, trunks, tracks, access, sizing.cell);
+    router.solve();
+    std::vector<Segment> routed = router.final_segments();
+
+    Coord strip_half = d.metal1_width / 2;
+    for (const Segment& segment : routed) {
+        Coord x = columns[static_cast<size_t>(segment.column)].x;
+        Box box{x - strip_half, segment.low, x - strip_half + d.metal1_width, segment.high};
+        cell.add("Metal1", box);
+        if (sizing.is_port(segment.net) && !segment.rail)
+            layout.pins[segment.net].push_back(box);
+        else if (!segment.rail)
+            layout.metal1_obs.push_back(box);
+    }
+
+    Coord via_end = d.via / 2 + d.via_metal2_end;
+    Coord trunk_half = d.via / 2 + d.via_metal2_side;
+    const std::vector<Trunk>& placed = router.trunks();
+    std::map<std::string, std::pair<Coord, Coord>> label_at;
+    for (size_t k = 0; k < placed.size(); ++k) {
+        const Trunk& trunk = placed[k];
+        Coord y = router.track_of(k);
+        Coord low = INT_MAX, high = INT_MIN;
+        for (int column : trunk.columns) {
+            Coord x = columns[static_cast<size_t>(column)].x;
+            low  = std::min(low, x);
+            high = std::max(high, x);
+            if (trunk.metal2)
+                cell.add("Via1", centred(x, y, d.via, d.via));
+        }
+        if (trunk.metal2) {
+            Box box{low - via_end, y - trunk_half, high + via_end, y + trunk_half};
+            cell.add("Metal2", box);
+            layout.metal2_obs.push_back(box);
+        }
+        label_at[trunk.net] = {columns[static_cast<size_t>(trunk.columns.front())].x, y};
+    }
+
+    // ------------------------------------------------------------------------
+    // Rails and pins
+    // ------------------------------------------------------------------------
+
+    Box ground{0, -d.rail_half, width, d.rail_half};
+    Box supply{0, t.height - d.rail_half, width, t.height + d.rail_half};
+    cell.add("Metal1", ground);
+    cell.add("Metal1", supply);
+    layout.pins[kGround].push_back(ground);
+    layout.pins[kSupply].push_back(supply);
+    for (const Segment& segment : routed) {
+        if (!segment.rail)
+            continue;
+        Coord x = columns[static_cast<size_t>(segment.column)].x;
+        Coord low  = segment.net == kGround ? -d.rail_half : segment.low;
+        Coord high = segment.net == kSupply ? t.height + d.rail_half : segment.high;
+        layout.pins[segment.net].push_back(Box{x - strip_half, low, x - strip_half + d.metal1_width, high});
+    }
+
+    for (const auto& [net, boxes] : layout.pins) {
+        for (const Box& box : boxes)
+            cell.add("Metal1.pin", box);
+        if (net == kSupply || net == kGround) {
+            const Box& rail = boxes.front();
+            cell.label("Metal1.text", net, (rail.x0 + rail.x1) / 2, (rail.y0 + rail.y1) / 2);
+        } else {
+            auto found = label_at.find(net);
+            cell.label("Metal1.text", net, found->second.first, found->second.second);
+        }
+    }
+    return layout;
+}
+
+}  // namespace edtree

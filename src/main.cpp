@@ -1,0 +1,216 @@
+// ============================================================================
+// main.cpp : edtree command line
+// ============================================================================
+#include "cell_template.hpp"
+#include "error.hpp"
+#include "gds.hpp"
+#include "layers.hpp"
+#include "layout.hpp"
+#include "rulecases.hpp"
+#include "rules.hpp"
+#include "sizing.hpp"
+#include "views.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+using namespace edtree;
+
+namespace {
+
+const char* kUsage =
+    "usage: edtree COMMAND [options] [CELL ...]\n"
+    "\n"
+    "commands:\n"
+    "  rules       write the rule table from the kit's DRC values\n"
+    "  rulecases   draw one past-limit and one at-limit window per rule\n"
+    "  gds         write build/gds/CELL.gds\n"
+    "  cdl         write views/cdl/CELL.cdl from the sizing file\n"
+    "  lef         write views/lef/CELL.lef\n"
+    "  template    print the row template\n"
+    "\n"
+    "options:\n"
+    "  --rules FILE    rule table (default rules/sg13g2.rules)\n"
+    "  --sizing DIR    sizing folder (default sizing)\n"
+    "  --layers FILE   kit layer properties (default from $PDK_ROOT)\n"
+    "  --out PATH      output folder, or file for rules and rulecases\n";
+
+struct Options {
+    std::string              command;
+    std::string              rules  = default_rule_table_path();
+    std::string              sizing = "sizing";
+    std::string              layers;
+    std::string              out;
+    std::vector<std::string> cells;
+};
+
+Options parse(int argc, char** argv)
+{
+    Options options;
+    if (argc < 2)
+        throw std::invalid_argument("no command");
+    options.command = argv[1];
+    for (int i = 2; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc)
+                throw std::invalid_argument(arg + " needs a value");
+            return argv[++i];
+        };
+        if (arg == "--rules")
+            options.rules = value();
+        else if (arg == "--sizing")
+            options.sizing = value();
+        else if (arg == "--layers")
+            options.layers = value();
+        else if (arg == "--out")
+            options.out = value();
+        else if (!arg.empty() && arg[0] == '-')
+            throw std::invalid_argument("unknown option " + arg);
+        else
+            options.cells.push_back(arg);
+    }
+    return options;
+}
+
+// Writes through a temporary file so a failed run leaves the old output.
+void write_atomic(const std::string& path, const std::string& text)
+{
+    fs::path target(path);
+    if (target.has_parent_path())
+        fs::create_directories(target.parent_path());
+    std::string temporary = path + ".partial";
+    {
+        std::ofstream out(temporary, std::ios::binary);
+        if (!out)
+            throw std::runtime_error(path + ": cannot write");
+        out.write(text.data(), static_cast<std::streamsize>(text.size()));
+        if (!out)
+            throw std::runtime_error(path + ": write failed");
+    }
+    fs::rename(temporary, target);
+}
+
+std::vector<std::string> all_cells(const std::string& folder)
+{
+    std::vector<std::string> cells;
+    if (!fs::is_directory(folder))
+        throw InputError(folder, 0, "", "sizing folder missing");
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.path().extension() == ".toml")
+            cells.push_back(entry.path().stem().string());
+    std::sort(cells.begin(), cells.end());
+    return cells;
+}
+
+int run_cells(const Options& options)
+{
+    std::vector<std::string> cells = options.cells.empty() ? all_cells(options.sizing) : options.cells;
+    RuleTable rules = RuleTable::load(options.rules);
+    LayerMap  layers;
+    if (options.command == "gds")
+        layers = LayerMap::load(options.layers.empty() ? LayerMap::kit_path() : options.layers);
+
+    int failed = 0;
+    for (const std::string& name : cells) {
+        try {
+            Sizing sizing = load_sizing((fs::path(options.sizing) / (name + ".toml")).string());
+            if (sizing.cell != name)
+                throw InputError(sizing.path, 0, "cell", "names " + sizing.cell + ", not " + name);
+            if (options.command == "cdl") {
+                std::string folder = options.out.empty() ? "views/cdl" : options.out;
+                write_atomic(folder + "/" + name + ".cdl", cdl_text(sizing));
+                continue;
+            }
+            CellLayout layout = draw_cell(sizing, rules);
+            if (options.command == "gds") {
+                std::string folder = options.out.empty() ? "build/gds" : options.out;
+                write_atomic(folder + "/" + name + ".gds", gds_bytes(name, {&layout.cell}, layers));
+            } else {
+                std::string folder = options.out.empty() ? "views/lef" : options.out;
+                write_atomic(folder + "/" + name + ".lef", lef_text(sizing, layout));
+            }
+        } catch (const InputError& error) {
+            std::cerr << "edtree: " << error.what() << "\n";
+            ++failed;
+        }
+    }
+    return failed ? 1 : 0;
+}
+
+void print_template()
+{
+    const CellTemplate& t = cell_template();
+    std::map<std::string, Coord> values = {
+        {"height",         t.height},
+        {"site_width",     t.site_width},
+        {"rail_width",     t.rail_width},
+        {"nwell_bottom",   t.nwell_bottom},
+        {"nwell_top",      t.nwell_top},
+        {"nwell_overhang", t.nwell_overhang},
+        {"psd_bottom",     t.psd_bottom},
+        {"psd_top",        t.psd_top},
+        {"psd_overhang",   t.psd_overhang},
+        {"psd_rail_half",  t.psd_rail_half},
+        {"track_pitch",    t.track_pitch},
+        {"tapless_width",  t.tapless_width},
+    };
+    for (const auto& [name, value] : values)
+        std::printf("%-15s %.3f\n", name.c_str(), to_um(value));
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    Options options;
+    try {
+        options = parse(argc, argv);
+    } catch (const std::invalid_argument& error) {
+        std::cerr << "edtree: " << error.what() << "\n\n" << kUsage;
+        return 2;
+    }
+
+    try {
+        if (options.command == "rules") {
+            const char* root = std::getenv("PDK_ROOT");
+            if (!root || !*root)
+                throw InputError("PDK_ROOT", 0, "", "environment variable is not set");
+            write_atomic(options.out.empty() ? default_rule_table_path() : options.out,
+                         generate_rule_table(root));
+            return 0;
+        }
+        if (options.command == "rulecases") {
+            RuleTable rules  = RuleTable::load(options.rules);
+            LayerMap  layers = LayerMap::load(options.layers.empty() ? LayerMap::kit_path() : options.layers);
+            std::string out  = options.out.empty() ? "build/rulecases/rulecases" : options.out;
+            write_rulecases(out, rules, layers);
+            return 0;
+        }
+        if (options.command == "template") {
+            print_template();
+            return 0;
+        }
+        if (options.command == "gds" || options.command == "cdl" || options.command == "lef")
+            return run_cells(options);
+        if (options.command == "help" || options.command == "--help") {
+            std::cout << kUsage;
+            return 0;
+        }
+        std::cerr << "edtree: unknown command " << options.command << "\n\n" << kUsage;
+        return 2;
+    } catch (const InputError& error) {
+        std::cerr << "edtree: " << error.what() << "\n";
+        return 1;
+    } catch (const std::exception& error) {
+        std::cerr << "edtree: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,206 @@
+// ============================================================================
+// sizing.cpp : read and check a sizing file
+// ============================================================================
+#include "sizing.hpp"
+
+#include "error.hpp"
+
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <fstream>
+#include <map>
+#include <set>
+
+namespace edtree {
+
+namespace {
+
+long line_of(const toml::node& node)
+{
+    return static_cast<long>(node.source().begin.line);
+}
+
+std::vector<std::string> string_list(const std::string& path, const toml::table& table,
+                                     const std::string& key, bool allow_empty_entries)
+{
+    const toml::node* node = table.get(key);
+    if (!node)
+        throw InputError(path, 0, key, "key missing");
+    const toml::array* array = node->as_array();
+    if (!array)
+        throw InputError(path, line_of(*node), key, "expected a list of names");
+    std::vector<std::string> result;
+    for (const toml::node& entry : *array) {
+        auto text = entry.value<std::string>();
+        if (!text || (!allow_empty_entries && text->empty()))
+            throw InputError(path, line_of(entry), key, "expected a non-empty name");
+        result.push_back(*text);
+    }
+    return result;
+}
+
+std::string text_field(const std::string& path, const toml::array& row, size_t index,
+                       const std::string& device, const char* what)
+{
+    auto value = row[index].value<std::string>();
+    if (!value || value->empty())
+        throw InputError(path, line_of(row[index]), device, std::string(what) + " must be a net name");
+    return *value;
+}
+
+Coord size_field(const std::string& path, const toml::array& row, size_t index,
+                 const std::string& device, const char* what)
+{
+    auto value = row[index].value<double>();
+    if (!value || *value <= 0)
+        throw InputError(path, line_of(row[index]), device, std::string(what) + " must be a positive number in um");
+    try {
+        return to_dbu(*value, device + " " + what);
+    } catch (const std::invalid_argument& error) {
+        throw InputError(path, line_of(row[index]), device, error.what());
+    }
+}
+
+}  // namespace
+
+std::vector<std::string> Sizing::ports() const
+{
+    std::vector<std::string> result = inputs;
+    result.insert(result.end(), outputs.begin(), outputs.end());
+    result.push_back(kSupply);
+    result.push_back(kGround);
+    return result;
+}
+
+const Device& Sizing::device(const std::string& name) const
+{
+    for (const Device& candidate : devices)
+        if (candidate.name == name)
+            return candidate;
+    throw InputError(path, 0, name, "no such device");
+}
+
+bool Sizing::is_port(const std::string& net) const
+{
+    auto all = ports();
+    return std::find(all.begin(), all.end(), net) != all.end();
+}
+
+// ----------------------------------------------------------------------------
+// Reader
+// ----------------------------------------------------------------------------
+
+Sizing load_sizing(const std::string& path)
+{
+    std::ifstream probe(path);
+    if (!probe)
+        throw InputError(path, 0, "", "cannot read sizing file");
+
+    toml::table table;
+    try {
+        table = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        throw InputError(path, static_cast<long>(error.source().begin.line), "",
+                         std::string(error.description()));
+    }
+
+    Sizing sizing;
+    sizing.path = path;
+
+    auto cell = table["cell"].value<std::string>();
+    if (!cell || cell->empty())
+        throw InputError(path, 0, "cell", "key missing or not a name");
+    sizing.cell  = *cell;
+    sizing.about = table["about"].value_or(std::string());
+    sizing.inputs  = string_list(path, table, "inputs", false);
+    sizing.outputs = string_list(path, table, "outputs", false);
+
+    // devices
+    const toml::node* devices = table.get("devices");
+    if (!devices || !devices->as_array())
+        throw InputError(path, devices ? line_of(*devices) : 0, "devices", "expected a list of devices");
+    std::set<std::string> names;
+    for (const toml::node& entry : *devices->as_array()) {
+        const toml::array* row = entry.as_array();
+        if (!row || row->size() != 9)
+            throw InputError(path, line_of(entry), "devices",
+                             "expected [name, model, w, l, fingers, drain, gate, source, bulk]");
+        Device device;
+        device.line = line_of(entry);
+        auto name = (*row)[0].value<std::string>();
+        if (!name || name->empty())
+            throw InputError(path, device.line, "devices", "device name missing");
+        device.name = *name;
+        if (!names.insert(device.name).second)
+            throw InputError(path, device.line, device.name, "device given twice");
+
+        auto model = (*row)[1].value<std::string>();
+        if (!model || (*model != "sg13_lv_nmos" && *model != "sg13_lv_pmos"))
+            throw InputError(path, device.line, device.name,
+                             "model must be sg13_lv_nmos or sg13_lv_pmos");
+        device.model    = *model;
+        device.polarity = *model == "sg13_lv_pmos" ? Polarity::P : Polarity::N;
+        device.width    = size_field(path, *row, 2, device.name, "w");
+        device.length   = size_field(path, *row, 3, device.name, "l");
+        auto fingers = (*row)[4].value<int64_t>();
+        if (!fingers || *fingers != 1)
+            throw InputError(path, line_of((*row)[4]), device.name, "fingers must be 1");
+        device.fingers = 1;
+        device.drain  = text_field(path, *row, 5, device.name, "drain");
+        device.gate   = text_field(path, *row, 6, device.name, "gate");
+        device.source = text_field(path, *row, 7, device.name, "source");
+        device.bulk   = text_field(path, *row, 8, device.name, "bulk");
+        std::string body = device.polarity == Polarity::P ? kSupply : kGround;
+        if (device.bulk != body)
+            throw InputError(path, device.line, device.name, "bulk must be " + body);
+        sizing.devices.push_back(device);
+    }
+    if (sizing.devices.empty())
+        throw InputError(path, line_of(*devices), "devices", "no device");
+
+    // ports
+    std::set<std::string> ports;
+    for (const std::string& port : sizing.ports())
+        if (!ports.insert(port).second)
+            throw InputError(path, 0, port, "port given twice");
+    std::set<std::string> used;
+    for (const Device& device : sizing.devices)
+        for (const std::string* net : {&device.drain, &device.gate, &device.source, &device.bulk})
+            used.insert(*net);
+    for (const std::string& port : sizing.ports())
+        if (!used.count(port))
+            throw InputError(path, 0, port, "net that no device uses");
+
+    // placement
+    const toml::table* placement = table["placement"].as_table();
+    if (!placement)
+        throw InputError(path, 0, "placement", "table missing");
+    sizing.pmos_row = string_list(path, *placement, "pmos", true);
+    sizing.nmos_row = string_list(path, *placement, "nmos", true);
+    if (sizing.pmos_row.size() != sizing.nmos_row.size())
+        throw InputError(path, line_of(*placement->get("nmos")), "placement",
+                         "pmos and nmos rows differ in length");
+    std::map<std::string, int> placed;
+    for (int row = 0; row < 2; ++row) {
+        const auto& order = row == 0 ? sizing.pmos_row : sizing.nmos_row;
+        Polarity expected = row == 0 ? Polarity::P : Polarity::N;
+        long line = line_of(*placement->get(row == 0 ? "pmos" : "nmos"));
+        for (const std::string& name : order) {
+            if (name.empty())
+                continue;
+            if (!names.count(name))
+                throw InputError(path, line, name, "placed device is not in the netlist");
+            if (sizing.device(name).polarity != expected)
+                throw InputError(path, line, name, "device placed in the wrong row");
+            if (++placed[name] > 1)
+                throw InputError(path, line, name, "device placed twice");
+        }
+    }
+    for (const Device& device : sizing.devices)
+        if (!placed.count(device.name))
+            throw InputError(path, device.line, device.name, "device not placed");
+    return sizing;
+}
+
+}  // namespace edtree

@@ -1,0 +1,64 @@
+# edtree
+
+edtree is a library of pseudo-differential row cells for IHP SG13G2. Its cells build the delay-compensated binary-tree 16:1 serialiser of "A CMOS 16:1 Binary-Tree Multiplexer Applying Delay Compensation Techniques", ported to the thin-oxide devices sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The cells abut sg13g2_stdcell cells in the same row.
+
+Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet. The specification and the design review table are in doc/.
+
+## Commands
+
+Two commands are used from the repository root.
+
+| Command | Action |
+|---|---|
+| `make` | installs what is missing and builds every view, the characterised Liberty and both blocks |
+| `make check` | runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml` |
+
+## Sign-off
+
+`signoff` is the project's sign-off. Only its last line SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that everything that failed is on the pending list signoff/pending, with its reason.
+
+The specification limits in signoff/edtree.limits.toml are a locked copy and are never edited in this repository. `signoff lock` compares the copy with the original.
+
+## Repository
+
+The folders follow the flow of data from sources to views.
+
+| Folder | Contents |
+|---|---|
+| src/ | the C++17 `edtree` command: geometry, GDS, rules, cells, views, characteriser |
+| rules/ | the generated rule table |
+| sizing/ | one sizing file per cell |
+| views/ | committed CDL, LEF, Liberty and Verilog |
+| benches/ | SPICE benches and their scripts |
+| block/ | tree description, generated netlists, flow configuration, SDC, Icarus bench |
+| signoff/ | edtree.toml, the locked limits copy, pending |
+| doc/ | specification, design review table, datasheets, kit comparison |
+| tests/ | C++ unit tests, pytest, cases/ written here, fixtures/ taken from elsewhere, faults/ |
+| build/ | everything built, never committed |
+
+## Tools
+
+The project needs the tools below.
+
+| Tool | Use |
+|---|---|
+| C++17 compiler, Boost.Polygon | the `edtree` command |
+| toml++ (Debian package libtomlplusplus-dev) | reading sizing files and the tree description |
+| KLayout with its Python module | the kit's DRC and LVS decks, reading GDS back in tests |
+| ngspice 45 | characterisation and benches |
+| Magic, netgen | extraction and LVS, run by `signoff` |
+| Yosys, OpenROAD, OpenSTA | both block builds through OpenROAD-flow-scripts, and their timing |
+| Icarus Verilog | the PRBS run on the routed netlists |
+| `signoff` | the sign-off of the library |
+
+Every package that the specification names is served on the project's machines, so no substitute was needed.
+
+## Environment
+
+The variables below must be set.
+
+| Variable | Points to |
+|---|---|
+| PDK_ROOT | the folder that holds the kit, with ihp-sg13g2 below it |
+| PYTHON_EXE | a Python interpreter that imports the klayout module |
+| FLOW_HOME | the flow folder of OpenROAD-flow-scripts |
