@@ -6,20 +6,20 @@ edtree Design Review
 1 Reviews
 =========
 
-The plan of edtree has been reviewed twice by reading. The first review was
-made before any design work by three readers who had only the requirements
-and the plan. Each worked concrete cases through the whole design for one kind
-of failure (ordinary operation, limits and errors, budgets). Its thirteen
-findings are entries 1 to 13 below, and no requirement was eased by them. The
-second review read the plan and the specification, and its five cases are
-entries 14 to 18.
+The plan of edtree was read for failure cases twice before its cells were
+designed. The first reading worked concrete cases through the whole design for
+one kind of failure each (ordinary operation, limits and errors, budgets), and
+its thirteen findings are entries 1 to 13 below. No requirement was eased by
+them. The second reading covered the plan and the specification, and its five
+cases are entries 14 to 18. Entries 19 to 21 were found while the first two
+cells were sized and drawn.
 
-The project has simulated nothing yet. The figures in entries 1 to 13 are the
-first review's own estimates and pre-layout probes, and they have not been
-reproduced by the project's benches. Entries 14 to 18 were found by reading
-alone, and nothing was simulated for them, so their severity is given as not
-yet simulated. No test or run named in the last column exists yet, and each
-is given with the step of the order of work that will add it.
+The figures in entries 1 to 13 are estimates and pre-layout probes of the
+first reading, and the project's benches have not reproduced them yet. Entries
+14 to 18 were found by reading alone and concern parts that are not built, so
+their severity is given as not yet simulated and each stands in
+signoff/pending. Where a test or run named in the last column does not exist
+yet, the step of the order of work that will add it is given.
 
 
 2 Order of work
@@ -254,3 +254,33 @@ another document is named.
        injects a 1 into the feedback (section 8).
      - An Icarus case that starts the source from all zeros and must
        recover (step 5, Full proof).
+   * - 19
+     - A clocked-inverter selector needs S on a PMOS gate in one column and
+       on an NMOS gate in the next, and SN the other way round. Gate pads
+       joined by Metal1 columns and Metal2 tracks cannot cross there, so
+       the generator found no routing for it.
+     - medium
+     - edtree_sel_1 is an AOI22 onto X (and XN) with an output inverter.
+       With S and SN complementary, X is driven through two series devices
+       in either direction, as in the latch, and every gate column is
+       shared.
+     - signoff lvs and drc of edtree_sel_1 in every CI run (step 1,
+       Foundations); its delay against the latch comes with the td2 bench
+       (step 3, Delay benches).
+   * - 20
+     - A single minimum keeper fights the latch's two series PMOS when a
+       state opposite to D is written, and a schematic probe at the corners
+       beyond tt and ss showed the write only just succeeding.
+     - medium
+     - Each keeper is two minimum devices in series, which halves its
+       current against the clocked inverter.
+     - The logic check of edtree_dlat_1 at tt and ss (step 2,
+       Characterisation).
+   * - 21
+     - td1 is two transparent latches, and a latch's D-to-Q is about 1.2
+       times its clock-to-Q, so a schematic probe put td1 near 2.5 times
+       the clock-to-Q it covers, above the 2.00 limit of td1_ratio.
+     - high, not yet shown on extracted cells
+     - Open. The figure is judged by the td1 bench on extracted cells,
+       against the flip-flop's clock-to-Q.
+     - spec:td1_ratio at tt and ss (step 3, Delay benches).

@@ -240,7 +240,43 @@ and a 1:8 deserialiser cell set after "Design of a 9 Gb/s CMOS Demultiplexer
 Using Redundant Multi-Valued Logic". Both are listed as unbuilt until they
 exist.
 
-2.2 Pin convention
+2.2 Circuits
+------------
+
+Every cell is drawn from its sizing file, which holds the transistor netlist
+and the order of the gate columns. The circuits of the cells drawn so far are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Cell
+     - Circuit of each half
+     - Devices
+   * - edtree_dlat_1
+     - clocked inverter from D onto X (NMOS gate CK, PMOS gate CKN), keeper
+       of two minimum devices in series from XN onto X, output inverter
+       Q = !X
+     - 20, PMOS 1.12 um, NMOS 0.55 um, output NMOS 0.74 um, keepers
+       0.15 um
+   * - edtree_sel_1
+     - AOI22 X = !(S & A | SN & B), output inverter Y = !X
+     - 20, PMOS 1.12 um, NMOS 0.55 um, output NMOS 0.74 um
+
+The two keepers of the latch cross-couple X and XN, so they hold the state
+while CK is low and make X = XN unstable. A selector built from clocked
+inverters would need the select pair on a PMOS gate in one column and on an
+NMOS gate in the next, which the generator's column routing cannot cross, so
+the AOI22 is used. It drives X through two series devices in either
+direction, as the latch's clocked inverter does.
+
+Each gate column holds one PMOS and one NMOS on the 0.48 um site grid, with
+contacted diffusion on the columns between gates. Pins are Metal1 columns
+that cover a Metal1 track, and the generator joins a net's columns with
+Metal2 tracks away from the rails.
+
+2.3 Pin convention
 ------------------
 
 Every cell is pseudo-differential, as in Section III of the reference. The
@@ -309,7 +345,9 @@ re-reads them from the kit on every run.
    * - NWell
      - y = 1.75 um to 4.17 um, 0.24 um beyond each side
    * - pSD
-     - y = 1.76 um to 3.60 um over the PMOS, 0.07 um beyond each side
+     - y = 1.76 um to 3.60 um over the PMOS, and y = -0.18 um to 0.18 um
+       over the ground rail where kit cells tie the substrate, 0.07 um beyond
+       each side
    * - Boundary
      - prBoundary (189/4), 0 to W by 0 to 3.78 um
    * - Pins

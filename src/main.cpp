@@ -34,6 +34,7 @@ const char* kUsage =
     "  gds         write build/gds/CELL.gds\n"
     "  cdl         write views/cdl/CELL.cdl from the sizing file\n"
     "  lef         write views/lef/CELL.lef\n"
+    "  shapes      print the drawn shapes of each cell, for tests\n"
     "  template    print the row template\n"
     "\n"
     "options:\n"
@@ -110,12 +111,32 @@ std::vector<std::string> all_cells(const std::string& folder)
     return cells;
 }
 
+// One line per merged polygon and per label, in GDS numbers and nm.
+void print_shapes(const Cell& cell, const LayerMap& layers)
+{
+    std::cout << "cell " << cell.name() << "\n";
+    for (const std::string& name : cell.layers()) {
+        GdsLayer target = layers.lookup(name);
+        for (const Polygon& polygon : cell.polygons(name)) {
+            std::cout << "polygon " << target.layer << "/" << target.datatype;
+            for (auto point = polygon.begin(); point != polygon.end(); ++point)
+                std::cout << " " << gtl::x(*point) << "," << gtl::y(*point);
+            std::cout << "\n";
+        }
+    }
+    for (const Label& label : cell.labels()) {
+        GdsLayer target = layers.lookup(label.layer);
+        std::cout << "label " << target.layer << "/" << target.datatype << " " << label.text
+                  << " " << label.x << "," << label.y << "\n";
+    }
+}
+
 int run_cells(const Options& options)
 {
     std::vector<std::string> cells = options.cells.empty() ? all_cells(options.sizing) : options.cells;
     RuleTable rules = RuleTable::load(options.rules);
     LayerMap  layers;
-    if (options.command == "gds")
+    if (options.command == "gds" || options.command == "shapes")
         layers = LayerMap::load(options.layers.empty() ? LayerMap::kit_path() : options.layers);
 
     int failed = 0;
@@ -130,7 +151,9 @@ int run_cells(const Options& options)
                 continue;
             }
             CellLayout layout = draw_cell(sizing, rules);
-            if (options.command == "gds") {
+            if (options.command == "shapes") {
+                print_shapes(layout.cell, layers);
+            } else if (options.command == "gds") {
                 std::string folder = options.out.empty() ? "build/gds" : options.out;
                 write_atomic(folder + "/" + name + ".gds", gds_bytes(name, {&layout.cell}, layers));
             } else {
@@ -198,7 +221,8 @@ int main(int argc, char** argv)
             print_template();
             return 0;
         }
-        if (options.command == "gds" || options.command == "cdl" || options.command == "lef")
+        if (options.command == "gds" || options.command == "cdl" || options.command == "lef"
+            || options.command == "shapes")
             return run_cells(options);
         if (options.command == "help" || options.command == "--help") {
             std::cout << kUsage;

@@ -426,14 +426,18 @@ void Drawer::gate_cont_to_activ(Sketch& sketch, Coord space, bool) const
     tie_left(sketch);
 }
 
-// NFET with its drain Cont close to the gate.
+// NFET with its drain Cont close to the gate; the source Cont moves away so
+// that the two Metal1 pads keep their space.
 void Drawer::activ_cont_to_gate(Sketch& sketch, Coord space, bool) const
 {
     Coord cnt_c = dbu("Cnt.c") + kEase;
     Transistor t = plain_transistor();
+    t.drain_left    = s_.drain + s_.contact_pad;
     t.drain_right   = space + s_.cont + cnt_c;
+    t.contact_left  = false;
     t.contact_right = false;
     transistor(sketch, t);
+    contact(sketch, -t.drain_left + cnt_c, -s_.cont / 2, s_.cont);
     contact(sketch, s_.gate + space, -s_.cont / 2, s_.cont);
     tie_left(sketch);
 }
