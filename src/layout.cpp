@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <array>
 #include <climits>
+#include <cstdlib>
 #include <functional>
 #include <set>
 
@@ -325,6 +326,28 @@ private:
                 if (gap < d_.metal1_space)
                     return -1;
             }
+
+        // A pin's access point stays clear of other nets' Metal2, so a
+        // router can land a via there with vertical Metal2.
+        for (size_t i = 0; i < assigned; ++i) {
+            if (trunks_[i].metal2)
+                continue;
+            Coord x = columns_[static_cast<size_t>(trunks_[i].columns.front())].x;
+            Coord y = track_of_choice(i);
+            Coord side  = d_.via / 2 + d_.via_metal2_side + d_.metal2_space;
+            Coord end   = d_.via / 2 + d_.via_metal2_end + d_.metal2_space;
+            Coord trunk = d_.via / 2 + d_.via_metal2_side;
+            for (size_t j = 0; j < assigned; ++j) {
+                if (!trunks_[j].metal2)
+                    continue;
+                auto [low, high] = trunk_span(j);
+                Coord track = track_of_choice(j);
+                bool across = low < x + side && high > x - side;
+                bool near   = std::abs(track - y) < end + trunk;
+                if (across && near)
+                    return -1;
+            }
+        }
 
         // Metal2 trunks sharing a track
         for (size_t i = 0; i < assigned; ++i) {
@@ -703,7 +726,12 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         if (trunk.metal2) {
             Box box{low - via_end, y - trunk_half, high + via_end, y + trunk_half};
             cell.add("Metal2", box);
-            layout.metal2_obs.push_back(box);
+            if (sizing.is_port(trunk.net)) {
+                cell.add("Metal2.pin", box);
+                layout.metal2_pins[trunk.net].push_back(box);
+            } else {
+                layout.metal2_obs.push_back(box);
+            }
         }
         label_at[trunk.net] = {columns[static_cast<size_t>(trunk.columns.front())].x, y};
     }

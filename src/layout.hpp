@@ -18,8 +18,9 @@ struct CellLayout {
     Coord width  = 0;
     Coord height = 0;
     std::map<std::string, std::vector<Box>> pins;         // port net to Metal1 boxes
+    std::map<std::string, std::vector<Box>> metal2_pins;  // port net to Metal2 tracks
     std::vector<Box>                        metal1_obs;   // inner nets on Metal1
-    std::vector<Box>                        metal2_obs;   // every Metal2 shape
+    std::vector<Box>                        metal2_obs;   // inner nets on Metal2
 };
 
 CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules);

@@ -113,6 +113,12 @@ std::string lef_text(const Sizing& sizing, const CellLayout& layout)
         if (found != layout.pins.end())
             for (const Box& box : found->second)
                 out << "        " << rect(box) << "\n";
+        auto upper = layout.metal2_pins.find(port);
+        if (upper != layout.metal2_pins.end()) {
+            out << "      LAYER Metal2 ;\n";
+            for (const Box& box : upper->second)
+                out << "        " << rect(box) << "\n";
+        }
         out << "    END\n"
             << "  END " << port << "\n";
     }
