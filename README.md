@@ -13,9 +13,11 @@ Two commands are used from the repository root.
 | `make` | installs what is missing and builds every view, the characterised Liberty and both blocks |
 | `make check` | runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml` |
 
+The views are built into build/. The committed CDL and LEF in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
+
 ## Sign-off
 
-`signoff` is the project's sign-off. Only its last line SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that everything that failed is on the pending list signoff/pending, with its reason.
+`signoff` is the project's sign-off. Only its last line SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that everything that failed is on the pending list signoff/pending, with its reason. That list also holds every cell, row and fault of the specification not built yet, and `make check` prints it before the run.
 
 The specification limits in signoff/edtree.limits.toml are a locked copy and are never edited in this repository. `signoff lock` compares the copy with the original.
 
