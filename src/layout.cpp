@@ -93,9 +93,30 @@ Dimensions dimensions(const RuleTable& rules)
     d.n_top_limit    = std::min(t.psd_bottom - rules.dbu("pSD.j"), t.nwell_bottom - rules.dbu("NW.d"));
     d.p_bottom_limit = std::max(t.psd_bottom + rules.dbu("pSD.i"), t.nwell_bottom + rules.dbu("NW.c"));
 
-    if (d.pitch < rules.dbu("Gat.b") + std::max(rules.dbu("Gat.a"), d.contact + 2 * d.poly_cover)
-        || d.pitch - d.metal1_width < d.metal1_space)
-        throw InputError(rules.path(), 0, "Gat.b", "column pitch of one site is too small");
+    // The row style meets these rules by construction; each is confirmed
+    // here so a changed kit value stops the generator instead of the deck.
+    Coord gate   = rules.dbu("Gat.a");
+    Coord pad    = d.contact + 2 * d.poly_cover;
+    Coord active = d.contact + 2 * d.active_cover;
+    Coord trunk  = d.via + 2 * d.via_metal2_side;
+    double trunk_area_um2 = to_um(trunk) * to_um(d.pitch + d.via + 2 * d.via_metal2_end);
+    const std::vector<std::pair<const char*, bool>> checks = {
+        {"Gat.b", d.pitch - pad >= rules.dbu("Gat.b")},
+        {"M1.b",  d.pitch - d.metal1_width >= d.metal1_space},
+        {"Cnt.f", d.pitch - gate / 2 - d.contact / 2 >= rules.dbu("Cnt.f")},
+        {"Act.c", d.pitch - gate >= rules.dbu("Act.c")},
+        {"Act.b", 2 * d.pitch - active >= rules.dbu("Act.b")},
+        {"Gat.d", d.poly_contact_to_active - d.poly_cover >= rules.dbu("Gat.d")},
+        {"V1.b",  std::min(d.pitch, t.track_pitch) - d.via >= rules.dbu("V1.b")},
+        {"M2.a",  trunk >= rules.dbu("M2.a")},
+        {"M2.d",  trunk_area_um2 >= rules.area_um2("M2.d")},
+        {"pSD.c", d.p_bottom_limit - t.psd_bottom >= rules.dbu("pSD.c")},
+        {"LU.a",  t.tapless_width <= 2 * rules.dbu("LU.a") - 2 * t.site_width},
+        {"LU.b",  t.tapless_width <= 2 * rules.dbu("LU.b") - 2 * t.site_width},
+    };
+    for (const auto& [rule, holds] : checks)
+        if (!holds)
+            throw InputError(rules.path(), 0, rule, "the row style cannot meet this rule");
     return d;
 }
 

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "cell_template.hpp"
 #include "error.hpp"
+#include "files.hpp"
 #include "gds.hpp"
 #include "layers.hpp"
 #include "layout.hpp"
@@ -79,24 +80,6 @@ Options parse(int argc, char** argv)
             options.cells.push_back(arg);
     }
     return options;
-}
-
-// Writes through a temporary file so a failed run leaves the old output.
-void write_atomic(const std::string& path, const std::string& text)
-{
-    fs::path target(path);
-    if (target.has_parent_path())
-        fs::create_directories(target.parent_path());
-    std::string temporary = path + ".partial";
-    {
-        std::ofstream out(temporary, std::ios::binary);
-        if (!out)
-            throw std::runtime_error(path + ": cannot write");
-        out.write(text.data(), static_cast<std::streamsize>(text.size()));
-        if (!out)
-            throw std::runtime_error(path + ": write failed");
-    }
-    fs::rename(temporary, target);
 }
 
 std::vector<std::string> all_cells(const std::string& folder)

@@ -3,6 +3,8 @@
 // ============================================================================
 #include "rulecases.hpp"
 
+#include "files.hpp"
+
 #include "error.hpp"
 #include "gds.hpp"
 
@@ -22,9 +24,10 @@ namespace {
 namespace fs = std::filesystem;
 
 // ----------------------------------------------------------------------------
-// Window placement
+// Spacing
 // ----------------------------------------------------------------------------
 
+constexpr Coord kLine     = 2000;    // length of a line under test
 constexpr Coord kEase     = 100;     // slack over every limit not under test
 constexpr Coord kTieGap   = 3000;    // substrate tie to the structure under test
 constexpr Coord kPartGap  = 800;     // between parts of one window
@@ -117,29 +120,30 @@ Coord length_for_area(double area_um2, Coord width)
 
 Sizes sizes_from(const RuleTable& rules)
 {
-    Sizes s;
-    s.cont         = rules.dbu("Cnt.a");
-    s.diffusion    = even(s.cont + 2 * (rules.dbu("Cnt.c") + kEase));
-    s.contact_pad  = side_for_area(rules.area_um2("M1.d"),
-                                   even(s.cont + 2 * (rules.dbu("M1.c1") + kEase)));
-    s.via          = rules.dbu("V1.a");
-    s.via_pad      = side_for_area(std::max(rules.area_um2("M1.d"), rules.area_um2("M2.d")),
-                                   even(s.via + 2 * (std::max(rules.dbu("V1.c1"),
-                                                              rules.dbu("M2.c1")) + kEase)));
-    s.gate         = rules.dbu("Gat.a");
-    s.endcap       = rules.dbu("Gat.c") + kEase;
-    s.gate_to_cont = rules.dbu("Cnt.f") + kEase;
-    s.drain        = s.gate_to_cont + s.cont + rules.dbu("Cnt.c") + kEase;
-    s.bare_drain   = rules.dbu("Act.c") + kEase;
-    s.implant      = rules.dbu("pSD.c") + kEase;
-    s.well         = rules.dbu("NW.c") + kEase;
+    double metal_area = std::max(rules.area_um2("M1.d"), rules.area_um2("M2.d"));
+    Coord  via_margin = std::max(rules.dbu("V1.c1"), rules.dbu("M2.c1")) + kEase;
+
+    Sizes size;
+    size.cont         = rules.dbu("Cnt.a");
+    size.diffusion    = even(size.cont + 2 * (rules.dbu("Cnt.c") + kEase));
+    size.contact_pad  = side_for_area(rules.area_um2("M1.d"),
+                                      even(size.cont + 2 * (rules.dbu("M1.c1") + kEase)));
+    size.via          = rules.dbu("V1.a");
+    size.via_pad      = side_for_area(metal_area, even(size.via + 2 * via_margin));
+    size.gate         = rules.dbu("Gat.a");
+    size.endcap       = rules.dbu("Gat.c") + kEase;
+    size.gate_to_cont = rules.dbu("Cnt.f") + kEase;
+    size.drain        = size.gate_to_cont + size.cont + rules.dbu("Cnt.c") + kEase;
+    size.bare_drain   = rules.dbu("Act.c") + kEase;
+    size.implant      = rules.dbu("pSD.c") + kEase;
+    size.well         = rules.dbu("NW.c") + kEase;
 
     // Below every end cap rule, so that both sides count as sides and not as ends.
     Coord endcap = std::min({rules.dbu("M1.c1"), rules.dbu("V1.c1"), rules.dbu("M2.c1")});
-    s.side       = std::max({endcap / 2 / kGrid * kGrid, rules.dbu("V1.c"), rules.dbu("M2.c")});
-    if (s.side >= endcap)
+    size.side    = std::max({endcap / 2 / kGrid * kGrid, rules.dbu("V1.c"), rules.dbu("M2.c")});
+    if (size.side >= endcap)
         throw InputError(rules.path(), 0, "M1.c1", "end cap leaves no room for a narrower side");
-    return s;
+    return size;
 }
 
 // ----------------------------------------------------------------------------
@@ -148,7 +152,7 @@ Sizes sizes_from(const RuleTable& rules)
 
 class Drawer {
 public:
-    explicit Drawer(const RuleTable& rules) : rules_(rules), s_(sizes_from(rules)) {}
+    explicit Drawer(const RuleTable& rules) : rules_(rules), size_(sizes_from(rules)) {}
 
     // One window; value is the dimension under test, already moved past the limit.
     void draw(Sketch& sketch, const std::string& rule, Coord value, bool past) const;
@@ -160,22 +164,22 @@ private:
 
     Coord dbu(const char* rule) const { return rules_.dbu(rule); }
 
-    // Cont of side size, lower left corner at (x, y), under a centred Metal1 pad.
-    void contact(Sketch& sketch, Coord x, Coord y, Coord size) const
+    // Cont with its lower left corner at (x, y), under a Metal1 pad.
+    void contact(Sketch& sketch, Coord x, Coord y, Coord side) const
     {
-        sketch.add("Cont", corner(x, y, size, size));
-        Coord middle_x = x + s_.cont / 2;
-        Coord middle_y = y + s_.cont / 2;
-        sketch.add("Metal1", centred(middle_x, middle_y, s_.contact_pad, s_.contact_pad));
+        sketch.add("Cont", corner(x, y, side, side));
+        Coord middle_x = x + size_.cont / 2;
+        Coord middle_y = y + size_.cont / 2;
+        sketch.add("Metal1", centred(middle_x, middle_y, size_.contact_pad, size_.contact_pad));
     }
 
     // Contacted Activ centred at (x, y), P+ with pSD or else N+.
     void diffusion(Sketch& sketch, Coord x, Coord y, bool p_type) const
     {
-        sketch.add("Activ", centred(x, y, s_.diffusion, s_.diffusion));
-        contact(sketch, x - s_.cont / 2, y - s_.cont / 2, s_.cont);
+        sketch.add("Activ", centred(x, y, size_.diffusion, size_.diffusion));
+        contact(sketch, x - size_.cont / 2, y - size_.cont / 2, size_.cont);
         if (p_type) {
-            Coord implant = s_.diffusion + 2 * s_.implant;
+            Coord implant = size_.diffusion + 2 * size_.implant;
             sketch.add("pSD", centred(x, y, implant, implant));
         }
     }
@@ -187,14 +191,6 @@ private:
 
     // The usual substrate tie, left of the structure under test.
     void tie_left(Sketch& sketch) const { substrate_tie(sketch, -kTieGap, 0); }
-
-    // Via1 centred at (x, y) with Metal1 and Metal2 pads.
-    void via(Sketch& sketch, Coord x, Coord y) const
-    {
-        sketch.add("Via1", centred(x, y, s_.via, s_.via));
-        sketch.add("Metal1", centred(x, y, s_.via_pad, s_.via_pad));
-        sketch.add("Metal2", centred(x, y, s_.via_pad, s_.via_pad));
-    }
 
     struct Transistor {
         Coord length;
@@ -208,22 +204,24 @@ private:
     };
 
     // Gate over x 0..length, channel over y -width/2..width/2.
-    void transistor(Sketch& sketch, const Transistor& t) const
+    void transistor(Sketch& sketch, const Transistor& device) const
     {
-        Coord half = t.width / 2;
-        sketch.add("Activ", Box{-t.drain_left, -half, t.length + t.drain_right, half});
-        sketch.add("GatPoly", Box{0, -half - t.cap_low, t.length, half + t.cap_high});
-        Coord low = -s_.cont / 2;
-        if (t.contact_left)
-            contact(sketch, -s_.gate_to_cont - s_.cont, low, s_.cont);
-        if (t.contact_right)
-            contact(sketch, t.length + s_.gate_to_cont, low, s_.cont);
+        Coord half  = device.width / 2;
+        Coord right = device.length + device.drain_right;
+        Coord top   = half + device.cap_high;
+        Coord low   = -size_.cont / 2;
+        sketch.add("Activ", Box{-device.drain_left, -half, right, half});
+        sketch.add("GatPoly", Box{0, -half - device.cap_low, device.length, top});
+        if (device.contact_left)
+            contact(sketch, -size_.gate_to_cont - size_.cont, low, size_.cont);
+        if (device.contact_right)
+            contact(sketch, device.length + size_.gate_to_cont, low, size_.cont);
     }
 
     Transistor plain_transistor() const
     {
-        return Transistor{s_.gate, s_.diffusion, s_.drain, s_.drain,
-                          s_.endcap, s_.endcap, true, true};
+        return Transistor{size_.gate, size_.diffusion, size_.drain, size_.drain,
+                          size_.endcap, size_.endcap, true, true};
     }
 
     // Two rectangles of one layer side by side, space apart.
@@ -237,7 +235,7 @@ private:
     void area_window(Sketch& sketch, const char* rule, const char* layer, const char* width_rule,
                      bool past) const;
 
-    // ---- windows, one per rule
+    // Windows, one per rule
     void activ_width(Sketch&, Coord, bool) const;
     void activ_space(Sketch&, Coord, bool) const;
     void activ_extension(Sketch&, Coord, bool) const;
@@ -273,7 +271,7 @@ private:
     void substrate_tie_distance(Sketch&, Coord, bool) const;
 
     const RuleTable& rules_;
-    Sizes            s_;
+    Sizes            size_;
 };
 
 const std::map<std::string, Drawer::Window>& Drawer::windows()
@@ -328,52 +326,53 @@ void Drawer::draw(Sketch& sketch, const std::string& rule, Coord value, bool pas
 // Bare N+ strip.
 void Drawer::activ_width(Sketch& sketch, Coord width, bool) const
 {
-    sketch.add("Activ", corner(0, -1000, width, 2000));
+    sketch.add("Activ", corner(0, -kLine / 2, width, kLine));
     tie_left(sketch);
 }
 
 void Drawer::activ_space(Sketch& sketch, Coord space, bool) const
 {
-    pair(sketch, "Activ", s_.diffusion, 2 * s_.diffusion, space);
+    pair(sketch, "Activ", size_.diffusion, 2 * size_.diffusion, space);
     tie_left(sketch);
 }
 
 // NFET whose left source ends short of a Cont.
 void Drawer::activ_extension(Sketch& sketch, Coord extension, bool) const
 {
-    Transistor t = plain_transistor();
-    t.drain_left   = extension;
-    t.contact_left = false;
-    transistor(sketch, t);
+    Transistor device = plain_transistor();
+    device.drain_left   = extension;
+    device.contact_left = false;
+    transistor(sketch, device);
     tie_left(sketch);
 }
 
 // GatPoly lines on field.
 void Drawer::gate_width(Sketch& sketch, Coord width, bool) const
 {
-    sketch.add("GatPoly", corner(0, -1000, width, 2000));
+    sketch.add("GatPoly", corner(0, -kLine / 2, width, kLine));
     tie_left(sketch);
 }
 
 void Drawer::gate_space(Sketch& sketch, Coord space, bool) const
 {
-    pair(sketch, "GatPoly", 2 * s_.gate, 2 * s_.diffusion, space);
+    pair(sketch, "GatPoly", 2 * size_.gate, 2 * size_.diffusion, space);
     tie_left(sketch);
 }
 
 void Drawer::gate_endcap(Sketch& sketch, Coord endcap, bool) const
 {
-    Transistor t = plain_transistor();
-    t.cap_high = endcap;
-    transistor(sketch, t);
+    Transistor device = plain_transistor();
+    device.cap_high = endcap;
+    transistor(sketch, device);
     tie_left(sketch);
 }
 
 // Field GatPoly beside bare N+ Activ.
 void Drawer::gate_to_activ(Sketch& sketch, Coord space, bool) const
 {
-    sketch.add("Activ", corner(-s_.diffusion, -s_.diffusion, s_.diffusion, 2 * s_.diffusion));
-    sketch.add("GatPoly", corner(space, -s_.diffusion, 2 * s_.gate, 2 * s_.diffusion));
+    Coord side = size_.diffusion;
+    sketch.add("Activ", corner(-side, -side, side, 2 * side));
+    sketch.add("GatPoly", corner(space, -side, 2 * size_.gate, 2 * side));
     tie_left(sketch);
 }
 
@@ -381,48 +380,50 @@ void Drawer::gate_to_activ(Sketch& sketch, Coord space, bool) const
 // Cont
 // ----------------------------------------------------------------------------
 
-void Drawer::cont_size(Sketch& sketch, Coord size, bool) const
+void Drawer::cont_size(Sketch& sketch, Coord side, bool) const
 {
-    sketch.add("Activ", centred(0, 0, s_.diffusion, s_.diffusion));
-    contact(sketch, -s_.cont / 2, -s_.cont / 2, size);
+    sketch.add("Activ", centred(0, 0, size_.diffusion, size_.diffusion));
+    contact(sketch, -size_.cont / 2, -size_.cont / 2, side);
     tie_left(sketch);
 }
 
 void Drawer::cont_space(Sketch& sketch, Coord space, bool) const
 {
-    Coord margin = (s_.diffusion - s_.cont) / 2;
-    Coord low    = -s_.cont;
-    Coord high   = space + s_.cont;
-    sketch.add("Activ", Box{-s_.diffusion / 2, low - margin, s_.diffusion / 2, high + margin});
-    contact(sketch, -s_.cont / 2, low, s_.cont);
-    contact(sketch, -s_.cont / 2, space, s_.cont);
+    Coord margin = (size_.diffusion - size_.cont) / 2;
+    Coord low    = -size_.cont;
+    Coord high   = space + size_.cont;
+    Coord half   = size_.diffusion / 2;
+    sketch.add("Activ", Box{-half, low - margin, half, high + margin});
+    contact(sketch, -size_.cont / 2, low, size_.cont);
+    contact(sketch, -size_.cont / 2, space, size_.cont);
     tie_left(sketch);
 }
 
 void Drawer::activ_around_cont(Sketch& sketch, Coord enclosure, bool) const
 {
-    sketch.add("Activ", centred(0, 0, s_.diffusion, s_.diffusion));
-    contact(sketch, -s_.diffusion / 2 + enclosure, -s_.cont / 2, s_.cont);
+    sketch.add("Activ", centred(0, 0, size_.diffusion, size_.diffusion));
+    contact(sketch, -size_.diffusion / 2 + enclosure, -size_.cont / 2, size_.cont);
     tie_left(sketch);
 }
 
 // Contacted GatPoly pad on field.
 void Drawer::gate_around_cont(Sketch& sketch, Coord enclosure, bool) const
 {
-    sketch.add("GatPoly", centred(0, 0, s_.diffusion, s_.diffusion));
-    contact(sketch, -s_.diffusion / 2 + enclosure, -s_.cont / 2, s_.cont);
+    sketch.add("GatPoly", centred(0, 0, size_.diffusion, size_.diffusion));
+    contact(sketch, -size_.diffusion / 2 + enclosure, -size_.cont / 2, size_.cont);
     tie_left(sketch);
 }
 
 // NFET whose gate, as wide as its Cont needs, runs straight on to the Cont.
 void Drawer::gate_cont_to_activ(Sketch& sketch, Coord space, bool) const
 {
-    Coord length = even(s_.cont + 2 * (dbu("Cnt.d") + kEase));
-    Coord half   = s_.diffusion / 2;
-    Transistor t{length, s_.diffusion, s_.bare_drain, s_.bare_drain,
-                 s_.endcap, space + s_.cont + dbu("Cnt.d") + kEase, false, false};
-    transistor(sketch, t);
-    contact(sketch, (length - s_.cont) / 2, half + space, s_.cont);
+    Coord length = even(size_.cont + 2 * (dbu("Cnt.d") + kEase));
+    Coord half   = size_.diffusion / 2;
+    Coord cap    = space + size_.cont + dbu("Cnt.d") + kEase;
+    Transistor device{length, size_.diffusion, size_.bare_drain, size_.bare_drain,
+                      size_.endcap, cap, false, false};
+    transistor(sketch, device);
+    contact(sketch, (length - size_.cont) / 2, half + space, size_.cont);
     tie_left(sketch);
 }
 
@@ -431,14 +432,14 @@ void Drawer::gate_cont_to_activ(Sketch& sketch, Coord space, bool) const
 void Drawer::activ_cont_to_gate(Sketch& sketch, Coord space, bool) const
 {
     Coord cnt_c = dbu("Cnt.c") + kEase;
-    Transistor t = plain_transistor();
-    t.drain_left    = s_.drain + s_.contact_pad;
-    t.drain_right   = space + s_.cont + cnt_c;
-    t.contact_left  = false;
-    t.contact_right = false;
-    transistor(sketch, t);
-    contact(sketch, -t.drain_left + cnt_c, -s_.cont / 2, s_.cont);
-    contact(sketch, s_.gate + space, -s_.cont / 2, s_.cont);
+    Transistor device = plain_transistor();
+    device.drain_left    = size_.drain + size_.contact_pad;
+    device.drain_right   = space + size_.cont + cnt_c;
+    device.contact_left  = false;
+    device.contact_right = false;
+    transistor(sketch, device);
+    contact(sketch, -device.drain_left + cnt_c, -size_.cont / 2, size_.cont);
+    contact(sketch, size_.gate + space, -size_.cont / 2, size_.cont);
     tie_left(sketch);
 }
 
@@ -448,43 +449,44 @@ void Drawer::activ_cont_to_gate(Sketch& sketch, Coord space, bool) const
 
 void Drawer::metal1_width(Sketch& sketch, Coord width, bool) const
 {
-    sketch.add("Metal1", corner(0, -1000, width, 2000));
+    sketch.add("Metal1", corner(0, -kLine / 2, width, kLine));
     tie_left(sketch);
 }
 
 // Lines kept below the width that brings in the wide-line space rule.
 void Drawer::metal1_space(Sketch& sketch, Coord space, bool) const
 {
-    pair(sketch, "Metal1", dbu("M1.a") + kEase, 2 * s_.diffusion, space);
+    pair(sketch, "Metal1", dbu("M1.a") + kEase, 2 * size_.diffusion, space);
     tie_left(sketch);
 }
 
 // Metal1 line over the Cont of an N+ diffusion, ending close below it.
 void Drawer::metal1_endcap(Sketch& sketch, Coord endcap, bool) const
 {
-    sketch.add("Activ", centred(0, 0, s_.diffusion, s_.diffusion));
-    sketch.add("Cont", centred(0, 0, s_.cont, s_.cont));
-    Coord width  = s_.cont + 2 * s_.side;
+    sketch.add("Activ", centred(0, 0, size_.diffusion, size_.diffusion));
+    sketch.add("Cont", centred(0, 0, size_.cont, size_.cont));
+    Coord width  = size_.cont + 2 * size_.side;
     Coord length = length_for_area(rules_.area_um2("M1.d"), width);
-    sketch.add("Metal1", corner(-width / 2, -s_.cont / 2 - endcap, width, length));
+    sketch.add("Metal1", corner(-width / 2, -size_.cont / 2 - endcap, width, length));
     tie_left(sketch);
 }
 
 void Drawer::area_window(Sketch& sketch, const char* rule, const char* layer,
                          const char* width_rule, bool past) const
 {
-    long area = std::lround(rules_.area_um2(rule) * 1e6);
-    Coord width = std::max(dbu(width_rule),
+    long  area  = std::lround(rules_.area_um2(rule) * 1e6);
+    Coord least = std::max(dbu(width_rule),
                            static_cast<Coord>(std::ceil(std::sqrt(static_cast<double>(area)))));
-    width = (width + kGrid - 1) / kGrid * kGrid;
-    for (; width <= 4 * dbu(width_rule) + 2000; width += kGrid)
-        if (area % width == 0 && (area / width) % kGrid == 0)
-            break;
-    if (area % width != 0 || (area / width) % kGrid != 0)
-        throw InputError(rules_.path(), 0, rule, "area is no product of two grid lengths");
-    Coord height = static_cast<Coord>(area / width) - (past ? kGrid : 0);
-    sketch.add(layer, corner(0, -height / kGrid / 2 * kGrid, width, height));
-    tie_left(sketch);
+    least = (least + kGrid - 1) / kGrid * kGrid;
+    for (Coord width = least; width <= 2 * least; width += kGrid) {
+        if (area % width != 0 || (area / width) % kGrid != 0)
+            continue;
+        Coord height = static_cast<Coord>(area / width) - (past ? kGrid : 0);
+        sketch.add(layer, corner(0, -height / kGrid / 2 * kGrid, width, height));
+        tie_left(sketch);
+        return;
+    }
+    throw InputError(rules_.path(), 0, rule, "area is no product of two grid lengths");
 }
 
 void Drawer::metal1_area(Sketch& sketch, Coord, bool past) const
@@ -492,20 +494,21 @@ void Drawer::metal1_area(Sketch& sketch, Coord, bool past) const
     area_window(sketch, "M1.d", "Metal1", "M1.a", past);
 }
 
-void Drawer::via1_size(Sketch& sketch, Coord size, bool) const
+void Drawer::via1_size(Sketch& sketch, Coord side, bool) const
 {
-    sketch.add("Via1", corner(-s_.via / 2, -s_.via / 2, size, size));
-    sketch.add("Metal1", centred(0, 0, s_.via_pad, s_.via_pad));
-    sketch.add("Metal2", centred(0, 0, s_.via_pad, s_.via_pad));
+    sketch.add("Via1", corner(-size_.via / 2, -size_.via / 2, side, side));
+    sketch.add("Metal1", centred(0, 0, size_.via_pad, size_.via_pad));
+    sketch.add("Metal2", centred(0, 0, size_.via_pad, size_.via_pad));
     tie_left(sketch);
 }
 
 void Drawer::via1_space(Sketch& sketch, Coord space, bool) const
 {
-    Coord margin = (s_.via_pad - s_.via) / 2;
-    Box   pads{-s_.via_pad / 2, -s_.via - margin, s_.via_pad / 2, space + s_.via + margin};
-    sketch.add("Via1", corner(-s_.via / 2, -s_.via, s_.via, s_.via));
-    sketch.add("Via1", corner(-s_.via / 2, space, s_.via, s_.via));
+    Coord margin = (size_.via_pad - size_.via) / 2;
+    Coord half   = size_.via_pad / 2;
+    Box   pads{-half, -size_.via - margin, half, space + size_.via + margin};
+    sketch.add("Via1", corner(-size_.via / 2, -size_.via, size_.via, size_.via));
+    sketch.add("Via1", corner(-size_.via / 2, space, size_.via, size_.via));
     sketch.add("Metal1", pads);
     sketch.add("Metal2", pads);
     tie_left(sketch);
@@ -514,51 +517,51 @@ void Drawer::via1_space(Sketch& sketch, Coord space, bool) const
 // Metal1 short of the Via1 on its left side only.
 void Drawer::metal1_around_via(Sketch& sketch, Coord enclosure, bool) const
 {
-    Coord half = s_.via_pad / 2;
-    sketch.add("Via1", centred(0, 0, s_.via, s_.via));
-    sketch.add("Metal1", Box{-s_.via / 2 - enclosure, -half, half, half});
-    sketch.add("Metal2", centred(0, 0, s_.via_pad, s_.via_pad));
+    Coord half = size_.via_pad / 2;
+    sketch.add("Via1", centred(0, 0, size_.via, size_.via));
+    sketch.add("Metal1", Box{-size_.via / 2 - enclosure, -half, half, half});
+    sketch.add("Metal2", centred(0, 0, size_.via_pad, size_.via_pad));
     tie_left(sketch);
 }
 
 void Drawer::metal1_via_endcap(Sketch& sketch, Coord endcap, bool) const
 {
-    Coord width  = s_.via + 2 * s_.side;
+    Coord width  = size_.via + 2 * size_.side;
     Coord length = length_for_area(rules_.area_um2("M1.d"), width);
-    sketch.add("Via1", centred(0, 0, s_.via, s_.via));
-    sketch.add("Metal1", corner(-width / 2, -s_.via / 2 - endcap, width, length));
-    sketch.add("Metal2", centred(0, 0, s_.via_pad, s_.via_pad));
+    sketch.add("Via1", centred(0, 0, size_.via, size_.via));
+    sketch.add("Metal1", corner(-width / 2, -size_.via / 2 - endcap, width, length));
+    sketch.add("Metal2", centred(0, 0, size_.via_pad, size_.via_pad));
     tie_left(sketch);
 }
 
 void Drawer::metal2_width(Sketch& sketch, Coord width, bool) const
 {
-    sketch.add("Metal2", corner(0, -1000, width, 2000));
+    sketch.add("Metal2", corner(0, -kLine / 2, width, kLine));
     tie_left(sketch);
 }
 
 void Drawer::metal2_space(Sketch& sketch, Coord space, bool) const
 {
-    pair(sketch, "Metal2", dbu("M2.a") + kEase, 2 * s_.diffusion, space);
+    pair(sketch, "Metal2", dbu("M2.a") + kEase, 2 * size_.diffusion, space);
     tie_left(sketch);
 }
 
 void Drawer::metal2_around_via(Sketch& sketch, Coord enclosure, bool) const
 {
-    Coord half = s_.via_pad / 2;
-    sketch.add("Via1", centred(0, 0, s_.via, s_.via));
-    sketch.add("Metal1", centred(0, 0, s_.via_pad, s_.via_pad));
-    sketch.add("Metal2", Box{-s_.via / 2 - enclosure, -half, half, half});
+    Coord half = size_.via_pad / 2;
+    sketch.add("Via1", centred(0, 0, size_.via, size_.via));
+    sketch.add("Metal1", centred(0, 0, size_.via_pad, size_.via_pad));
+    sketch.add("Metal2", Box{-size_.via / 2 - enclosure, -half, half, half});
     tie_left(sketch);
 }
 
 void Drawer::metal2_via_endcap(Sketch& sketch, Coord endcap, bool) const
 {
-    Coord width  = s_.via + 2 * s_.side;
+    Coord width  = size_.via + 2 * size_.side;
     Coord length = length_for_area(rules_.area_um2("M2.d"), width);
-    sketch.add("Via1", centred(0, 0, s_.via, s_.via));
-    sketch.add("Metal1", centred(0, 0, s_.via_pad, s_.via_pad));
-    sketch.add("Metal2", corner(-width / 2, -s_.via / 2 - endcap, width, length));
+    sketch.add("Via1", centred(0, 0, size_.via, size_.via));
+    sketch.add("Metal1", centred(0, 0, size_.via_pad, size_.via_pad));
+    sketch.add("Metal2", corner(-width / 2, -size_.via / 2 - endcap, width, length));
     tie_left(sketch);
 }
 
@@ -572,69 +575,73 @@ void Drawer::metal2_area(Sketch& sketch, Coord, bool past) const
 // ----------------------------------------------------------------------------
 
 // Centre of a well tie right of P+ Activ that ends at right_of.
-Coord well_tie_x(const Sizes& s, Coord right_of)
+Coord well_tie_x(const Sizes& size, Coord right_of)
 {
-    return even(right_of + s.implant + kPartGap + s.diffusion / 2);
+    return even(right_of + size.implant + kPartGap + size.diffusion / 2);
 }
 
 void Drawer::well_around_pactiv(Sketch& sketch, Coord enclosure, bool) const
 {
-    Coord half = s_.diffusion / 2;
-    Coord tie  = well_tie_x(s_, half);
+    Coord half = size_.diffusion / 2;
+    Coord tie  = well_tie_x(size_, half);
     diffusion(sketch, 0, 0, true);
     well_tie(sketch, tie, 0);
-    sketch.add("NWell", Box{-half - enclosure, -half - s_.well, tie + half + s_.well, half + s_.well});
+    Coord well = size_.well;
+    sketch.add("NWell", Box{-half - enclosure, -half - well, tie + half + well, half + well});
     tie_left(sketch);
 }
 
 // N+ diffusion outside an NWell that holds its own well tie.
 void Drawer::well_to_nactiv(Sketch& sketch, Coord space, bool) const
 {
-    Coord half = s_.diffusion / 2;
+    Coord half = size_.diffusion / 2;
     diffusion(sketch, -half, 0, false);
-    well_tie(sketch, space + s_.well + half, 0);
-    sketch.add("NWell", Box{space, -half - s_.well, space + 2 * (s_.well + half), half + s_.well});
+    well_tie(sketch, space + size_.well + half, 0);
+    Coord well = size_.well;
+    sketch.add("NWell", Box{space, -half - well, space + 2 * (well + half), half + well});
     tie_left(sketch);
 }
 
 void Drawer::implant_around_pactiv(Sketch& sketch, Coord enclosure, bool) const
 {
-    Coord half = s_.diffusion / 2;
-    Coord tie  = well_tie_x(s_, half);
-    sketch.add("Activ", centred(0, 0, s_.diffusion, s_.diffusion));
-    contact(sketch, -s_.cont / 2, -s_.cont / 2, s_.cont);
-    sketch.add("pSD", Box{-half - enclosure, -half - s_.implant, half + s_.implant, half + s_.implant});
+    Coord half = size_.diffusion / 2;
+    Coord tie  = well_tie_x(size_, half);
+    sketch.add("Activ", centred(0, 0, size_.diffusion, size_.diffusion));
+    contact(sketch, -size_.cont / 2, -size_.cont / 2, size_.cont);
+    Coord implant = half + size_.implant;
+    Coord well    = half + size_.well;
+    sketch.add("pSD", Box{-half - enclosure, -implant, implant, implant});
     well_tie(sketch, tie, 0);
-    sketch.add("NWell", Box{-half - s_.well, -half - s_.well, tie + half + s_.well, half + s_.well});
+    sketch.add("NWell", Box{-well, -well, tie + well, well});
     tie_left(sketch);
 }
 
 // PFET in NWell whose pSD ends close above the gate.
 void Drawer::implant_around_pgate(Sketch& sketch, Coord enclosure, bool) const
 {
-    Transistor t = plain_transistor();
-    Coord half  = t.width / 2;
-    Coord left  = -t.drain_left;
-    Coord right = t.length + t.drain_right;
-    Coord tie   = well_tie_x(s_, right);
-    transistor(sketch, t);
-    sketch.add("pSD", Box{left - s_.implant, -half - std::max(s_.implant, enclosure + kEase),
-                          right + s_.implant, half + enclosure});
+    Transistor device = plain_transistor();
+    Coord half  = device.width / 2;
+    Coord left  = -device.drain_left;
+    Coord right = device.length + device.drain_right;
+    Coord tie   = well_tie_x(size_, right);
+    transistor(sketch, device);
+    sketch.add("pSD", Box{left - size_.implant, -half - std::max(size_.implant, enclosure + kEase),
+                          right + size_.implant, half + enclosure});
     well_tie(sketch, tie, 0);
-    Coord top = std::max(half + s_.well, half + t.cap_high + kEase);
-    sketch.add("NWell", Box{left - s_.well, -top, tie + s_.diffusion / 2 + s_.well, top});
+    Coord top = std::max(half + size_.well, half + device.cap_high + kEase);
+    sketch.add("NWell", Box{left - size_.well, -top, tie + size_.diffusion / 2 + size_.well, top});
     tie_left(sketch);
 }
 
 // NFET under the pSD of its own substrate tie.
 void Drawer::implant_to_ngate(Sketch& sketch, Coord space, bool) const
 {
-    Transistor t = plain_transistor();
-    Coord half   = t.width / 2;
-    Coord middle = even(t.length) / 2;
-    transistor(sketch, t);
+    Transistor device = plain_transistor();
+    Coord half   = device.width / 2;
+    Coord middle = even(device.length) / 2;
+    transistor(sketch, device);
     Coord implant_low = half + space;
-    substrate_tie(sketch, middle, implant_low + s_.implant + s_.diffusion / 2);
+    substrate_tie(sketch, middle, implant_low + size_.implant + size_.diffusion / 2);
     tie_left(sketch);
 }
 
@@ -646,24 +653,27 @@ void Drawer::implant_to_ngate(Sketch& sketch, Coord space, bool) const
 // distance from the tie.
 void Drawer::well_tie_distance(Sketch& sketch, Coord distance, bool) const
 {
-    Coord half  = s_.diffusion / 2;
-    Coord far   = half + distance;
-    Coord right = far + s_.implant;
+    Coord half    = size_.diffusion / 2;
+    Coord far     = half + distance;
+    Coord implant = size_.implant;
+    Coord well    = size_.well;
     well_tie(sketch, 0, 0);
-    sketch.add("Activ", Box{far - s_.diffusion, -half, far, half});
-    contact(sketch, far - half - s_.cont / 2, -s_.cont / 2, s_.cont);
-    sketch.add("pSD", Box{far - s_.diffusion - s_.implant, -half - s_.implant, right, half + s_.implant});
-    sketch.add("NWell", Box{-half - s_.well, -half - s_.well, far + s_.well, half + s_.well});
+    sketch.add("Activ", Box{far - size_.diffusion, -half, far, half});
+    contact(sketch, far - half - size_.cont / 2, -size_.cont / 2, size_.cont);
+    Coord near    = far - size_.diffusion;
+    sketch.add("pSD", Box{near - implant, -half - implant, far + implant, half + implant});
+    sketch.add("NWell", Box{-half - well, -half - well, far + well, half + well});
     tie_left(sketch);
 }
 
 // Substrate tie and an N+ diffusion whose near edge lies the rule's distance away.
 void Drawer::substrate_tie_distance(Sketch& sketch, Coord distance, bool) const
 {
-    Coord half = s_.diffusion / 2;
+    Coord half   = size_.diffusion / 2;
+    Coord centre = half + distance + half;
     substrate_tie(sketch, 0, 0);
-    sketch.add("Activ", Box{half + distance, -half, half + distance + s_.diffusion, half});
-    contact(sketch, half + distance + half - s_.cont / 2, -s_.cont / 2, s_.cont);
+    sketch.add("Activ", centred(centre, 0, size_.diffusion, size_.diffusion));
+    contact(sketch, centre - size_.cont / 2, -size_.cont / 2, size_.cont);
 }
 
 // ----------------------------------------------------------------------------
@@ -675,23 +685,6 @@ struct Placed {
     bool        past;
     Box         box;
 };
-
-void write_text(const std::string& path, const std::string& text)
-{
-    fs::path target(path);
-    if (target.has_parent_path())
-        fs::create_directories(target.parent_path());
-    std::string partial = path + ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary);
-        if (!out)
-            throw std::runtime_error(path + ": cannot write");
-        out.write(text.data(), static_cast<std::streamsize>(text.size()));
-        if (!out)
-            throw std::runtime_error(path + ": write failed");
-    }
-    fs::rename(partial, target);
-}
 
 std::string manifest(const std::vector<Placed>& windows, const RuleTable& rules)
 {
@@ -719,17 +712,18 @@ void write_rulecases(const std::string& prefix, const RuleTable& rules, const La
 {
     Drawer drawer(rules);
 
-    // Table order of the generator's rules, then any rule the table adds.
+    // Every rule of the generator, in table order, and no other
     std::vector<std::string> names;
-    for (const RuleSpec& spec : rule_specs())
-        if (rules.has(spec.name))
-            names.push_back(spec.name);
-    for (const std::string& name : rules.names()) {
-        if (std::find(names.begin(), names.end(), name) == names.end())
-            names.push_back(name);
-        if (!drawer.knows(name))
-            throw InputError(rules.path(), 0, name, "no rule case is drawn for this rule");
+    for (const RuleSpec& spec : rule_specs()) {
+        if (!rules.has(spec.name))
+            throw InputError(rules.path(), 0, spec.name, "rule missing from rule table");
+        if (!drawer.knows(spec.name))
+            throw InputError(rules.path(), 0, spec.name, "no rule case is drawn for this rule");
+        names.push_back(spec.name);
     }
+    for (const std::string& name : rules.names())
+        if (std::find(names.begin(), names.end(), name) == names.end())
+            throw InputError(rules.path(), 0, name, "no rule case is drawn for this rule");
 
     Cell top(kTopCell);
     std::vector<Placed> placed;
@@ -766,8 +760,8 @@ void write_rulecases(const std::string& prefix, const RuleTable& rules, const La
         }
     }
 
-    write_text(prefix + ".gds", gds_bytes(kTopCell, {&top}, layers));
-    write_text(prefix + ".windows", manifest(placed, rules));
+    write_atomic(prefix + ".gds", gds_bytes(kTopCell, {&top}, layers));
+    write_atomic(prefix + ".windows", manifest(placed, rules));
 }
 
 }  // namespace edtree

@@ -160,17 +160,24 @@ Sizing load_sizing(const std::string& path)
         throw InputError(path, line_of(*devices), "devices", "no device");
 
     // ports
+    auto port_line = [&](const std::string& port) -> long {
+        for (const char* key : {"inputs", "outputs"})
+            for (const toml::node& entry : *table.get(key)->as_array())
+                if (entry.value<std::string>() == port)
+                    return line_of(entry);
+        return 0;
+    };
     std::set<std::string> ports;
     for (const std::string& port : sizing.ports())
         if (!ports.insert(port).second)
-            throw InputError(path, 0, port, "port given twice");
+            throw InputError(path, port_line(port), port, "port given twice");
     std::set<std::string> used;
     for (const Device& device : sizing.devices)
         for (const std::string* net : {&device.drain, &device.gate, &device.source, &device.bulk})
             used.insert(*net);
     for (const std::string& port : sizing.ports())
         if (!used.count(port))
-            throw InputError(path, 0, port, "net that no device uses");
+            throw InputError(path, port_line(port), port, "net that no device uses");
 
     // placement
     const toml::table* placement = table["placement"].as_table();

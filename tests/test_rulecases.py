@@ -14,12 +14,12 @@ import pytest
 
 DRC_SCRIPT   = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 TOP_CELL     = "rulecases"
+# One KLayout run per deck; --mp 4 ran each table apart and cost seven times the CPU.
 WORKERS      = 1
 CPU_BUDGET_S = 60.0
 TIME_OUT_S   = 600
 CASES        = ("past", "at")
 
-PENDING_ROW  = re.compile(r"^(rulecases:\S*)(?:\s{2,}(.*))?$")
 PENDING_KEY  = re.compile(r"^rulecases:([^:\s]+):(past|at)$")
 POINT        = re.compile(r"(-?[0-9.]+(?:e[-+]?[0-9]+)?),(-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 GEOMETRY     = ("polygon", "box", "edge", "edge-pair", "path")
@@ -131,17 +131,15 @@ def read_pending(path):
     """Rows of the pending list that name a rule window, with their reasons."""
     path = Path(path)
     if not path.is_file():
-        return {}
+        raise RulecaseError(f"{path}: the pending list is missing")
     rows = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.rstrip()
-        match = PENDING_ROW.match(text)
-        if not match:
+        if not line.startswith("rulecases:"):
             continue
-        key, reason = match.group(1), (match.group(2) or "").strip()
-        if not PENDING_KEY.match(key) or not reason:
+        fields = re.split(r"\s{2,}", line.strip(), maxsplit=1)
+        if len(fields) != 2 or not PENDING_KEY.match(fields[0]):
             raise RulecaseError(f"{path}:{number}: expected 'rulecases:RULE:past|at  reason': {line}")
-        rows[key] = reason
+        rows[fields[0]] = fields[1]
     return rows
 
 
@@ -246,10 +244,11 @@ def reported_rules(result):
 
 def test_rule_windows_under_kit_drc(root, pdk_root, run_edtree, tmp_path):
     prefix = tmp_path / "rulecases"
-    run_edtree("rulecases", "--out", prefix, check=True)
+    table = root / "rules" / "sg13g2.rules"
+    run_edtree("rulecases", "--rules", table, "--out", prefix, check=True)
     windows = read_windows(f"{prefix}.windows")
 
-    rules = read_table_rules(root / "rules" / "sg13g2.rules")
+    rules = read_table_rules(table)
     drawn = sorted((window.rule, window.case) for window in windows)
     wanted = sorted((rule, case) for rule in rules for case in CASES)
     assert drawn == wanted, "the manifest must hold both windows of every rule, once"
@@ -326,9 +325,12 @@ def test_pending_rows_excuse_only_real_misses(tmp_path):
     assert stale == ["rulecases:Act.a:at"]
 
 
-def test_pending_row_without_reason_fails(tmp_path):
+@pytest.mark.parametrize("row", ["rulecases:Act.a:past",
+                                 "rulecases:Act.a:past one space only",
+                                 "rulecases:Act.a:before  no such case"])
+def test_malformed_pending_row_fails(tmp_path, row):
     pending = tmp_path / "pending"
-    pending.write_text("rulecases:Act.a:past\n")
+    pending.write_text(row + "\n")
     with pytest.raises(RulecaseError):
         read_pending(pending)
 
@@ -338,6 +340,11 @@ def test_garbled_result_database_fails(tmp_path):
     database.write_text("<report-database><items><item><category>'Act.a'")
     with pytest.raises(RulecaseError):
         read_markers(database)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(RulecaseError):
+        read_pending(tmp_path / "pending")
 
 
 def test_missing_result_database_fails(tmp_path):

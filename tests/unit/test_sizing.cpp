@@ -1,4 +1,156 @@
 // ============================================================================
-// test_sizing.cpp : unit tests
+// test_sizing.cpp : sizing file reader and its errors
 // ============================================================================
 #include <boost/test/unit_test.hpp>
+
+#include "error.hpp"
+#include "sizing.hpp"
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+using namespace edtree;
+namespace fs = std::filesystem;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Sizing file in a tmp folder
+// ----------------------------------------------------------------------------
+
+struct SizingFile {
+    fs::path folder;
+    fs::path path;
+
+    explicit SizingFile(const std::string& text)
+    {
+        std::string pattern = (fs::temp_directory_path() / "edtree_sizing_XXXXXX").string();
+        if (!mkdtemp(pattern.data()))
+            throw std::runtime_error("cannot make a tmp folder");
+        folder = pattern;
+        path   = folder / "test_inv_1.toml";
+        std::ofstream(path) << text;
+    }
+    ~SizingFile() { fs::remove_all(folder); }
+};
+
+// Line numbers below are those of this text.
+const std::string kInverter =
+    "cell    = \"test_inv_1\"\n"
+    "inputs  = [\"A\"]\n"
+    "outputs = [\"Y\"]\n"
+    "devices = [\n"
+    "  [\"MP0\", \"sg13_lv_pmos\", 1.12, 0.13, 1, \"Y\", \"A\", \"VDD\", \"VDD\"],\n"
+    "  [\"MN0\", \"sg13_lv_nmos\", 0.74, 0.13, 1, \"Y\", \"A\", \"VSS\", \"VSS\"],\n"
+    "]\n"
+    "[placement]\n"
+    "pmos = [\"MP0\"]\n"
+    "nmos = [\"MN0\"]\n";
+
+std::string changed(const std::string& from, const std::string& to)
+{
+    std::string text = kInverter;
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::logic_error("sample lacks " + from);
+    return text.replace(at, from.size(), to);
+}
+
+bool has(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// Loads text that must be refused and checks where the error points.
+void check_refused(const std::string& text, long line, const std::string& item)
+{
+    SizingFile file(text);
+    try {
+        load_sizing(file.path.string());
+        BOOST_ERROR("accepted:\n" << text);
+    } catch (const InputError& error) {
+        std::string where = file.path.string() + (line > 0 ? ":" + std::to_string(line) : "");
+        BOOST_TEST(error.file() == file.path.string());
+        BOOST_TEST(error.line() == line);
+        BOOST_TEST(error.item() == item);
+        BOOST_TEST(has(error.what(), where));
+    }
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_SUITE(sizing)
+
+BOOST_AUTO_TEST_CASE(good_file_loads)
+{
+    SizingFile file(kInverter);
+    Sizing sizing = load_sizing(file.path.string());
+
+    BOOST_TEST(sizing.cell == "test_inv_1");
+    BOOST_TEST(sizing.path == file.path.string());
+    BOOST_TEST(sizing.ports() == std::vector<std::string>({"A", "Y", "VDD", "VSS"}),
+               boost::test_tools::per_element());
+    BOOST_TEST_REQUIRE(sizing.devices.size() == 2u);
+
+    const Device& p = sizing.device("MP0");
+    BOOST_TEST(p.model == "sg13_lv_pmos");
+    BOOST_TEST((p.polarity == Polarity::P));
+    BOOST_TEST(p.width == 1120);
+    BOOST_TEST(p.length == 130);
+    BOOST_TEST(p.line == 5);
+
+    const Device& n = sizing.device("MN0");
+    BOOST_TEST((n.polarity == Polarity::N));
+    BOOST_TEST(n.width == 740);
+    BOOST_TEST(n.drain == "Y");
+    BOOST_TEST(n.gate == "A");
+    BOOST_TEST(n.source == "VSS");
+    BOOST_TEST(n.line == 6);
+
+    BOOST_TEST(sizing.pmos_row == std::vector<std::string>({"MP0"}), boost::test_tools::per_element());
+    BOOST_TEST(sizing.nmos_row == std::vector<std::string>({"MN0"}), boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(on_grid_width_next_to_the_limit_loads)
+{
+    SizingFile file(changed("0.74, 0.13", "0.745, 0.13"));
+    BOOST_TEST(load_sizing(file.path.string()).device("MN0").width == 745);
+}
+
+BOOST_AUTO_TEST_CASE(missing_file_is_named)
+{
+    SizingFile file(kInverter);
+    fs::remove(file.path);
+    try {
+        load_sizing(file.path.string());
+        BOOST_FAIL("a missing sizing file was loaded");
+    } catch (const InputError& error) {
+        BOOST_TEST(has(error.what(), file.path.string()));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(garbled_file_names_the_line)
+{
+    check_refused(changed("outputs = [\"Y\"]", "outputs = \"Y"), 3, "");
+}
+
+BOOST_AUTO_TEST_CASE(port_that_no_device_uses_is_refused)
+{
+    check_refused(changed("outputs = [\"Y\"]", "outputs = [\"Y\", \"Z\"]"), 3, "Z");
+}
+
+BOOST_AUTO_TEST_CASE(device_placed_twice_is_refused)
+{
+    std::string text = changed("pmos = [\"MP0\"]", "pmos = [\"MP0\", \"MP0\"]");
+    text = text.replace(text.find("nmos = [\"MN0\"]"), 14, "nmos = [\"MN0\", \"\"]");
+    check_refused(text, 9, "MP0");
+}
+
+BOOST_AUTO_TEST_CASE(off_grid_width_is_refused)
+{
+    check_refused(changed("0.74, 0.13", "0.741, 0.13"), 6, "MN0");
+}
+
+BOOST_AUTO_TEST_SUITE_END()

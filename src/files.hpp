@@ -1,0 +1,13 @@
+// ============================================================================
+// files.hpp : output files written whole or not at all
+// ============================================================================
+#pragma once
+
+#include <string>
+
+namespace edtree {
+
+// Writes through a temporary file, so a failed run leaves the old output.
+void write_atomic(const std::string& path, const std::string& text);
+
+}  // namespace edtree
