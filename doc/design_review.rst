@@ -264,9 +264,10 @@ another document is named.
        With S and SN complementary, X is driven through two series devices
        in either direction, as in the latch, and every gate column is
        shared.
-     - signoff lvs and drc of edtree_sel_1 in every CI run (step 1,
-       Foundations); its delay against the latch comes with the td2 bench
-       (step 3, Delay benches).
+     - signoff lvs and drc of edtree_sel_1 in every CI run, and a test that
+       the generator refuses a clocked-inverter selector half with a clear
+       message (step 1, Foundations). Its delay against the latch comes with
+       the td2 bench (step 3, Delay benches).
    * - 20
      - A single minimum keeper fights the latch's two series PMOS when a
        state opposite to D is written, and a schematic probe at the corners

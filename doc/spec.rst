@@ -368,8 +368,11 @@ distance, so a tapless cell is at most 36 um wide. A wider cell carries its
 own ties at both ends, with no more than 36 um between ties, and its
 datasheet states this. The 5-latch MUX module (50 um to 70 um) is such a cell.
 
-Signal pins leave Metal2 free where possible. Metal2 inside a cell is covered
-by OBS in the LEF.
+Signal pins leave Metal2 free where possible. A Metal2 track that joins the
+columns of a port net is part of that pin in the LEF, and every other Metal2
+shape inside a cell is covered by OBS. Each signal pin keeps at least one
+access point clear of other nets' Metal2, so a via can land on it from
+vertical Metal2.
 
 
 4 Corners

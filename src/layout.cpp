@@ -220,9 +220,9 @@ class Router {
 public:
     Router(const Dimensions& d, const std::vector<Column>& columns, std::vector<Segment> segments,
            std::vector<Trunk> trunks, std::vector<Coord> tracks, std::vector<Coord> access_tracks,
-           const std::string& cell)
+           const std::string& file)
         : d_(d), columns_(columns), segments_(std::move(segments)), trunks_(std::move(trunks)),
-          tracks_(std::move(tracks)), access_tracks_(std::move(access_tracks)), cell_(cell)
+          tracks_(std::move(tracks)), access_tracks_(std::move(access_tracks)), file_(file)
     {
     }
 
@@ -239,7 +239,7 @@ public:
         best_cost_ = LLONG_MAX;
         search(0);
         if (best_cost_ == LLONG_MAX)
-            throw InputError("sizing/" + cell_ + ".toml", 0, "placement",
+            throw InputError(file_, 0, "placement",
                              "no routing fits the placement; reorder the rows");
         choice_ = best_;
     }
@@ -399,6 +399,10 @@ private:
 
     void search(size_t index)
     {
+        if (++visited_ > kSearchLimit)
+            throw InputError(file_, 0, "placement",
+                             "routing search passed " + std::to_string(kSearchLimit)
+                             + " steps; reorder the rows");
         long long cost = check(index);
         if (cost < 0 || cost >= best_cost_)
             return;
@@ -421,9 +425,11 @@ private:
     std::vector<Trunk>          trunks_;
     std::vector<Coord>          tracks_;
     std::vector<Coord>          access_tracks_;
-    std::string                 cell_;
+    std::string                 file_;
     std::vector<int>            choice_, best_;
     long long                   best_cost_ = LLONG_MAX;
+    long long                   visited_   = 0;
+    static constexpr long long  kSearchLimit = 200000;
 };
 
 }  // namespace
@@ -714,7 +720,7 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         if (y >= 2 * t.track_pitch && y <= t.height - 2 * t.track_pitch)
             tracks.push_back(y);
     }
-    Router router(d, columns, segments, trunks, tracks, access, sizing.cell);
+    Router router(d, columns, segments, trunks, tracks, access, file);
     router.solve();
     std::vector<Segment> routed = router.final_segments();
 

@@ -144,3 +144,18 @@ def test_on_grid_width_next_to_the_limit_is_drawn(run_edtree, workspace, earlier
     result = draw(run_edtree, workspace, workspace / "fresh")
     assert result.returncode == 0, result.stderr
     assert (workspace / "fresh" / f"{CELL}.gds").is_file()
+
+
+def test_placement_that_columns_cannot_route(run_edtree, tmp_path, root):
+    # S drives an NMOS gate in one column and a PMOS gate in the next, and SN
+    # the reverse, so no assignment of Metal2 tracks joins them.
+    case = root / "tests" / "cases" / "test_tsel_1.toml"
+    sizing = tmp_path / "sizing"
+    sizing.mkdir()
+    (sizing / case.name).write_text(case.read_text())
+    out = tmp_path / "out"
+    result = run_edtree("gds", "--sizing", sizing, "--out", out, "test_tsel_1")
+    assert result.returncode != 0
+    assert str(sizing / case.name) in result.stderr
+    assert "placement" in result.stderr and "no routing fits" in result.stderr
+    assert not out.exists() or not any(out.iterdir())
