@@ -3,9 +3,10 @@
 // ============================================================================
 #include "gds.hpp"
 
+#include "files.hpp"
+
 #include <cmath>
 #include <cstdint>
-#include <fstream>
 #include <stdexcept>
 
 namespace edtree {
@@ -192,13 +193,7 @@ std::string gds_bytes(const std::string& library,
 void write_gds(const std::string& path, const std::string& library,
                const std::vector<const Cell*>& cells, const LayerMap& layers)
 {
-    std::string bytes = gds_bytes(library, cells, layers);
-    std::ofstream out(path, std::ios::binary);
-    if (!out)
-        throw std::runtime_error(path + ": cannot write");
-    out.write(bytes.data(), static_cast<std::streamsize>(bytes.size()));
-    if (!out)
-        throw std::runtime_error(path + ": write failed");
+    write_atomic(path, gds_bytes(library, cells, layers));
 }
 
 }  // namespace edtree

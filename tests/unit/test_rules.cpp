@@ -5,6 +5,7 @@
 
 #include "error.hpp"
 #include "rules.hpp"
+#include "scratch.hpp"
 
 #include <cstdlib>
 #include <filesystem>
@@ -20,20 +21,8 @@ namespace {
 // Table in a tmp folder
 // ----------------------------------------------------------------------------
 
-struct TableFile {
-    fs::path folder;
-    fs::path path;
-
-    explicit TableFile(const std::string& text)
-    {
-        std::string pattern = (fs::temp_directory_path() / "edtree_rules_XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("cannot make a tmp folder");
-        folder = pattern;
-        path   = folder / "test.rules";
-        std::ofstream(path) << text;
-    }
-    ~TableFile() { fs::remove_all(folder); }
+struct TableFile : ScratchFile {
+    explicit TableFile(const std::string& text) : ScratchFile("test.rules", text) {}
 };
 
 const char* kGoodTable =
@@ -88,10 +77,10 @@ BOOST_AUTO_TEST_CASE(missing_rule_names_file_and_rule)
 BOOST_AUTO_TEST_CASE(missing_file_is_named)
 {
     try {
-        RuleTable::load("/nonexistent/edtree/test.rules");
+        RuleTable::load("no_such_folder/test.rules");
         BOOST_FAIL("a missing table was loaded");
     } catch (const InputError& error) {
-        BOOST_TEST(has(error.what(), "/nonexistent/edtree/test.rules"));
+        BOOST_TEST(has(error.what(), "no_such_folder/test.rules"));
     }
 }
 

@@ -5,6 +5,7 @@
 
 #include "error.hpp"
 #include "sizing.hpp"
+#include "scratch.hpp"
 
 #include <cstdlib>
 #include <filesystem>
@@ -20,20 +21,8 @@ namespace {
 // Sizing file in a tmp folder
 // ----------------------------------------------------------------------------
 
-struct SizingFile {
-    fs::path folder;
-    fs::path path;
-
-    explicit SizingFile(const std::string& text)
-    {
-        std::string pattern = (fs::temp_directory_path() / "edtree_sizing_XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("cannot make a tmp folder");
-        folder = pattern;
-        path   = folder / "test_inv_1.toml";
-        std::ofstream(path) << text;
-    }
-    ~SizingFile() { fs::remove_all(folder); }
+struct SizingFile : ScratchFile {
+    explicit SizingFile(const std::string& text) : ScratchFile("test_inv_1.toml", text) {}
 };
 
 // Line numbers below are those of this text.
