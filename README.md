@@ -2,7 +2,7 @@
 
 edtree is a library of pseudo-differential row cells for IHP SG13G2. Its cells build the delay-compensated binary-tree 16:1 serialiser of "A CMOS 16:1 Binary-Tree Multiplexer Applying Delay Compensation Techniques", ported to the thin-oxide devices sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The cells abut sg13g2_stdcell cells in the same row.
 
-Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet. The specification and the design review table are in doc/.
+Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet, of which GDS, CDL and LEF exist so far. The specification and the design review table are in doc/.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Two commands are used from the repository root.
 
 | Command | Action |
 |---|---|
-| `make` | installs what is missing and builds every view, the characterised Liberty and both blocks |
+| `make` | installs what is missing and builds every view (today GDS, CDL and LEF; Liberty, Verilog and the blocks are on the pending list) |
 | `make check` | runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml` |
 
 The views are built into build/. The committed CDL and LEF in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
