@@ -7,7 +7,7 @@
 
 #include <cstdlib>
 #include <fstream>
-#include <regex>
+#include <sstream>
 
 namespace edtree {
 
@@ -29,27 +29,35 @@ LayerMap LayerMap::load(const std::string& path)
     map.source_ = path;
 
     // <name>Activ.drawing</name> ... <source>1/0</source>
-    static const std::regex name_tag(R"(<name>([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)</name>)");
-    static const std::regex source_tag(R"(<source>(\d+)/(\d+)(@\d+)?</source>)");
+    auto tag = [](const std::string& line, const std::string& name) -> std::string {
+        std::string open = "<" + name + ">", close = "</" + name + ">";
+        auto begin = line.find(open);
+        auto end   = line.find(close);
+        if (begin == std::string::npos || end == std::string::npos || end < begin)
+            return "";
+        return line.substr(begin + open.size(), end - begin - open.size());
+    };
     std::string line, pending_name;
-    long        pending_line = 0, number = 0;
+    long        number = 0;
     while (std::getline(in, line)) {
         ++number;
-        std::smatch match;
-        if (std::regex_search(line, match, name_tag)) {
-            std::string layer   = match[1];
-            std::string purpose = match[2];
-            pending_name = purpose == "drawing" ? layer : layer + "." + purpose;
-            pending_line = number;
+        std::string name = tag(line, "name");
+        if (!name.empty()) {
+            auto dot = name.find('.');
+            pending_name = dot == std::string::npos ? ""
+                         : name.substr(dot + 1) == "drawing" ? name.substr(0, dot) : name;
         }
-        if (std::regex_search(line, match, source_tag)) {
-            if (pending_name.empty())
-                continue;
-            map.add(pending_name, GdsLayer{std::stoi(match[1]), std::stoi(match[2])});
-            pending_name.clear();
-        }
+        std::string source = tag(line, "source");
+        if (source.empty() || pending_name.empty())
+            continue;
+        int layer = 0, datatype = 0;
+        char slash = 0;
+        std::istringstream fields(source);
+        if (!(fields >> layer >> slash >> datatype) || slash != '/')
+            throw InputError(path, number, pending_name, "source '" + source + "' is not LAYER/DATATYPE");
+        map.add(pending_name, GdsLayer{layer, datatype});
+        pending_name.clear();
     }
-    (void)pending_line;
     if (map.layers_.empty())
         throw InputError(path, 0, "", "no layer found in layer properties file");
     return map;

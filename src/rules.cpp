@@ -5,7 +5,7 @@
 
 #include "error.hpp"
 
-#include <boost/json/src.hpp>
+#include <boost/json.hpp>
 
 #include <cmath>
 #include <cstdio>

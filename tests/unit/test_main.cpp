@@ -2,4 +2,4 @@
 // test_main.cpp : Boost.Test runner for the generator core
 // ============================================================================
 #define BOOST_TEST_MODULE edtree
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
