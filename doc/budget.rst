@@ -1,0 +1,48 @@
+==================
+edtree CI Budget
+==================
+
+1 Budget and measured use
+=========================
+
+CI must end within 60 minutes. The budget is given in CPU-minutes, so that it
+holds on 8 cores with room and can be checked against 2 cores. Each change to
+a step measures that step again and replaces its row below.
+
+The rows below were measured in a clean clone of commit 19699da on an 8-core
+machine, with every step timed alone by /usr/bin/time (user plus system
+time). The whole .ci/run of that clone took 80 s wall and 3.8 CPU-minutes,
+installs included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Step
+     - Budget (CPU-min)
+     - Used (CPU-min)
+     - Note
+   * - Build of edtree and generation of all cells
+     - 3
+     - 1.85
+     - compilation is nearly all of it; both cells draw in 0.1 s
+   * - Rule cases in one run_drc.py run
+     - 1
+     - 0.52
+     - 33 rules, 66 windows, one worker
+   * - signoff extract and characterisation at two corners
+     - 40
+     - none yet
+     - no characteriser yet
+   * - Both block builds, STA and Icarus
+     - 12
+     - none yet
+     - no block yet
+   * - Unit tests and pytest
+     - 4
+     - 0.04
+     - the rule cases are counted in their own row
+   * - signoff run with its faults
+     - 40
+     - 1.09
+     - 17 s wall; drawn checks of two cells, no fault listed yet
