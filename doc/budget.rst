@@ -10,7 +10,7 @@ holds on 8 cores with room and can be checked against 2 cores. Each change to
 a step measures that step again and replaces its row below.
 
 The rows below were measured in a clean clone of commit 19699da on an 8-core
-machine, with every step timed alone by /usr/bin/time (user plus system
+machine, with every step timed alone by GNU time (user plus system
 time). The whole .ci/run of that clone took 80 s wall and 3.8 CPU-minutes,
 installs included.
 
