@@ -3,9 +3,8 @@
 // ============================================================================
 #include "rulecases.hpp"
 
-#include "files.hpp"
-
 #include "error.hpp"
+#include "files.hpp"
 #include "gds.hpp"
 
 #include <algorithm>
