@@ -138,7 +138,7 @@ int run_cells(const Options& options)
                 print_shapes(layout.cell, layers);
             } else if (options.command == "gds") {
                 std::string folder = options.out.empty() ? "build/gds" : options.out;
-                write_atomic(folder + "/" + name + ".gds", gds_bytes(name, {&layout.cell}, layers));
+                write_gds(folder + "/" + name + ".gds", name, {&layout.cell}, layers);
             } else {
                 std::string folder = options.out.empty() ? "views/lef" : options.out;
                 write_atomic(folder + "/" + name + ".lef", lef_text(sizing, layout));

@@ -759,7 +759,7 @@ void write_rulecases(const std::string& prefix, const RuleTable& rules, const La
         }
     }
 
-    write_atomic(prefix + ".gds", gds_bytes(kTopCell, {&top}, layers));
+    write_gds(prefix + ".gds", kTopCell, {&top}, layers);
     write_atomic(prefix + ".windows", manifest(placed, rules));
 }
 

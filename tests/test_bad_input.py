@@ -115,13 +115,17 @@ def test_device_placed_twice(run_edtree, workspace, earlier):
     check_refused(run_edtree, workspace, earlier, [f"{sizing}:{line}:", row[0]])
 
 
+def widen_first_device(sizing, step):
+    """Adds step (um) to the first device's w and returns its name and line."""
+    name = tomllib.loads(sizing.read_text())["devices"][0][0]
+    pattern = rf'^(\s*\[\s*"{name}"\s*,\s*"[^"]*"\s*,\s*)([0-9.]+)'
+    width = Decimal(re.search(pattern, sizing.read_text(), flags=re.M).group(2)) + Decimal(step)
+    return name, edit(sizing, pattern, rf"\g<1>{width}")
+
+
 def test_off_grid_width(run_edtree, workspace, earlier):
     sizing = sizing_file(workspace)
-    name = tomllib.loads(sizing.read_text())["devices"][0][0]
-    text = sizing.read_text()
-    match = re.search(rf'^\s*\[\s*"{name}"\s*,\s*"[^"]*"\s*,\s*([0-9.]+)', text, flags=re.M)
-    width = Decimal(match.group(1)) + Decimal("0.001")
-    line = edit(sizing, rf'^(\s*\[\s*"{name}"\s*,\s*"[^"]*"\s*,\s*)[0-9.]+', rf"\g<1>{width}")
+    name, line = widen_first_device(sizing, "0.001")
     check_refused(run_edtree, workspace, earlier, [f"{sizing}:{line}:", name])
 
 
@@ -135,12 +139,7 @@ def test_good_input_is_not_taken_for_refused(run_edtree, workspace, earlier):
 
 
 def test_on_grid_width_next_to_the_limit_is_drawn(run_edtree, workspace, earlier):
-    sizing = sizing_file(workspace)
-    name = tomllib.loads(sizing.read_text())["devices"][0][0]
-    text = sizing.read_text()
-    match = re.search(rf'^\s*\[\s*"{name}"\s*,\s*"[^"]*"\s*,\s*([0-9.]+)', text, flags=re.M)
-    width = Decimal(match.group(1)) + Decimal("0.005")
-    edit(sizing, rf'^(\s*\[\s*"{name}"\s*,\s*"[^"]*"\s*,\s*)[0-9.]+', rf"\g<1>{width}")
+    widen_first_device(sizing_file(workspace), "0.005")
     result = draw(run_edtree, workspace, workspace / "fresh")
     assert result.returncode == 0, result.stderr
     assert (workspace / "fresh" / f"{CELL}.gds").is_file()
