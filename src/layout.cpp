@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <array>
 #include <climits>
+#include <cstdint>
 #include <cstdlib>
 #include <functional>
 #include <set>
@@ -23,6 +24,7 @@ namespace {
 
 struct Dimensions {
     Coord pitch;           // column pitch, one site
+    Coord track_pitch;     // Metal2 tracks
     Coord contact;         // Cnt.a
     Coord contact_space;   // Cnt.b
     Coord active_cover;    // Cnt.c
@@ -64,6 +66,7 @@ Dimensions dimensions(const RuleTable& rules)
     const CellTemplate& t = cell_template();
     Dimensions d{};
     d.pitch          = t.site_width;
+    d.track_pitch    = t.track_pitch;
     d.contact        = rules.dbu("Cnt.a");
     d.contact_space  = rules.dbu("Cnt.b");
     d.active_cover   = rules.dbu("Cnt.c");
@@ -145,49 +148,97 @@ struct Oriented {
     std::string   left, right;
 };
 
-// Flip devices so that neighbours share diffusion wherever they can.
-std::vector<Oriented> orient_row(const std::vector<const Device*>& slots)
+enum class Need { None, Single, Triple };
+
+using ContactTest = std::function<bool(const std::string&)>;
+
+// Diffusion between two neighbouring slots of one row.
+Need gap_need(const Oriented* left, const Oriented* right, const ContactTest& needs_contact)
 {
-    size_t count = slots.size();
-    std::vector<std::array<int, 2>> best(count, {0, 0});
-    std::vector<std::array<int, 2>> from(count, {0, 0});
-    auto ends = [&](size_t index, int flip) {
-        const Device* device = slots[index];
-        return flip ? std::make_pair(device->drain, device->source)
-                    : std::make_pair(device->source, device->drain);
+    if (!left && !right)
+        return Need::None;
+    if (!left || !right)
+        return Need::Single;
+    if (left->right == right->left)
+        return needs_contact(left->right) ? Need::Single : Need::None;
+    return Need::Triple;
+}
+
+size_t gap_columns(Need p, Need n)
+{
+    if (p == Need::Triple || n == Need::Triple)
+        return 3;
+    return (p == Need::Single || n == Need::Single) ? 1 : 0;
+}
+
+// Flip devices so that both rows together need the fewest columns. A break
+// in one row costs two columns unless the other row breaks there too, so the
+// rows are oriented jointly. Among equal widths, nets that drive gates get
+// the fewest diffusion columns, because that diffusion loads a switching node.
+std::array<std::vector<Oriented>, 2> orient_rows(const std::array<std::vector<const Device*>, 2>& slots,
+                                                 const ContactTest& needs_contact,
+                                                 const ContactTest& drives_gate)
+{
+    size_t count = slots[0].size();
+    auto oriented = [&](int row, size_t index, int state) -> Oriented {
+        const Device* device = slots[row][index];
+        if (!device)
+            return Oriented{};
+        bool flip = (state >> row) & 1;
+        return flip ? Oriented{device, device->drain, device->source}
+                    : Oriented{device, device->source, device->drain};
     };
-    for (size_t i = 0; i < count; ++i) {
-        for (int flip = 0; flip < 2; ++flip) {
-            best[i][flip] = 0;
-            from[i][flip] = 0;
-            if (!slots[i] || i == 0 || !slots[i - 1])
+    constexpr size_t kColumnCost = 1000;
+    auto columns_between = [&](size_t index, int left_state, int right_state) {
+        Need   need[2];
+        size_t loaded = 0;
+        for (int row = 0; row < 2; ++row) {
+            Oriented left  = oriented(row, index - 1, left_state);
+            Oriented right = oriented(row, index, right_state);
+            need[row] = gap_need(left.device ? &left : nullptr, right.device ? &right : nullptr,
+                                 needs_contact);
+            std::set<std::string> nets;
+            if (left.device)
+                nets.insert(left.right);
+            if (right.device)
+                nets.insert(right.left);
+            for (const std::string& net : nets)
+                loaded += drives_gate(net) ? 1 : 0;
+        }
+        return kColumnCost * gap_columns(need[0], need[1]) + loaded;
+    };
+
+    constexpr int kStates = 4;  // bit 0 flips the PMOS, bit 1 the NMOS
+    std::vector<std::array<size_t, kStates>> best(count);
+    std::vector<std::array<int, kStates>>    from(count);
+    for (size_t i = 0; i < count; ++i)
+        for (int state = 0; state < kStates; ++state) {
+            best[i][state] = 0;
+            from[i][state] = 0;
+            if (i == 0)
                 continue;
-            int chosen = -1, score = INT_MIN;
-            for (int previous = 0; previous < 2; ++previous) {
-                int value = best[i - 1][previous]
-                          + (ends(i - 1, previous).second == ends(i, flip).first ? 1 : 0);
-                if (value > score) {
-                    score  = value;
-                    chosen = previous;
+            size_t least = SIZE_MAX;
+            for (int previous = 0; previous < kStates; ++previous) {
+                size_t value = best[i - 1][previous] + columns_between(i, previous, state);
+                if (value < least) {
+                    least = value;
+                    from[i][state] = previous;
                 }
             }
-            best[i][flip] = score;
-            from[i][flip] = chosen;
+            best[i][state] = least;
         }
-    }
 
-    std::vector<Oriented> result(count);
-    int flip = 0;
+    std::array<std::vector<Oriented>, 2> result{std::vector<Oriented>(count), std::vector<Oriented>(count)};
+    if (count == 0)
+        return result;
+    int state = 0;
+    for (int candidate = 1; candidate < kStates; ++candidate)
+        if (best[count - 1][candidate] < best[count - 1][state])
+            state = candidate;
     for (size_t back = count; back-- > 0;) {
-        if (!slots[back])
-            continue;
-        bool last_of_run = back + 1 == count || !slots[back + 1];
-        if (last_of_run)
-            flip = best[back][1] > best[back][0] ? 1 : 0;
-        auto [left, right] = ends(back, flip);
-        result[back] = Oriented{slots[back], left, right};
-        if (back > 0 && slots[back - 1])
-            flip = from[back][flip];
+        for (int row = 0; row < 2; ++row)
+            result[row][back] = oriented(row, back, state);
+        state = from[back][state];
     }
     return result;
 }
@@ -220,10 +271,14 @@ class Router {
 public:
     Router(const Dimensions& d, const std::vector<Column>& columns, std::vector<Segment> segments,
            std::vector<Trunk> trunks, std::vector<Coord> tracks, std::vector<Coord> access_tracks,
-           const std::string& file)
+           const Sizing& sizing)
         : d_(d), columns_(columns), segments_(std::move(segments)), trunks_(std::move(trunks)),
-          tracks_(std::move(tracks)), access_tracks_(std::move(access_tracks)), file_(file)
+          tracks_(std::move(tracks)), access_tracks_(std::move(access_tracks)), file_(sizing.path)
     {
+        for (const auto& [first, second] : sizing.apart) {
+            apart_.insert({first, second});
+            apart_.insert({second, first});
+        }
     }
 
     void solve()
@@ -370,6 +425,31 @@ private:
             }
         }
 
+        // Side-by-side runs
+        for (size_t i = 0; i < built.size(); ++i)
+            for (size_t j = i + 1; j < built.size(); ++j) {
+                const Segment& a = built[i];
+                const Segment& b = built[j];
+                if (a.rail || b.rail || std::abs(a.column - b.column) != 1)
+                    continue;
+                cost += beside_cost(a.net, b.net, std::min(a.high, b.high) - std::max(a.low, b.low));
+            }
+        for (size_t i = 0; i < assigned; ++i) {
+            if (!trunks_[i].metal2)
+                continue;
+            for (size_t j = i + 1; j < assigned; ++j) {
+                if (!trunks_[j].metal2)
+                    continue;
+                Coord distance = std::abs(track_of_choice(i) - track_of_choice(j));
+                auto [a0, a1] = trunk_span(i);
+                auto [b0, b1] = trunk_span(j);
+                Coord run = std::min(a1, b1) - std::max(a0, b0);
+                if (distance > 0 && distance <= kNearTracks * d_.track_pitch)
+                    cost += beside_cost(trunks_[i].net, trunks_[j].net,
+                                        distance <= d_.track_pitch ? run : run / kNearShare);
+            }
+        }
+
         // Metal2 trunks sharing a track
         for (size_t i = 0; i < assigned; ++i) {
             if (!trunks_[i].metal2)
@@ -384,6 +464,14 @@ private:
             }
         }
         return cost;
+    }
+
+    // Coupling of a side-by-side run, weighted heavily for nets kept apart.
+    long long beside_cost(const std::string& first, const std::string& second, Coord run) const
+    {
+        if (run <= 0 || first == second)
+            return 0;
+        return run * (apart_.count({first, second}) ? kApartWeight : kBesideWeight);
     }
 
     std::pair<Coord, Coord> trunk_span(size_t trunk) const
@@ -426,10 +514,15 @@ private:
     std::vector<Coord>          tracks_;
     std::vector<Coord>          access_tracks_;
     std::string                 file_;
+    std::set<std::pair<std::string, std::string>> apart_;
     std::vector<int>            choice_, best_;
     long long                   best_cost_ = LLONG_MAX;
     long long                   visited_   = 0;
     static constexpr long long  kSearchLimit = 200000;
+    static constexpr long long  kBesideWeight = 1;    // per nm of run, against 1 per nm of Metal1
+    static constexpr long long  kApartWeight  = 50;
+    static constexpr Coord      kNearTracks   = 2;    // Metal2 runs this many tracks apart still count
+    static constexpr Coord      kNearShare    = 4;    // a run two tracks apart counts a quarter
 };
 
 }  // namespace
@@ -497,32 +590,26 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
 
     // rows to columns
     size_t slots = sizing.pmos_row.size();
-    std::vector<const Device*> row_slots[2];
+    std::array<std::vector<const Device*>, 2> row_slots;
     for (int r = 0; r < 2; ++r) {
         const auto& names = r == 0 ? sizing.pmos_row : sizing.nmos_row;
         for (const std::string& name : names)
             row_slots[r].push_back(name.empty() ? nullptr : &sizing.device(name));
     }
-    std::vector<Oriented> oriented[2] = {orient_row(row_slots[0]), orient_row(row_slots[1])};
+    auto drives_gate = [&](const std::string& net) {
+        return net != kSupply && net != kGround && use[net].gate > 0;
+    };
+    std::array<std::vector<Oriented>, 2> oriented = orient_rows(row_slots, needs_contact, drives_gate);
 
     std::vector<Column> columns;
     for (size_t gap = 0; gap <= slots; ++gap) {
-        enum class Need { None, Single, Triple };
         Need need[2];
         for (int r = 0; r < 2; ++r) {
             const Oriented* left  = gap > 0 && oriented[r][gap - 1].device ? &oriented[r][gap - 1] : nullptr;
             const Oriented* right = gap < slots && oriented[r][gap].device ? &oriented[r][gap] : nullptr;
-            if (!left && !right)
-                need[r] = Need::None;
-            else if (!left || !right)
-                need[r] = Need::Single;
-            else if (left->right == right->left)
-                need[r] = needs_contact(left->right) ? Need::Single : Need::None;
-            else
-                need[r] = Need::Triple;
+            need[r] = gap_need(left, right, needs_contact);
         }
-        size_t count = (need[0] == Need::Triple || need[1] == Need::Triple) ? 3
-                     : (need[0] == Need::Single || need[1] == Need::Single) ? 1 : 0;
+        size_t count = gap_columns(need[0], need[1]);
 
         for (size_t k = 0; k < count; ++k) {
             Column column;
@@ -720,7 +807,7 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         if (y >= 2 * t.track_pitch && y <= t.height - 2 * t.track_pitch)
             tracks.push_back(y);
     }
-    Router router(d, columns, segments, trunks, tracks, access, file);
+    Router router(d, columns, segments, trunks, tracks, access, sizing);
     router.solve();
     std::vector<Segment> routed = router.final_segments();
 
@@ -747,8 +834,14 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
             Coord x = columns[static_cast<size_t>(column)].x;
             low  = std::min(low, x);
             high = std::max(high, x);
-            if (trunk.metal2)
-                cell.add("Via1", centred(x, y, d.via, d.via));
+            if (!trunk.metal2)
+                continue;
+            Box cut = centred(x, y, d.via, d.via);
+            cell.add("Via1", cut);
+            if (sizing.is_port(trunk.net))
+                layout.via1_pins[trunk.net].push_back(cut);
+            else
+                layout.via1_obs.push_back(cut);
         }
         if (trunk.metal2) {
             Box box{low - via_end, y - trunk_half, high + via_end, y + trunk_half};

@@ -21,6 +21,8 @@ struct CellLayout {
     std::map<std::string, std::vector<Box>> metal2_pins;  // port net to Metal2 tracks
     std::vector<Box>                        metal1_obs;   // inner nets on Metal1
     std::vector<Box>                        metal2_obs;   // inner nets on Metal2
+    std::map<std::string, std::vector<Box>> via1_pins;    // port net to Via1 cuts
+    std::vector<Box>                        via1_obs;     // inner nets' Via1 cuts
 };
 
 CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules);

@@ -207,6 +207,30 @@ Sizing load_sizing(const std::string& path)
     for (const Device& device : sizing.devices)
         if (!placed.count(device.name))
             throw InputError(path, device.line, device.name, "device not placed");
+
+    // nets kept apart
+    if (const toml::node* node = placement->get("apart")) {
+        const toml::array* pairs = node->as_array();
+        if (!pairs)
+            throw InputError(path, line_of(*node), "apart", "expected a list of net pairs");
+        for (const toml::node& entry : *pairs) {
+            const toml::array* pair = entry.as_array();
+            long line = line_of(entry);
+            if (!pair || pair->size() != 2 || !(*pair)[0].is_string() || !(*pair)[1].is_string())
+                throw InputError(path, line, "apart", "expected a pair of net names");
+            std::string first  = *(*pair)[0].value<std::string>();
+            std::string second = *(*pair)[1].value<std::string>();
+            for (const std::string& net : {first, second}) {
+                if (net == kSupply || net == kGround)
+                    throw InputError(path, line, net, "a rail cannot be kept apart");
+                if (!used.count(net))
+                    throw InputError(path, line, net, "net that no device uses");
+            }
+            if (first == second)
+                throw InputError(path, line, first, "a net cannot be kept apart from itself");
+            sizing.apart.emplace_back(first, second);
+        }
+    }
     return sizing;
 }
 

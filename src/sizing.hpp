@@ -32,6 +32,7 @@ struct Sizing {
     std::vector<Device>      devices;
     std::vector<std::string> pmos_row;  // device names left to right, "" for none
     std::vector<std::string> nmos_row;
+    std::vector<std::pair<std::string, std::string>> apart;  // nets kept from running side by side
 
     std::vector<std::string> ports() const;  // inputs, outputs, VDD, VSS
     const Device& device(const std::string& name) const;

@@ -113,26 +113,31 @@ std::string lef_text(const Sizing& sizing, const CellLayout& layout)
         if (found != layout.pins.end())
             for (const Box& box : found->second)
                 out << "        " << rect(box) << "\n";
-        auto upper = layout.metal2_pins.find(port);
-        if (upper != layout.metal2_pins.end()) {
-            out << "      LAYER Metal2 ;\n";
-            for (const Box& box : upper->second)
+        for (const auto& [layer, shapes] : {std::pair{"Metal2", &layout.metal2_pins},
+                                             std::pair{"Via1", &layout.via1_pins}}) {
+            auto found_shapes = shapes->find(port);
+            if (found_shapes == shapes->end())
+                continue;
+            out << "      LAYER " << layer << " ;\n";
+            for (const Box& box : found_shapes->second)
                 out << "        " << rect(box) << "\n";
         }
         out << "    END\n"
             << "  END " << port << "\n";
     }
 
-    if (!layout.metal1_obs.empty() || !layout.metal2_obs.empty()) {
+    const std::pair<const char*, const std::vector<Box>*> blocked[] = {
+        {"Metal1", &layout.metal1_obs}, {"Via1", &layout.via1_obs}, {"Metal2", &layout.metal2_obs}};
+    bool any = false;
+    for (const auto& [layer, shapes] : blocked)
+        any = any || !shapes->empty();
+    if (any) {
         out << "  OBS\n";
-        if (!layout.metal1_obs.empty()) {
-            out << "    LAYER Metal1 ;\n";
-            for (const Box& box : layout.metal1_obs)
-                out << "      " << rect(box) << "\n";
-        }
-        if (!layout.metal2_obs.empty()) {
-            out << "    LAYER Metal2 ;\n";
-            for (const Box& box : layout.metal2_obs)
+        for (const auto& [layer, shapes] : blocked) {
+            if (shapes->empty())
+                continue;
+            out << "    LAYER " << layer << " ;\n";
+            for (const Box& box : *shapes)
                 out << "      " << rect(box) << "\n";
         }
         out << "  END\n";
