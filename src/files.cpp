@@ -3,11 +3,34 @@
 // ============================================================================
 #include "files.hpp"
 
+#include <cerrno>
+#include <cstring>
 #include <filesystem>
-#include <fstream>
 #include <stdexcept>
 
+#include <fcntl.h>
+#include <stdlib.h>
+#include <sys/stat.h>
+#include <unistd.h>
+
 namespace edtree {
+
+namespace {
+
+std::string failure(const std::string& path, const char* step, int error)
+{
+    return path + ": " + step + ": " + std::strerror(error);
+}
+
+// mkstemps creates the file 0600; outputs get the usual 0666 less umask.
+mode_t output_mode()
+{
+    mode_t mask = ::umask(0);
+    ::umask(mask);
+    return 0666 & ~mask;
+}
+
+}  // namespace
 
 void write_atomic(const std::string& path, const std::string& text)
 {
@@ -15,16 +38,45 @@ void write_atomic(const std::string& path, const std::string& text)
     fs::path target(path);
     if (target.has_parent_path())
         fs::create_directories(target.parent_path());
-    std::string partial = path + ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary);
-        if (!out)
-            throw std::runtime_error(path + ": cannot write");
-        out.write(text.data(), static_cast<std::streamsize>(text.size()));
-        if (!out)
-            throw std::runtime_error(path + ": write failed");
+
+    // Each run gets its own temporary file beside the target, created
+    // exclusively, so concurrent writers of one output never share it.
+    std::string temporary = path + ".XXXXXX" + kPartialSuffix;
+    int descriptor = ::mkstemps(temporary.data(), static_cast<int>(std::strlen(kPartialSuffix)));
+    if (descriptor < 0)
+        throw std::runtime_error(failure(path, "cannot create a temporary file", errno));
+
+    auto give_up = [&](const char* step, int error) {
+        ::close(descriptor);
+        ::unlink(temporary.c_str());
+        throw std::runtime_error(failure(path, step, error));
+    };
+
+    const char* data = text.data();
+    size_t      left = text.size();
+    while (left > 0) {
+        ssize_t written = ::write(descriptor, data, left);
+        if (written < 0 && errno == EINTR)
+            continue;
+        if (written <= 0)
+            give_up("write failed", written < 0 ? errno : EIO);
+        data += written;
+        left -= static_cast<size_t>(written);
     }
-    fs::rename(partial, target);
+    if (::fchmod(descriptor, output_mode()) != 0)
+        give_up("cannot set the mode", errno);
+    if (::fsync(descriptor) != 0)
+        give_up("cannot flush", errno);
+    if (::close(descriptor) != 0) {
+        int error = errno;
+        ::unlink(temporary.c_str());
+        throw std::runtime_error(failure(path, "cannot close", error));
+    }
+    if (::rename(temporary.c_str(), path.c_str()) != 0) {
+        int error = errno;
+        ::unlink(temporary.c_str());
+        throw std::runtime_error(failure(path, "cannot rename into place", error));
+    }
 }
 
 }  // namespace edtree

@@ -7,6 +7,9 @@
 
 namespace edtree {
 
+// Ending of the temporary files beside an output while it is written.
+constexpr const char* kPartialSuffix = ".partial";
+
 // Writes through a temporary file, so a failed run leaves the old output.
 void write_atomic(const std::string& path, const std::string& text);
 
