@@ -42,7 +42,8 @@ views: $(GDS) $(CDL) $(LEF)
 $(BUILD)/gds/%.gds: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 	$(EDTREE) gds --out $(BUILD)/gds $*
 
-$(BUILD)/cdl/%.cdl: sizing/%.toml $(EDTREE)
+# The CDL is written only after the cell is drawn, so it needs the rule table.
+$(BUILD)/cdl/%.cdl: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 	$(EDTREE) cdl --out $(BUILD)/cdl $*
 
 $(BUILD)/lef/%.lef: sizing/%.toml rules/sg13g2.rules $(EDTREE)

@@ -33,10 +33,15 @@ const char* kUsage =
     "  rules       write the rule table from the kit's DRC values\n"
     "  rulecases   draw one past-limit and one at-limit window per rule\n"
     "  gds         write build/gds/CELL.gds\n"
-    "  cdl         write views/cdl/CELL.cdl from the sizing file\n"
+    "  cdl         write views/cdl/CELL.cdl\n"
     "  lef         write views/lef/CELL.lef\n"
     "  shapes      print the drawn shapes of each cell, for tests\n"
     "  template    print the row template\n"
+    "\n"
+    "gds, cdl, lef and shapes draw every cell with the rule table before they\n"
+    "write, so they accept and refuse the same sizing files. A CELL name holds\n"
+    "only letters, digits and underscores; without CELL every sizing file in\n"
+    "the sizing folder is used.\n"
     "\n"
     "options:\n"
     "  --rules FILE    rule table (default rules/sg13g2.rules)\n"
@@ -76,6 +81,8 @@ Options parse(int argc, char** argv)
             options.out = value();
         else if (!arg.empty() && arg[0] == '-')
             throw std::invalid_argument("unknown option " + arg);
+        else if (!is_cell_name(arg))
+            throw std::invalid_argument("\"" + arg + "\" " + kCellNameRule);
         else
             options.cells.push_back(arg);
     }
@@ -128,13 +135,13 @@ int run_cells(const Options& options)
             Sizing sizing = load_sizing((fs::path(options.sizing) / (name + ".toml")).string());
             if (sizing.cell != name)
                 throw InputError(sizing.path, 0, "cell", "names " + sizing.cell + ", not " + name);
+
+            // The CDL is written only for a cell that can be drawn.
+            CellLayout layout = draw_cell(sizing, rules);
             if (options.command == "cdl") {
                 std::string folder = options.out.empty() ? "views/cdl" : options.out;
                 write_atomic(folder + "/" + name + ".cdl", cdl_text(sizing));
-                continue;
-            }
-            CellLayout layout = draw_cell(sizing, rules);
-            if (options.command == "shapes") {
+            } else if (options.command == "shapes") {
                 print_shapes(layout.cell, layers);
             } else if (options.command == "gds") {
                 std::string folder = options.out.empty() ? "build/gds" : options.out;

@@ -87,6 +87,19 @@ bool Sizing::is_port(const std::string& net) const
     return std::find(all.begin(), all.end(), net) != all.end();
 }
 
+bool is_cell_name(const std::string& name)
+{
+    if (name.empty())
+        return false;
+    for (char c : name) {
+        bool letter = (c >= 'A' && c <= 'Z') || (c >= 'a' && c <= 'z');
+        bool digit  = c >= '0' && c <= '9';
+        if (!letter && !digit && c != '_')
+            return false;
+    }
+    return true;
+}
+
 // ----------------------------------------------------------------------------
 // Reader
 // ----------------------------------------------------------------------------
@@ -111,6 +124,8 @@ Sizing load_sizing(const std::string& path)
     auto cell = table["cell"].value<std::string>();
     if (!cell || cell->empty())
         throw InputError(path, 0, "cell", "key missing or not a name");
+    if (!is_cell_name(*cell))
+        throw InputError(path, line_of(*table.get("cell")), "cell", "\"" + *cell + "\" " + kCellNameRule);
     sizing.cell  = *cell;
     sizing.about = table["about"].value_or(std::string());
     sizing.inputs  = string_list(path, table, "inputs", false);

@@ -41,6 +41,11 @@ struct Sizing {
 constexpr const char* kSupply = "VDD";
 constexpr const char* kGround = "VSS";
 
+// Cell names become file names and CDL and LEF names, so they are kept to
+// letters, digits and underscores.
+bool is_cell_name(const std::string& name);
+constexpr const char* kCellNameRule = "is not a cell name; use letters, digits and underscores only";
+
 Sizing load_sizing(const std::string& path);
 
 }  // namespace edtree

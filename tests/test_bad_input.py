@@ -8,6 +8,7 @@ from decimal import Decimal
 import pytest
 
 CELL       = "edtree_sel_1"
+COMMANDS   = ("cdl", "gds", "lef")
 KIT_LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
@@ -15,32 +16,52 @@ KIT_LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 # Runs
 # ----------------------------------------------------------------------------
 
-def draw(run_edtree, workspace, out, *options):
-    return run_edtree("gds", "--sizing", workspace / "sizing",
+def draw(run_edtree, workspace, command, out, *options, cell=CELL):
+    return run_edtree(command, "--sizing", workspace / "sizing",
                       "--rules", workspace / "rules" / "sg13g2.rules",
-                      "--out", out, *options, CELL)
+                      "--out", out, *options, cell)
+
+
+def contents(folder):
+    return {path.name: path.read_bytes() for path in folder.iterdir()}
 
 
 @pytest.fixture
 def earlier(run_edtree, workspace):
-    """Output of a good run, made before the input is broken."""
-    result = draw(run_edtree, workspace, workspace / "out")
-    assert result.returncode == 0, result.stderr
-    return workspace / "out" / f"{CELL}.gds"
+    """Folder of the outputs of good runs, made before the input is broken."""
+    out = workspace / "out"
+    for command in COMMANDS:
+        result = draw(run_edtree, workspace, command, out)
+        assert result.returncode == 0, result.stderr
+    assert sorted(contents(out)) == sorted(f"{CELL}.{command}" for command in COMMANDS)
+    return out
 
 
-def check_refused(run_edtree, workspace, earlier, words, *options):
-    before = earlier.read_bytes()
-    fresh = workspace / "fresh"
-    for out in (earlier.parent, fresh):
-        result = draw(run_edtree, workspace, out, *options)
-        assert result.returncode != 0, f"accepted, writing into {out}"
-        for word in words:
-            assert word in result.stderr, f"{word!r} missing from: {result.stderr}"
+def check_refused(run_edtree, workspace, earlier, words, *options, commands=COMMANDS):
+    """Every command refuses with one message naming words and writes nothing."""
+    before = contents(earlier)
+    messages = {}
+    for command in commands:
+        fresh = workspace / "fresh" / command
+        for out in (earlier, fresh):
+            result = draw(run_edtree, workspace, command, out, *options)
+            assert result.returncode != 0, f"{command} accepted, writing into {out}"
+            for word in words:
+                assert word in result.stderr, f"{command}: {word!r} missing from: {result.stderr}"
+            messages.setdefault(command, result.stderr)
+        assert not fresh.exists() or not any(fresh.iterdir()), f"a refused {command} run wrote output"
 
-    assert earlier.read_bytes() == before, "the earlier output was changed"
-    assert [path.name for path in earlier.parent.iterdir()] == [earlier.name]
-    assert not fresh.exists() or not any(fresh.iterdir()), "a refused run wrote output"
+    assert contents(earlier) == before, "the earlier output was changed"
+    assert len(set(messages.values())) == 1, f"the commands differ: {messages}"
+    return next(iter(messages.values()))
+
+
+def check_accepted(run_edtree, workspace, cell=CELL):
+    out = workspace / "accepted"
+    for command in COMMANDS:
+        result = draw(run_edtree, workspace, command, out, cell=cell)
+        assert result.returncode == 0, f"{command}: {result.stderr}"
+        assert (out / f"{cell}.{command}").is_file()
 
 
 # ----------------------------------------------------------------------------
@@ -99,7 +120,9 @@ def test_unknown_layer(run_edtree, workspace, earlier, pdk_root):
     kept = without_block(lines, "<name>Metal2.drawing</name>", "<properties>", "</properties>")
     assert not any("<name>Metal2.drawing<" in line for line in kept)
     layers.write_text("".join(kept))
-    check_refused(run_edtree, workspace, earlier, [str(layers), "Metal2"], "--layers", layers)
+    # Only the GDS writer reads the layer properties.
+    check_refused(run_edtree, workspace, earlier, [str(layers), "Metal2"], "--layers", layers,
+                  commands=("gds",))
 
 
 def test_port_that_no_device_uses(run_edtree, workspace, earlier):
@@ -130,6 +153,53 @@ def test_off_grid_width(run_edtree, workspace, earlier):
 
 
 # ----------------------------------------------------------------------------
+# Cell names
+# ----------------------------------------------------------------------------
+
+BAD_NAMES = ["../x", "edtree sel_1", "edtree.sel_1"]
+
+
+def with_cell_name(sizing, name):
+    """Sets the cell key and returns its line number."""
+    return edit(sizing, r'^cell\s*=.*$', f'cell    = "{name}"')
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_cell_name_on_the_command_line_is_refused(run_edtree, workspace, earlier, name):
+    # A sizing file where the name leads, naming itself, so only the name check refuses.
+    reached = workspace / "sizing" / f"{name}.toml"
+    reached.write_text(sizing_file(workspace).read_text())
+    with_cell_name(reached, name)
+    before = contents(earlier)
+    names = workspace / "names"
+    for command in COMMANDS:
+        result = draw(run_edtree, workspace, command, names / "out", cell=name)
+        assert result.returncode != 0, f"{command} accepted {name!r}"
+        assert f'"{name}" is not a cell name' in result.stderr, result.stderr
+    assert not names.exists(), f"refused runs wrote {sorted(names.rglob('*'))}"
+    assert contents(earlier) == before
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_cell_name_in_the_sizing_file_is_refused(run_edtree, workspace, earlier, name):
+    sizing = sizing_file(workspace)
+    line = with_cell_name(sizing, name)
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{line}: cell: ", f'"{name}" is not a cell name'])
+
+
+def test_cell_name_of_letters_digits_and_underscores_is_drawn(run_edtree, workspace):
+    name = "edtree_sel_2x_09"
+    renamed = workspace / "sizing" / f"{name}.toml"
+    renamed.write_text(sizing_file(workspace).read_text())
+    with_cell_name(renamed, name)
+    check_accepted(run_edtree, workspace, cell=name)
+    out = workspace / "accepted"
+    assert f".SUBCKT {name} " in (out / f"{name}.cdl").read_text()
+    assert f"MACRO {name}\n" in (out / f"{name}.lef").read_text()
+
+
+# ----------------------------------------------------------------------------
 # Check that must fail
 # ----------------------------------------------------------------------------
 
@@ -140,9 +210,7 @@ def test_good_input_is_not_taken_for_refused(run_edtree, workspace, earlier):
 
 def test_on_grid_width_next_to_the_limit_is_drawn(run_edtree, workspace, earlier):
     widen_first_device(sizing_file(workspace), "0.005")
-    result = draw(run_edtree, workspace, workspace / "fresh")
-    assert result.returncode == 0, result.stderr
-    assert (workspace / "fresh" / f"{CELL}.gds").is_file()
+    check_accepted(run_edtree, workspace)
 
 
 def test_placement_that_columns_cannot_route(run_edtree, tmp_path, root):
@@ -152,9 +220,10 @@ def test_placement_that_columns_cannot_route(run_edtree, tmp_path, root):
     sizing = tmp_path / "sizing"
     sizing.mkdir()
     (sizing / case.name).write_text(case.read_text())
-    out = tmp_path / "out"
-    result = run_edtree("gds", "--sizing", sizing, "--out", out, "test_tsel_1")
-    assert result.returncode != 0
-    assert str(sizing / case.name) in result.stderr
-    assert "placement" in result.stderr and "no routing fits" in result.stderr
-    assert not out.exists() or not any(out.iterdir())
+    for command in COMMANDS:
+        out = tmp_path / command
+        result = run_edtree(command, "--sizing", sizing, "--out", out, "test_tsel_1")
+        assert result.returncode != 0, f"{command} accepted"
+        assert str(sizing / case.name) in result.stderr
+        assert "placement" in result.stderr and "no routing fits" in result.stderr
+        assert not out.exists() or not any(out.iterdir())

@@ -142,4 +142,22 @@ BOOST_AUTO_TEST_CASE(off_grid_width_is_refused)
     check_refused(changed("0.74, 0.13", "0.741, 0.13"), 6, "MN0");
 }
 
+BOOST_AUTO_TEST_CASE(cell_names_hold_letters_digits_and_underscores)
+{
+    BOOST_TEST(is_cell_name("edtree_sel_1"));
+    BOOST_TEST(is_cell_name("SEL_2x_09"));
+    for (const char* name : {"", "../x", "a/b", "a b", "a.b", "a-b", "a\tb", "sel\xc3\xa9"})
+        BOOST_TEST(!is_cell_name(name), "accepted \"" << name << "\"");
+}
+
+BOOST_AUTO_TEST_CASE(cell_name_with_a_space_is_refused)
+{
+    check_refused(changed("cell    = \"test_inv_1\"", "cell    = \"test inv_1\""), 1, "cell");
+}
+
+BOOST_AUTO_TEST_CASE(cell_name_with_a_path_is_refused)
+{
+    check_refused(changed("cell    = \"test_inv_1\"", "cell    = \"../test_inv_1\""), 1, "cell");
+}
+
 BOOST_AUTO_TEST_SUITE_END()

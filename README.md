@@ -4,6 +4,8 @@ edtree is a library of pseudo-differential row cells for IHP SG13G2. Its cells b
 
 Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet, of which GDS, CDL and LEF exist so far. The specification and the design review table are in doc/.
 
+The commands `edtree gds`, `edtree cdl` and `edtree lef` each draw the cell from its sizing file and the rule table rules/sg13g2.rules before anything is written, so the three views accept and refuse the same sizing files. A refused cell leaves every earlier output untouched. Cell names hold only letters, digits and underscores.
+
 ## Commands
 
 Two commands are used from the repository root.
