@@ -4,16 +4,30 @@
 #include "geometry.hpp"
 
 #include <cmath>
+#include <cstdio>
+#include <limits>
 #include <stdexcept>
 
 namespace edtree {
 
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
 Coord to_dbu(double micrometres, const std::string& what)
 {
+    if (!std::isfinite(micrometres))
+        throw std::invalid_argument(what + ": " + number_text(micrometres) + " is not a finite number");
     double nanometres = micrometres * 1000.0;
-    long   rounded    = std::lround(nanometres);
+    if (std::fabs(nanometres) > std::numeric_limits<Coord>::max())
+        throw std::invalid_argument(what + ": " + number_text(micrometres)
+                                    + " um is too large for a coordinate in nm");
+    long rounded = std::lround(nanometres);
     if (std::fabs(nanometres - rounded) > 1e-6 || rounded % kGrid != 0)
-        throw std::invalid_argument(what + ": " + std::to_string(micrometres)
+        throw std::invalid_argument(what + ": " + number_text(micrometres)
                                     + " um is off the 5 nm grid");
     return static_cast<Coord>(rounded);
 }
@@ -21,6 +35,11 @@ Coord to_dbu(double micrometres, const std::string& what)
 double to_um(Coord dbu)
 {
     return dbu / 1000.0;
+}
+
+std::string um_text(Coord dbu)
+{
+    return number_text(to_um(dbu));
 }
 
 Box centred(Coord x, Coord y, Coord width, Coord height)

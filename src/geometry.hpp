@@ -20,9 +20,14 @@ using Rectangle    = gtl::rectangle_data<Coord>;
 
 constexpr Coord kGrid = 5;
 
-// Micrometres to database units, refusing values off the 5 nm grid.
+// Micrometres to database units, refusing values off the 5 nm grid and
+// values that are not finite or do not fit a Coord.
 Coord to_dbu(double micrometres, const std::string& what);
 double to_um(Coord dbu);
+
+// Shortest text of a number, and of a length in um (0.145, 1000).
+std::string number_text(double value);
+std::string um_text(Coord dbu);
 
 struct Box {
     Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;

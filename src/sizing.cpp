@@ -8,6 +8,7 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <map>
 #include <set>
@@ -49,16 +50,30 @@ std::string text_field(const std::string& path, const toml::array& row, size_t i
     return *value;
 }
 
+// A row is 3.78 um high and a tapless cell 36 um wide, so no size comes
+// near this bound; it keeps every sum of sizes far inside a Coord.
+constexpr double kLargestSize = 1000.0;  // um
+
 Coord size_field(const std::string& path, const toml::array& row, size_t index,
                  const std::string& device, const char* what)
 {
+    long line  = line_of(row[index]);
     auto value = row[index].value<double>();
-    if (!value || *value <= 0)
-        throw InputError(path, line_of(row[index]), device, std::string(what) + " must be a positive number in um");
+    if (!value)
+        throw InputError(path, line, device, std::string(what) + " must be a positive number in um");
+    if (!std::isfinite(*value))
+        throw InputError(path, line, device, std::string(what) + " " + number_text(*value)
+                                             + " is not a finite number");
+    if (*value <= 0)
+        throw InputError(path, line, device, std::string(what) + " must be a positive number in um");
+    if (*value > kLargestSize)
+        throw InputError(path, line, device, std::string(what) + " " + number_text(*value)
+                                             + " um is beyond the " + number_text(kLargestSize)
+                                             + " um that any size may reach");
     try {
         return to_dbu(*value, device + " " + what);
     } catch (const std::invalid_argument& error) {
-        throw InputError(path, line_of(row[index]), device, error.what());
+        throw InputError(path, line, device, error.what());
     }
 }
 
@@ -193,6 +208,21 @@ Sizing load_sizing(const std::string& path)
     for (const std::string& port : sizing.ports())
         if (!used.count(port))
             throw InputError(path, port_line(port), port, "net that no device uses");
+
+    // nets of one terminal, mostly misspelt names
+    std::map<std::string, int> terminals;
+    for (const Device& device : sizing.devices)
+        for (const std::string* net : {&device.drain, &device.gate, &device.source})
+            ++terminals[*net];
+    for (const Device& device : sizing.devices) {
+        const std::pair<const char*, const std::string*> uses[] = {
+            {"drain", &device.drain}, {"gate", &device.gate}, {"source", &device.source}};
+        for (const auto& [terminal, net] : uses)
+            if (terminals[*net] < 2 && !sizing.is_port(*net))
+                throw InputError(path, device.line, device.name,
+                                 "net " + *net + " reaches only the " + terminal + " of "
+                                 + device.name + "; no other terminal or port uses it");
+    }
 
     // placement
     const toml::table* placement = table["placement"].as_table();

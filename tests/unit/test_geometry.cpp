@@ -5,7 +5,9 @@
 
 #include "geometry.hpp"
 
+#include <limits>
 #include <stdexcept>
+#include <string>
 
 using namespace edtree;
 
@@ -37,6 +39,38 @@ BOOST_AUTO_TEST_CASE(to_dbu_names_the_value_it_refuses)
         BOOST_FAIL("0.552 um was accepted");
     } catch (const std::invalid_argument& error) {
         BOOST_TEST(std::string(error.what()).find("MN1 w") != std::string::npos);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(to_dbu_refuses_values_that_are_not_finite)
+{
+    for (double value : {std::numeric_limits<double>::infinity(), -std::numeric_limits<double>::infinity(),
+                         std::numeric_limits<double>::quiet_NaN()}) {
+        try {
+            to_dbu(value, "MN0 w");
+            BOOST_ERROR(value << " was accepted");
+        } catch (const std::invalid_argument& error) {
+            BOOST_TEST(std::string(error.what()).find("is not a finite number") != std::string::npos);
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(to_dbu_takes_the_largest_coordinate_on_the_grid)
+{
+    BOOST_TEST(to_dbu(2147483.645, "w") == 2147483645);
+    BOOST_TEST(to_dbu(-2147483.645, "w") == -2147483645);
+}
+
+BOOST_AUTO_TEST_CASE(to_dbu_refuses_values_past_the_largest_coordinate)
+{
+    for (double value : {2147483.65, -2147483.65, 1e300, std::numeric_limits<double>::max()}) {
+        try {
+            to_dbu(value, "MN0 w");
+            BOOST_ERROR(value << " was accepted");
+        } catch (const std::invalid_argument& error) {
+            BOOST_TEST(std::string(error.what()).find("too large for a coordinate") != std::string::npos,
+                       error.what());
+        }
     }
 }
 

@@ -11,6 +11,7 @@
 #include <filesystem>
 #include <fstream>
 #include <string>
+#include <vector>
 
 using namespace edtree;
 namespace fs = std::filesystem;
@@ -53,7 +54,8 @@ bool has(const std::string& text, const std::string& part)
 }
 
 // Loads text that must be refused and checks where the error points.
-void check_refused(const std::string& text, long line, const std::string& item)
+void check_refused(const std::string& text, long line, const std::string& item,
+                   const std::vector<std::string>& words = {})
 {
     SizingFile file(text);
     try {
@@ -65,7 +67,33 @@ void check_refused(const std::string& text, long line, const std::string& item)
         BOOST_TEST(error.line() == line);
         BOOST_TEST(error.item() == item);
         BOOST_TEST(has(error.what(), where));
+        for (const std::string& word : words)
+            BOOST_TEST(has(error.what(), word), "'" << word << "' missing from: " << error.what());
     }
+}
+
+// Two NMOS in series between Y and VSS through the inner net N1.
+const std::string kStack =
+    "cell    = \"test_inv_1\"\n"
+    "inputs  = [\"A\", \"B\"]\n"
+    "outputs = [\"Y\"]\n"
+    "devices = [\n"
+    "  [\"MP0\", \"sg13_lv_pmos\", 1.12, 0.13, 1, \"Y\",  \"A\", \"VDD\", \"VDD\"],\n"
+    "  [\"MP1\", \"sg13_lv_pmos\", 1.12, 0.13, 1, \"Y\",  \"B\", \"VDD\", \"VDD\"],\n"
+    "  [\"MN0\", \"sg13_lv_nmos\", 0.74, 0.13, 1, \"Y\",  \"A\", \"N1\",  \"VSS\"],\n"
+    "  [\"MN1\", \"sg13_lv_nmos\", 0.74, 0.13, 1, \"N1\", \"B\", \"VSS\", \"VSS\"],\n"
+    "]\n"
+    "[placement]\n"
+    "pmos = [\"MP0\", \"MP1\"]\n"
+    "nmos = [\"MN0\", \"MN1\"]\n";
+
+std::string stack_with(const std::string& from, const std::string& to)
+{
+    std::string text = kStack;
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::logic_error("sample lacks " + from);
+    return text.replace(at, from.size(), to);
 }
 
 }  // namespace
@@ -141,6 +169,81 @@ BOOST_AUTO_TEST_CASE(off_grid_width_is_refused)
 {
     check_refused(changed("0.74, 0.13", "0.741, 0.13"), 6, "MN0");
 }
+
+// ----------------------------------------------------------------------------
+// Sizes
+// ----------------------------------------------------------------------------
+
+BOOST_AUTO_TEST_CASE(sizes_that_are_not_finite_are_refused)
+{
+    for (const char* value : {"inf", "+inf", "-inf", "nan", "+nan", "-nan"}) {
+        std::string shown = value[0] == '+' ? value + 1 : value;
+        check_refused(changed("0.74, 0.13", std::string(value) + ", 0.13"), 6, "MN0",
+                      {"w ", " is not a finite number"});
+        check_refused(changed("0.74, 0.13", "0.74, " + std::string(value)), 6, "MN0",
+                      {"l ", " is not a finite number"});
+    }
+}
+
+BOOST_AUTO_TEST_CASE(sizes_beyond_the_largest_are_refused)
+{
+    for (const char* value : {"1000.005", "1e300", "1.7976931348623157e308", "10000000000000"}) {
+        check_refused(changed("0.74, 0.13", std::string(value) + ", 0.13"), 6, "MN0",
+                      {"w ", " um is beyond the 1000 um that any size may reach"});
+        check_refused(changed("0.74, 0.13", "0.74, " + std::string(value)), 6, "MN0",
+                      {"l ", " um is beyond the 1000 um"});
+    }
+}
+
+BOOST_AUTO_TEST_CASE(sizes_at_the_largest_load)
+{
+    for (const char* value : {"1000", "1000.0", "1e3"}) {
+        SizingFile file(changed("0.74, 0.13", std::string(value) + ", " + value));
+        Sizing sizing = load_sizing(file.path.string());
+        BOOST_TEST(sizing.device("MN0").width == 1000000);
+        BOOST_TEST(sizing.device("MN0").length == 1000000);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(off_grid_size_below_the_largest_names_the_grid)
+{
+    check_refused(changed("0.74, 0.13", "999.999, 0.13"), 6, "MN0", {"999.999 um is off the 5 nm grid"});
+}
+
+// ----------------------------------------------------------------------------
+// Nets
+// ----------------------------------------------------------------------------
+
+BOOST_AUTO_TEST_CASE(inner_net_of_two_terminals_loads)
+{
+    SizingFile file(kStack);
+    BOOST_TEST(load_sizing(file.path.string()).device("MN1").drain == "N1");
+}
+
+BOOST_AUTO_TEST_CASE(misspelt_gate_net_is_refused)
+{
+    check_refused(changed("\"Y\", \"A\", \"VSS\"", "\"Y\", \"Ax\", \"VSS\""), 6, "MN0",
+                  {"net Ax reaches only the gate of MN0"});
+}
+
+BOOST_AUTO_TEST_CASE(misspelt_diffusion_net_names_the_first_device)
+{
+    // N1 of MN0 and N1x of MN1 are both left alone; MN0 comes first.
+    check_refused(stack_with("[\"MN1\", \"sg13_lv_nmos\", 0.74, 0.13, 1, \"N1\"",
+                             "[\"MN1\", \"sg13_lv_nmos\", 0.74, 0.13, 1, \"N1x\""),
+                  7, "MN0", {"net N1 reaches only the source of MN0"});
+}
+
+BOOST_AUTO_TEST_CASE(net_on_drain_and_source_of_one_device_loads)
+{
+    // Both ends of MN1 on N1 count as two terminals, as in the drawing.
+    SizingFile file(stack_with("\"N1\", \"B\", \"VSS\", \"VSS\"", "\"N1\", \"B\", \"N1\", \"VSS\""));
+    BOOST_TEST(load_sizing(file.path.string()).device("MN1").source == "N1");
+}
+
+// ----------------------------------------------------------------------------
+// Cell names
+// ----------------------------------------------------------------------------
 
 BOOST_AUTO_TEST_CASE(cell_names_hold_letters_digits_and_underscores)
 {
