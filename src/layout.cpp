@@ -445,30 +445,91 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
     const std::string& file = sizing.path;
 
     // device sizes against the row
-    Coord n_width = 0, p_width = 0;
+    Coord gate_least   = rules.dbu("Gat.a");
+    Coord active_least = rules.dbu("Act.a");
+
+    // Gate columns are one site apart, so a long gate closes the spaces that
+    // dimensions() confirms for Gat.a; the tightest of them bounds l.
+    const std::vector<std::pair<const char*, Coord>> gate_limits = {
+        {"Act.c", d.pitch - rules.dbu("Act.c")},
+        {"Gat.b", d.pitch - rules.dbu("Gat.b")},
+        {"Cnt.f", 2 * (d.pitch - d.contact / 2 - rules.dbu("Cnt.f"))},
+    };
+    auto gate_most = *std::min_element(gate_limits.begin(), gate_limits.end(),
+                                       [](const auto& a, const auto& b) { return a.second < b.second; });
+
+    const Device* widest_n = nullptr;
+    const Device* widest_p = nullptr;
     for (const Device& device : sizing.devices) {
-        if (device.length < rules.dbu("Gat.a"))
-            throw InputError(file, device.line, device.name, "l is below Gat.a");
-        if (device.width < rules.dbu("Act.a"))
-            throw InputError(file, device.line, device.name, "w is below Act.a");
-        Coord& widest = device.polarity == Polarity::P ? p_width : n_width;
-        widest = std::max(widest, device.width);
+        if (device.length < gate_least)
+            throw InputError(file, device.line, device.name,
+                             "l " + um_text(device.length) + " um is below Gat.a ("
+                             + um_text(gate_least) + " um)");
+        if (device.length % (2 * kGrid) != 0)
+            throw InputError(file, device.line, device.name,
+                             "l " + um_text(device.length) + " um is not a multiple of "
+                             + um_text(2 * kGrid) + " um, so the gate cannot be centred on its column");
+        if (device.length > gate_most.second)
+            throw InputError(file, device.line, device.name,
+                             "l " + um_text(device.length) + " um is above the "
+                             + um_text(gate_most.second) + " um that " + gate_most.first
+                             + " allows between gate columns one site apart");
+        if (device.width < active_least)
+            throw InputError(file, device.line, device.name,
+                             "w " + um_text(device.width) + " um is below Act.a ("
+                             + um_text(active_least) + " um)");
+        const Device*& widest = device.polarity == Polarity::P ? widest_p : widest_n;
+        if (!widest || device.width > widest->width)
+            widest = &device;
     }
+    Coord n_width = widest_n ? widest_n->width : 0;
+    Coord p_width = widest_p ? widest_p->width : 0;
+
+    // Each row names its widest device, the first in the file where widths tie.
+    auto too_wide = [&](const Device* widest, const std::string& message) {
+        if (!widest)
+            return InputError(file, 0, "devices", message);
+        return InputError(file, widest->line, widest->name,
+                          "w " + um_text(widest->width) + " um, the widest in its row, " + message);
+    };
     Coord contact_height = d.contact + 2 * d.active_cover;
     Coord n_top    = d.n_bottom + std::max(n_width, contact_height);
     Coord p_bottom = d.p_top - std::max(p_width, contact_height);
     if (n_top > d.n_top_limit)
-        throw InputError(file, 0, "devices", "NMOS width does not fit the row (NW.d, pSD.j)");
+        throw too_wide(widest_n, "does not fit the NMOS row; NW.d and pSD.j allow "
+                                 + um_text(d.n_top_limit - d.n_bottom) + " um");
     if (p_bottom < d.p_bottom_limit)
-        throw InputError(file, 0, "devices", "PMOS width does not fit the row (NW.c, pSD.i)");
+        throw too_wide(widest_p, "does not fit the PMOS row; NW.c and pSD.i allow "
+                                 + um_text(d.p_top - d.p_bottom_limit) + " um");
 
     // gate contact rows
     Coord n_pad = n_top + d.poly_contact_to_active + d.contact / 2;
     Coord p_pad = p_bottom - d.poly_contact_to_active - d.contact / 2;
     Coord shared_pad = snap_down((n_pad + p_pad) / 2);
     Coord pad_poly_half = d.contact / 2 + d.poly_cover;
-    if ((p_pad - pad_poly_half) - (n_pad + pad_poly_half) < rules.dbu("Gat.b"))
-        throw InputError(file, 0, "devices", "NMOS and PMOS widths leave no room for gate contacts");
+    Coord pad_room = (p_pad - pad_poly_half) - (n_pad + pad_poly_half);
+    if (pad_room < rules.dbu("Gat.b")) {
+        std::string partner = widest_n && widest_p
+                            ? " with w " + um_text(p_width) + " um of " + widest_p->name
+                              + " (line " + std::to_string(widest_p->line) + ")"
+                            : "";
+        throw too_wide(widest_n ? widest_n : widest_p,
+                       "leaves no room for gate contacts" + partner + " (Gat.b, Cnt.e); "
+                       + um_text(rules.dbu("Gat.b") - pad_room) + " um too wide together");
+    }
+
+    // devices sharing a gate column
+    for (size_t slot = 0; slot < sizing.pmos_row.size() && slot < sizing.nmos_row.size(); ++slot) {
+        if (sizing.pmos_row[slot].empty() || sizing.nmos_row[slot].empty())
+            continue;
+        const Device& p = sizing.device(sizing.pmos_row[slot]);
+        const Device& n = sizing.device(sizing.nmos_row[slot]);
+        if (p.length != n.length)
+            throw InputError(file, p.line, p.name,
+                             "l " + um_text(p.length) + " um differs from l " + um_text(n.length)
+                             + " um of " + n.name + " (line " + std::to_string(n.line)
+                             + "), which shares its gate column");
+    }
 
     // net use
     std::map<std::string, NetUse> use;
@@ -481,9 +542,6 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         const NetUse& u = use[net];
         return sizing.is_port(net) || u.gate > 0 || u.diffusion > 2;
     };
-    for (const auto& [net, u] : use)
-        if (u.diffusion + u.gate < 2 && !sizing.is_port(net))
-            throw InputError(file, 0, net, "net is connected to one terminal only");
     for (const Device& device : sizing.devices) {
         if (device.gate == kSupply || device.gate == kGround)
             throw InputError(file, device.line, device.name, "gates tied to a rail are not drawn yet");

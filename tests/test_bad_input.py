@@ -81,6 +81,13 @@ def edit(path, pattern, replacement):
     return text.count("\n", 0, match.start()) + 1
 
 
+def device_line(sizing, name):
+    for number, line in enumerate(sizing.read_text().splitlines(), 1):
+        if re.match(rf'\s*\[\s*"{name}"\s*,', line):
+            return number
+    raise AssertionError(f"{name} is not a device of {sizing}")
+
+
 def without_block(lines, marker, start, end):
     at = next(n for n, line in enumerate(lines) if marker in line)
     first = max(n for n in range(at) if lines[n].strip() == start)
@@ -150,6 +157,254 @@ def test_off_grid_width(run_edtree, workspace, earlier):
     sizing = sizing_file(workspace)
     name, line = widen_first_device(sizing, "0.001")
     check_refused(run_edtree, workspace, earlier, [f"{sizing}:{line}:", name])
+
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+
+# Widest devices the row holds with the rule table of rules/: NW.d and pSD.j
+# bound the NMOS, NW.c and pSD.i the PMOS, and the gate contact rows between
+# them (Gat.b, Cnt.e) bound the sum of the two.
+NMOS_MOST  = "0.96"
+PMOS_MOST  = "1.24"
+SUM_MOST   = "1.9"
+GATE_MOST  = "0.25"   # l, from Act.c between gate columns one site apart
+LARGEST    = "1000"   # any w or l, in um
+
+
+def device_names(sizing, model):
+    return [row[0] for row in tomllib.loads(sizing.read_text())["devices"] if row[1] == model]
+
+
+def column_partner(sizing, name):
+    placement = tomllib.loads(sizing.read_text())["placement"]
+    for mine, other in (("pmos", "nmos"), ("nmos", "pmos")):
+        if name in placement[mine]:
+            return placement[other][placement[mine].index(name)]
+    raise AssertionError(f"{name} is not placed in {sizing}")
+
+
+def set_size(sizing, name, field, value):
+    """Sets w or l of one device and returns the device's line number."""
+    skipped = r",\s*[^,]+" if field == "l" else ""
+    pattern = rf'^(\s*\[\s*"{name}"\s*,\s*"[^"]*"{skipped}\s*,\s*)([^,\s]+)'
+    return edit(sizing, pattern, rf"\g<1>{value}")
+
+
+def set_all_widths(sizing, model, value):
+    for name in device_names(sizing, model):
+        set_size(sizing, name, "w", value)
+
+
+def set_column_length(sizing, name, value):
+    """Sets l of a device and of the device sharing its gate column."""
+    set_size(sizing, column_partner(sizing, name), "l", value)
+    return set_size(sizing, name, "l", value)
+
+
+def step(value, steps):
+    """value (um) plus steps of the 5 nm grid, written as the generator prints it."""
+    return format((Decimal(value) + Decimal("0.005") * steps).normalize(), "f")
+
+
+@pytest.mark.parametrize("width, refused", [("0.145", True), ("0.15", False)])
+def test_width_at_act_a(run_edtree, workspace, earlier, width, refused):
+    sizing = sizing_file(workspace)
+    line = set_size(sizing, "MN0", "w", width)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: w {width} um is below Act.a (0.15 um)"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("length, refused", [("0.125", True), ("0.13", False)])
+def test_length_at_gat_a(run_edtree, workspace, earlier, length, refused):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", length)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: l {length} um is below Gat.a (0.13 um)"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("length, refused", [("0.26", True), (GATE_MOST, False)])
+def test_length_at_the_column_pitch(run_edtree, workspace, earlier, length, refused):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", length)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: l {length} um is above the {GATE_MOST} um that Act.c"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("length, refused", [("0.135", True), ("0.14", False)])
+def test_length_on_the_gate_grid(run_edtree, workspace, earlier, length, refused):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", length)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: l {length} um is not a multiple of 0.01 um"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
+def test_nmos_width_at_the_row(run_edtree, workspace, earlier, steps, refused):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_pmos", step(str(Decimal(SUM_MOST) - Decimal(NMOS_MOST)), 0))
+    width = step(NMOS_MOST, steps)
+    line = set_size(sizing, "MN4", "w", width)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN4: w {width} um, the widest in its row, does not fit "
+                       f"the NMOS row; NW.d and pSD.j allow {NMOS_MOST} um"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
+def test_pmos_width_at_the_row(run_edtree, workspace, earlier, steps, refused):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_nmos", step(str(Decimal(SUM_MOST) - Decimal(PMOS_MOST)), 0))
+    width = step(PMOS_MOST, steps)
+    line = set_size(sizing, "MP4", "w", width)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MP4: w {width} um, the widest in its row, does not fit "
+                       f"the PMOS row; NW.c and pSD.i allow {PMOS_MOST} um"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
+def test_nmos_and_pmos_widths_at_the_gate_contacts(run_edtree, workspace, earlier, steps, refused):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_pmos", "1.12")
+    width = step(str(Decimal(SUM_MOST) - Decimal("1.12")), steps)
+    line = set_size(sizing, "MN4", "w", width)
+    partner = device_names(sizing, "sg13_lv_pmos")[0]
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN4: w {width} um, the widest in its row, leaves no room "
+                       f"for gate contacts with w 1.12 um of {partner} "
+                       f"(line {device_line(sizing, partner)}) (Gat.b, Cnt.e); 0.005 um too wide"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("model, most, rules", [("sg13_lv_nmos", NMOS_MOST, "NW.d and pSD.j"),
+                                                ("sg13_lv_pmos", PMOS_MOST, "NW.c and pSD.i")])
+@pytest.mark.parametrize("wider_first", [True, False])
+def test_widest_device_is_named(run_edtree, workspace, earlier, model, most, rules, wider_first):
+    sizing = sizing_file(workspace)
+    other = "sg13_lv_pmos" if model == "sg13_lv_nmos" else "sg13_lv_nmos"
+    set_all_widths(sizing, other, "0.15")
+    first, second = device_names(sizing, model)[:2]
+    widths = (step(most, 2), step(most, 1))
+    if not wider_first:
+        widths = widths[::-1]
+    set_size(sizing, first, "w", widths[0])
+    set_size(sizing, second, "w", widths[1])
+    wider = first if wider_first else second
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, wider)}: {wider}: w {step(most, 2)} um, "
+                   f"the widest in its row, does not fit", rules])
+
+
+def test_widest_of_equal_widths_is_the_first_in_the_file(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_pmos", "0.15")
+    first, second = device_names(sizing, "sg13_lv_nmos")[:2]
+    for name in (second, first):
+        set_size(sizing, name, "w", step(NMOS_MOST, 1))
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, first)}: {first}: w {step(NMOS_MOST, 1)} um"])
+
+
+@pytest.mark.parametrize("longer", ["pmos", "nmos"])
+def test_unequal_lengths_in_one_column(run_edtree, workspace, earlier, longer):
+    sizing = sizing_file(workspace)
+    lengths = {"pmos": "0.13", "nmos": "0.13", longer: "0.14"}
+    set_size(sizing, "MP0", "l", lengths["pmos"])
+    set_size(sizing, "MN0", "l", lengths["nmos"])
+    assert column_partner(sizing, "MP0") == "MN0"
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, 'MP0')}: MP0: l {lengths['pmos']} um differs from "
+                   f"l {lengths['nmos']} um of MN0 (line {device_line(sizing, 'MN0')}), "
+                   "which shares its gate column"])
+
+
+def test_equal_lengths_in_one_column_are_drawn(run_edtree, workspace, earlier):
+    set_column_length(sizing_file(workspace), "MN0", "0.14")
+    check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("field", ["w", "l"])
+@pytest.mark.parametrize("value", ["inf", "+inf", "-inf", "nan", "-nan"])
+def test_size_that_is_not_finite(run_edtree, workspace, earlier, field, value):
+    sizing = sizing_file(workspace)
+    line = set_size(sizing, "MN0", field, value)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN0: {field} ", " is not a finite number"])
+    assert value.lstrip("+-") in message and "grid" not in message
+
+
+@pytest.mark.parametrize("field", ["w", "l"])
+@pytest.mark.parametrize("value", [step(LARGEST, 1), "1e300", "1.7976931348623157e308"])
+def test_size_beyond_the_largest(run_edtree, workspace, earlier, field, value):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", value) if field == "l" else set_size(sizing, "MN0", field, value)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN0: {field} ", f" um is beyond the {LARGEST} um"])
+    assert "grid" not in message
+
+
+def test_width_at_the_largest_is_refused_by_the_row(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    line = set_size(sizing, "MN4", "w", LARGEST)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN4: w {LARGEST} um, the widest in its row, "
+                             "does not fit the NMOS row"])
+    assert "beyond" not in message
+
+
+def test_length_at_the_largest_is_refused_by_the_column_pitch(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", LARGEST)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN0: l {LARGEST} um is above the {GATE_MOST} um"])
+    assert "beyond" not in message
+
+
+# ----------------------------------------------------------------------------
+# Nets
+# ----------------------------------------------------------------------------
+
+def test_net_of_one_gate(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    line = edit(sizing, r'^(\s*\["MN1",(?:\s*[^,]+,){5}\s*)"A"', r'\1"Ax"')
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{line}: MN1: net Ax reaches only the gate of MN1"])
+
+
+def test_net_of_one_diffusion(run_edtree, workspace, earlier):
+    # MN1's drain NA is misspelt, so MN0's source NA is left alone and named first.
+    sizing = sizing_file(workspace)
+    edit(sizing, r'^(\s*\["MN1",(?:\s*[^,]+,){4}\s*)"NA"', r'\1"NAx"')
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, 'MN0')}: MN0: net NA reaches only the source of MN0"])
+
+
+def test_net_of_two_terminals_is_drawn(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    text = sizing.read_text()
+    assert text.count('"NA"') == 2
+    sizing.write_text(text.replace('"NA"', '"NQ"'))
+    check_accepted(run_edtree, workspace)
 
 
 # ----------------------------------------------------------------------------
