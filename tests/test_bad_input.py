@@ -8,6 +8,7 @@ from decimal import Decimal
 import pytest
 
 CELL       = "edtree_sel_1"
+COMMANDS   = ("cdl", "gds", "lef")
 KIT_LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
@@ -15,32 +16,52 @@ KIT_LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 # Runs
 # ----------------------------------------------------------------------------
 
-def draw(run_edtree, workspace, out, *options):
-    return run_edtree("gds", "--sizing", workspace / "sizing",
+def draw(run_edtree, workspace, command, out, *options, cell=CELL):
+    return run_edtree(command, "--sizing", workspace / "sizing",
                       "--rules", workspace / "rules" / "sg13g2.rules",
-                      "--out", out, *options, CELL)
+                      "--out", out, *options, cell)
+
+
+def contents(folder):
+    return {path.name: path.read_bytes() for path in folder.iterdir()}
 
 
 @pytest.fixture
 def earlier(run_edtree, workspace):
-    """Output of a good run, made before the input is broken."""
-    result = draw(run_edtree, workspace, workspace / "out")
-    assert result.returncode == 0, result.stderr
-    return workspace / "out" / f"{CELL}.gds"
+    """Folder of the outputs of good runs, made before the input is broken."""
+    out = workspace / "out"
+    for command in COMMANDS:
+        result = draw(run_edtree, workspace, command, out)
+        assert result.returncode == 0, result.stderr
+    assert sorted(contents(out)) == sorted(f"{CELL}.{command}" for command in COMMANDS)
+    return out
 
 
-def check_refused(run_edtree, workspace, earlier, words, *options):
-    before = earlier.read_bytes()
-    fresh = workspace / "fresh"
-    for out in (earlier.parent, fresh):
-        result = draw(run_edtree, workspace, out, *options)
-        assert result.returncode != 0, f"accepted, writing into {out}"
-        for word in words:
-            assert word in result.stderr, f"{word!r} missing from: {result.stderr}"
+def check_refused(run_edtree, workspace, earlier, words, *options, commands=COMMANDS):
+    """Every command refuses with one message naming words and writes nothing."""
+    before = contents(earlier)
+    messages = {}
+    for command in commands:
+        fresh = workspace / "fresh" / command
+        for out in (earlier, fresh):
+            result = draw(run_edtree, workspace, command, out, *options)
+            assert result.returncode != 0, f"{command} accepted, writing into {out}"
+            for word in words:
+                assert word in result.stderr, f"{command}: {word!r} missing from: {result.stderr}"
+            messages.setdefault(command, result.stderr)
+        assert not fresh.exists() or not any(fresh.iterdir()), f"a refused {command} run wrote output"
 
-    assert earlier.read_bytes() == before, "the earlier output was changed"
-    assert [path.name for path in earlier.parent.iterdir()] == [earlier.name]
-    assert not fresh.exists() or not any(fresh.iterdir()), "a refused run wrote output"
+    assert contents(earlier) == before, "the earlier output was changed"
+    assert len(set(messages.values())) == 1, f"the commands differ: {messages}"
+    return next(iter(messages.values()))
+
+
+def check_accepted(run_edtree, workspace, cell=CELL):
+    out = workspace / "accepted"
+    for command in COMMANDS:
+        result = draw(run_edtree, workspace, command, out, cell=cell)
+        assert result.returncode == 0, f"{command}: {result.stderr}"
+        assert (out / f"{cell}.{command}").is_file()
 
 
 # ----------------------------------------------------------------------------
@@ -58,6 +79,13 @@ def edit(path, pattern, replacement):
     assert match, f"{pattern!r} not found in {path}"
     path.write_text(text[:match.start()] + match.expand(replacement) + text[match.end():])
     return text.count("\n", 0, match.start()) + 1
+
+
+def device_line(sizing, name):
+    for number, line in enumerate(sizing.read_text().splitlines(), 1):
+        if re.match(rf'\s*\[\s*"{name}"\s*,', line):
+            return number
+    raise AssertionError(f"{name} is not a device of {sizing}")
 
 
 def without_block(lines, marker, start, end):
@@ -99,7 +127,9 @@ def test_unknown_layer(run_edtree, workspace, earlier, pdk_root):
     kept = without_block(lines, "<name>Metal2.drawing</name>", "<properties>", "</properties>")
     assert not any("<name>Metal2.drawing<" in line for line in kept)
     layers.write_text("".join(kept))
-    check_refused(run_edtree, workspace, earlier, [str(layers), "Metal2"], "--layers", layers)
+    # Only the GDS writer reads the layer properties.
+    check_refused(run_edtree, workspace, earlier, [str(layers), "Metal2"], "--layers", layers,
+                  commands=("gds",))
 
 
 def test_port_that_no_device_uses(run_edtree, workspace, earlier):
@@ -130,6 +160,301 @@ def test_off_grid_width(run_edtree, workspace, earlier):
 
 
 # ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+
+# Widest devices the row holds with the rule table of rules/: NW.d and pSD.j
+# bound the NMOS, NW.c and pSD.i the PMOS, and the gate contact rows between
+# them (Gat.b, Cnt.e) bound the sum of the two.
+NMOS_MOST  = "0.96"
+PMOS_MOST  = "1.24"
+SUM_MOST   = "1.9"
+GATE_MOST  = "0.25"   # l, from Act.c between gate columns one site apart
+LARGEST    = "1000"   # any w or l, in um
+
+
+def device_names(sizing, model):
+    return [row[0] for row in tomllib.loads(sizing.read_text())["devices"] if row[1] == model]
+
+
+def column_partner(sizing, name):
+    placement = tomllib.loads(sizing.read_text())["placement"]
+    for mine, other in (("pmos", "nmos"), ("nmos", "pmos")):
+        if name in placement[mine]:
+            return placement[other][placement[mine].index(name)]
+    raise AssertionError(f"{name} is not placed in {sizing}")
+
+
+def set_size(sizing, name, field, value):
+    """Sets w or l of one device and returns the device's line number."""
+    skipped = r",\s*[^,]+" if field == "l" else ""
+    pattern = rf'^(\s*\[\s*"{name}"\s*,\s*"[^"]*"{skipped}\s*,\s*)([^,\s]+)'
+    return edit(sizing, pattern, rf"\g<1>{value}")
+
+
+def set_all_widths(sizing, model, value):
+    for name in device_names(sizing, model):
+        set_size(sizing, name, "w", value)
+
+
+def set_column_length(sizing, name, value):
+    """Sets l of a device and of the device sharing its gate column."""
+    set_size(sizing, column_partner(sizing, name), "l", value)
+    return set_size(sizing, name, "l", value)
+
+
+def step(value, steps):
+    """value (um) plus steps of the 5 nm grid, written as the generator prints it."""
+    return format((Decimal(value) + Decimal("0.005") * steps).normalize(), "f")
+
+
+@pytest.mark.parametrize("width, refused", [("0.145", True), ("0.15", False)])
+def test_width_at_act_a(run_edtree, workspace, earlier, width, refused):
+    sizing = sizing_file(workspace)
+    line = set_size(sizing, "MN0", "w", width)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: w {width} um is below Act.a (0.15 um)"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("length, refused", [("0.125", True), ("0.13", False)])
+def test_length_at_gat_a(run_edtree, workspace, earlier, length, refused):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", length)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: l {length} um is below Gat.a (0.13 um)"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("length, refused", [("0.26", True), (GATE_MOST, False)])
+def test_length_at_the_column_pitch(run_edtree, workspace, earlier, length, refused):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", length)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: l {length} um is above the {GATE_MOST} um that Act.c"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("length, refused", [("0.135", True), ("0.14", False)])
+def test_length_on_the_gate_grid(run_edtree, workspace, earlier, length, refused):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", length)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN0: l {length} um is not a multiple of 0.01 um"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
+def test_nmos_width_at_the_row(run_edtree, workspace, earlier, steps, refused):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_pmos", step(str(Decimal(SUM_MOST) - Decimal(NMOS_MOST)), 0))
+    width = step(NMOS_MOST, steps)
+    line = set_size(sizing, "MN4", "w", width)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN4: w {width} um, the widest in its row, does not fit "
+                       f"the NMOS row; NW.d and pSD.j allow {NMOS_MOST} um"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
+def test_pmos_width_at_the_row(run_edtree, workspace, earlier, steps, refused):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_nmos", step(str(Decimal(SUM_MOST) - Decimal(PMOS_MOST)), 0))
+    width = step(PMOS_MOST, steps)
+    line = set_size(sizing, "MP4", "w", width)
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MP4: w {width} um, the widest in its row, does not fit "
+                       f"the PMOS row; NW.c and pSD.i allow {PMOS_MOST} um"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
+def test_nmos_and_pmos_widths_at_the_gate_contacts(run_edtree, workspace, earlier, steps, refused):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_pmos", "1.12")
+    width = step(str(Decimal(SUM_MOST) - Decimal("1.12")), steps)
+    line = set_size(sizing, "MN4", "w", width)
+    partner = device_names(sizing, "sg13_lv_pmos")[0]
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MN4: w {width} um, the widest in its row, leaves no room "
+                       f"for gate contacts with w 1.12 um of {partner} "
+                       f"(line {device_line(sizing, partner)}) (Gat.b, Cnt.e); 0.005 um too wide"])
+    else:
+        check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("model, most, rules", [("sg13_lv_nmos", NMOS_MOST, "NW.d and pSD.j"),
+                                                ("sg13_lv_pmos", PMOS_MOST, "NW.c and pSD.i")])
+@pytest.mark.parametrize("wider_first", [True, False])
+def test_widest_device_is_named(run_edtree, workspace, earlier, model, most, rules, wider_first):
+    sizing = sizing_file(workspace)
+    other = "sg13_lv_pmos" if model == "sg13_lv_nmos" else "sg13_lv_nmos"
+    set_all_widths(sizing, other, "0.15")
+    first, second = device_names(sizing, model)[:2]
+    widths = (step(most, 2), step(most, 1))
+    if not wider_first:
+        widths = widths[::-1]
+    set_size(sizing, first, "w", widths[0])
+    set_size(sizing, second, "w", widths[1])
+    wider = first if wider_first else second
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, wider)}: {wider}: w {step(most, 2)} um, "
+                   f"the widest in its row, does not fit", rules])
+
+
+def test_widest_of_equal_widths_is_the_first_in_the_file(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    set_all_widths(sizing, "sg13_lv_pmos", "0.15")
+    first, second = device_names(sizing, "sg13_lv_nmos")[:2]
+    for name in (second, first):
+        set_size(sizing, name, "w", step(NMOS_MOST, 1))
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, first)}: {first}: w {step(NMOS_MOST, 1)} um"])
+
+
+@pytest.mark.parametrize("longer", ["pmos", "nmos"])
+def test_unequal_lengths_in_one_column(run_edtree, workspace, earlier, longer):
+    sizing = sizing_file(workspace)
+    lengths = {"pmos": "0.13", "nmos": "0.13", longer: "0.14"}
+    set_size(sizing, "MP0", "l", lengths["pmos"])
+    set_size(sizing, "MN0", "l", lengths["nmos"])
+    assert column_partner(sizing, "MP0") == "MN0"
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, 'MP0')}: MP0: l {lengths['pmos']} um differs from "
+                   f"l {lengths['nmos']} um of MN0 (line {device_line(sizing, 'MN0')}), "
+                   "which shares its gate column"])
+
+
+def test_equal_lengths_in_one_column_are_drawn(run_edtree, workspace, earlier):
+    set_column_length(sizing_file(workspace), "MN0", "0.14")
+    check_accepted(run_edtree, workspace)
+
+
+@pytest.mark.parametrize("field", ["w", "l"])
+@pytest.mark.parametrize("value", ["inf", "+inf", "-inf", "nan", "-nan"])
+def test_size_that_is_not_finite(run_edtree, workspace, earlier, field, value):
+    sizing = sizing_file(workspace)
+    line = set_size(sizing, "MN0", field, value)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN0: {field} ", " is not a finite number"])
+    assert value.lstrip("+-") in message and "grid" not in message
+
+
+@pytest.mark.parametrize("field", ["w", "l"])
+@pytest.mark.parametrize("value", [step(LARGEST, 1), "1e300", "1.7976931348623157e308"])
+def test_size_beyond_the_largest(run_edtree, workspace, earlier, field, value):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", value) if field == "l" else set_size(sizing, "MN0", field, value)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN0: {field} ", f" um is beyond the {LARGEST} um"])
+    assert "grid" not in message
+
+
+def test_width_at_the_largest_is_refused_by_the_row(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    line = set_size(sizing, "MN4", "w", LARGEST)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN4: w {LARGEST} um, the widest in its row, "
+                             "does not fit the NMOS row"])
+    assert "beyond" not in message
+
+
+def test_length_at_the_largest_is_refused_by_the_column_pitch(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    line = set_column_length(sizing, "MN0", LARGEST)
+    message = check_refused(run_edtree, workspace, earlier,
+                            [f"{sizing}:{line}: MN0: l {LARGEST} um is above the {GATE_MOST} um"])
+    assert "beyond" not in message
+
+
+# ----------------------------------------------------------------------------
+# Nets
+# ----------------------------------------------------------------------------
+
+def test_net_of_one_gate(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    line = edit(sizing, r'^(\s*\["MN1",(?:\s*[^,]+,){5}\s*)"A"', r'\1"Ax"')
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{line}: MN1: net Ax reaches only the gate of MN1"])
+
+
+def test_net_of_one_diffusion(run_edtree, workspace, earlier):
+    # MN1's drain NA is misspelt, so MN0's source NA is left alone and named first.
+    sizing = sizing_file(workspace)
+    edit(sizing, r'^(\s*\["MN1",(?:\s*[^,]+,){4}\s*)"NA"', r'\1"NAx"')
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{device_line(sizing, 'MN0')}: MN0: net NA reaches only the source of MN0"])
+
+
+def test_net_of_two_terminals_is_drawn(run_edtree, workspace, earlier):
+    sizing = sizing_file(workspace)
+    text = sizing.read_text()
+    assert text.count('"NA"') == 2
+    sizing.write_text(text.replace('"NA"', '"NQ"'))
+    check_accepted(run_edtree, workspace)
+
+
+# ----------------------------------------------------------------------------
+# Cell names
+# ----------------------------------------------------------------------------
+
+BAD_NAMES = ["../x", "edtree sel_1", "edtree.sel_1"]
+
+
+def with_cell_name(sizing, name):
+    """Sets the cell key and returns its line number."""
+    return edit(sizing, r'^cell\s*=.*$', f'cell    = "{name}"')
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_cell_name_on_the_command_line_is_refused(run_edtree, workspace, earlier, name):
+    # A sizing file where the name leads, naming itself, so only the name check refuses.
+    reached = workspace / "sizing" / f"{name}.toml"
+    reached.write_text(sizing_file(workspace).read_text())
+    with_cell_name(reached, name)
+    before = contents(earlier)
+    names = workspace / "names"
+    for command in COMMANDS:
+        result = draw(run_edtree, workspace, command, names / "out", cell=name)
+        assert result.returncode != 0, f"{command} accepted {name!r}"
+        assert f'"{name}" is not a cell name' in result.stderr, result.stderr
+    assert not names.exists(), f"refused runs wrote {sorted(names.rglob('*'))}"
+    assert contents(earlier) == before
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_cell_name_in_the_sizing_file_is_refused(run_edtree, workspace, earlier, name):
+    sizing = sizing_file(workspace)
+    line = with_cell_name(sizing, name)
+    check_refused(run_edtree, workspace, earlier,
+                  [f"{sizing}:{line}: cell: ", f'"{name}" is not a cell name'])
+
+
+def test_cell_name_of_letters_digits_and_underscores_is_drawn(run_edtree, workspace):
+    name = "edtree_sel_2x_09"
+    renamed = workspace / "sizing" / f"{name}.toml"
+    renamed.write_text(sizing_file(workspace).read_text())
+    with_cell_name(renamed, name)
+    check_accepted(run_edtree, workspace, cell=name)
+    out = workspace / "accepted"
+    assert f".SUBCKT {name} " in (out / f"{name}.cdl").read_text()
+    assert f"MACRO {name}\n" in (out / f"{name}.lef").read_text()
+
+
+# ----------------------------------------------------------------------------
 # Check that must fail
 # ----------------------------------------------------------------------------
 
@@ -140,9 +465,7 @@ def test_good_input_is_not_taken_for_refused(run_edtree, workspace, earlier):
 
 def test_on_grid_width_next_to_the_limit_is_drawn(run_edtree, workspace, earlier):
     widen_first_device(sizing_file(workspace), "0.005")
-    result = draw(run_edtree, workspace, workspace / "fresh")
-    assert result.returncode == 0, result.stderr
-    assert (workspace / "fresh" / f"{CELL}.gds").is_file()
+    check_accepted(run_edtree, workspace)
 
 
 def test_placement_that_columns_cannot_route(run_edtree, tmp_path, root):
@@ -152,9 +475,10 @@ def test_placement_that_columns_cannot_route(run_edtree, tmp_path, root):
     sizing = tmp_path / "sizing"
     sizing.mkdir()
     (sizing / case.name).write_text(case.read_text())
-    out = tmp_path / "out"
-    result = run_edtree("gds", "--sizing", sizing, "--out", out, "test_tsel_1")
-    assert result.returncode != 0
-    assert str(sizing / case.name) in result.stderr
-    assert "placement" in result.stderr and "no routing fits" in result.stderr
-    assert not out.exists() or not any(out.iterdir())
+    for command in COMMANDS:
+        out = tmp_path / command
+        result = run_edtree(command, "--sizing", sizing, "--out", out, "test_tsel_1")
+        assert result.returncode != 0, f"{command} accepted"
+        assert str(sizing / case.name) in result.stderr
+        assert "placement" in result.stderr and "no routing fits" in result.stderr
+        assert not out.exists() or not any(out.iterdir())
