@@ -1,0 +1,557 @@
+#!/usr/bin/env python3
+# ============================================================================
+# kit_compare.py : delay arcs of edtree cells against kit cells
+# ============================================================================
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+LOAD        = 5e-15
+SLEW        = 40e-12
+RAMP        = SLEW / 0.6
+SLOT        = 1e-9
+STEP_MAX    = 2e-12
+LEVEL_BAND  = 0.10
+MAX_WORKERS = 8
+
+KIT_NGSPICE = "ihp-sg13g2/libs.tech/ngspice"
+OSDI_FILES  = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(Exception):
+    """A netlist, a run or a measurement that the bench cannot use."""
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    section: str
+    vdd:     float
+    temp:    float
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25),
+    "ss": Corner("ss", "mos_ss", 1.08, 125),
+}
+
+
+# ----------------------------------------------------------------------------
+# Cell families
+# ----------------------------------------------------------------------------
+
+def select(state, stored):
+    return state["A"] if state["S"] else state["B"]
+
+
+def latch(state, stored):
+    return state["D"] if state["CK"] else stored
+
+
+@dataclass(frozen=True)
+class Family:
+    name:     str
+    inputs:   tuple
+    function: object
+    sequence: tuple
+
+
+def states(inputs, rows):
+    return tuple(dict(zip(inputs, row)) for row in rows)
+
+
+# Every step changes one input. The side input of each data class takes
+# both levels, and the select class sees both data patterns.
+SELECTOR = Family("selector", ("A", "B", "S"), select, states(("A", "B", "S"), (
+    (0, 0, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1), (1, 1, 1), (0, 1, 1),
+    (0, 1, 0), (0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 1, 1), (1, 1, 0),
+    (1, 0, 0), (1, 1, 0), (1, 0, 0), (1, 0, 1), (1, 0, 0),
+)))
+
+LATCH = Family("latch", ("D", "CK"), latch, states(("D", "CK"), (
+    (0, 1), (1, 1), (0, 1), (0, 0), (1, 0), (1, 1), (1, 0), (0, 0), (0, 1),
+)))
+
+
+@dataclass(frozen=True)
+class Binding:
+    """Ports of one cell for each logical input and output of its family."""
+    family:  Family
+    inputs:  dict
+    outputs: dict
+
+
+# Inputs map to a true and a complement pin, outputs to their polarity
+CELLS = {
+    "edtree_sel_1":  Binding(SELECTOR, {"A": ("A", "AN"), "B": ("B", "BN"), "S": ("S", "SN")},
+                             {"Y": True, "YN": False}),
+    "sg13g2_mux2_1": Binding(SELECTOR, {"A": ("A1", None), "B": ("A0", None), "S": ("S", None)},
+                             {"X": True}),
+    "edtree_dlat_1": Binding(LATCH, {"D": ("D", "DN"), "CK": ("CK", "CKN")},
+                             {"Q": True, "QN": False}),
+    "sg13g2_dlhq_1": Binding(LATCH, {"D": ("D", None), "CK": ("GATE", None)},
+                             {"Q": True}),
+}
+
+PAIRS = (("edtree_sel_1", "sg13g2_mux2_1"), ("edtree_dlat_1", "sg13g2_dlhq_1"))
+SUPPLIES = ("VDD", "VSS")
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def read_ports(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"netlist {path} of {cell} is missing; run signoff extract first")
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return fields[2:]
+    raise BenchError(f"netlist {path} has no .subckt line for {cell}")
+
+
+def check_ports(ports, binding, path):
+    wanted = {pin for pair in binding.inputs.values() for pin in pair if pin}
+    wanted |= set(binding.outputs) | set(SUPPLIES)
+    if sorted(ports) != sorted(wanted):
+        raise BenchError(f"netlist {path} has ports {' '.join(ports)}, "
+                         f"the bench drives {' '.join(sorted(wanted))}")
+
+
+# ----------------------------------------------------------------------------
+# Events
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Probe:
+    """One output edge to measure at one step."""
+    step:         int
+    arc_class:    str
+    output:       str
+    edge:         str
+    trigger:      str
+    trigger_edge: str
+
+
+def plan(binding):
+    """Output levels after every step, and the output edges to measure."""
+    family = binding.family
+    levels = []
+    probes = []
+    stored = family.function(family.sequence[0], 0)
+    levels.append(stored)
+
+    for step in range(1, len(family.sequence)):
+        before = family.sequence[step - 1]
+        after = family.sequence[step]
+        changed = [name for name in family.inputs if before[name] != after[name]]
+        value = family.function(after, stored)
+        if len(changed) != 1:
+            raise BenchError(f"{family.name} step {step} changes {changed}, not one input")
+        levels.append(value)
+        if value == stored:
+            continue
+
+        name = changed[0]
+        input_rises = after[name] == 1
+        for output, polarity in binding.outputs.items():
+            output_rises = (value == 1) == polarity
+            true_pin, complement_pin = binding.inputs[name]
+            if complement_pin and input_rises != output_rises:
+                trigger, trigger_rises = complement_pin, not input_rises
+            else:
+                trigger, trigger_rises = true_pin, input_rises
+            probes.append(Probe(step, name, output, edge(output_rises),
+                                trigger, edge(trigger_rises)))
+        stored = value
+    return levels, probes
+
+
+def edge(rises):
+    return "rise" if rises else "fall"
+
+
+def pin_levels(binding):
+    """Logical level of every input pin at every step."""
+    levels = {}
+    for name, (true_pin, complement_pin) in binding.inputs.items():
+        values = [state[name] for state in binding.family.sequence]
+        levels[true_pin] = values
+        if complement_pin:
+            levels[complement_pin] = [1 - value for value in values]
+    return levels
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def pwl(values, vdd):
+    points = [(0.0, values[0] * vdd)]
+    for step in range(1, len(values)):
+        if values[step] != values[step - 1]:
+            start = step * SLOT
+            points.append((start, values[step - 1] * vdd))
+            points.append((start + RAMP, values[step] * vdd))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def measure_names(probe):
+    tag = f"{probe.step}_{probe.output.lower()}"
+    return f"d{tag}", f"t{tag}"
+
+
+def level_name(step, output):
+    return f"v{step}_{output.lower()}"
+
+
+def write_deck(cell, binding, ports, netlist, corner, pdk_root):
+    levels, probes = plan(binding)
+    steps = len(binding.family.sequence)
+    vdd = corner.vdd
+    half = vdd / 2
+    models = Path(pdk_root) / KIT_NGSPICE / "models" / "cornerMOSlv.lib"
+
+    lines = [
+        f"* kit_compare {cell} {corner.name}",
+        f".lib {models} {corner.section}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp}",
+        ".options reltol=1e-4",
+        "",
+        f"vsupply VDD 0 {vdd}",
+        "vground VSS 0 0",
+    ]
+    for pin, values in pin_levels(binding).items():
+        lines.append(f"vin_{pin.lower()} {pin} 0 pwl({pwl(values, vdd)})")
+    lines.append(f"xdut {' '.join(ports)} {cell}")
+    for output in binding.outputs:
+        lines.append(f"cload_{output.lower()} {output} 0 {LOAD:.3e}")
+
+    lines += ["", f".tran 1p {steps * SLOT:.6e} 0 {STEP_MAX:.1e}"]
+    for probe in probes:
+        delay, slew = measure_names(probe)
+        start = probe.step * SLOT
+        first, last = (0.2, 0.8) if probe.edge == "rise" else (0.8, 0.2)
+        lines.append(f".meas tran {delay} trig v({probe.trigger}) val={half:.4f} td={start:.6e} "
+                     f"{probe.trigger_edge}=1 targ v({probe.output}) val={half:.4f} "
+                     f"td={start:.6e} {probe.edge}=1")
+        lines.append(f".meas tran {slew} trig v({probe.output}) val={first * vdd:.4f} "
+                     f"td={start:.6e} {probe.edge}=1 targ v({probe.output}) "
+                     f"val={last * vdd:.4f} td={start:.6e} {probe.edge}=1")
+    for step in range(steps):
+        for output in binding.outputs:
+            lines.append(f".meas tran {level_name(step, output)} find v({output}) "
+                         f"at={(step + 1) * SLOT - 10e-12:.6e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", levels, probes
+
+
+# ngspice sets its own OpenMP thread count of two and ignores OMP_NUM_THREADS,
+# so num_threads is set here to keep each run on one core.
+def spiceinit(pdk_root):
+    folder = Path(pdk_root) / KIT_NGSPICE / "osdi"
+    lines = ["set num_threads=1"] + [f"osdi '{folder / name}'" for name in OSDI_FILES]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Log parsing
+# ----------------------------------------------------------------------------
+
+RESULT = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)")
+FAILED = re.compile(r"^(?:error: measure\s+(\S+)|\.meas\w*\s+\w+\s+(\S+).*failed!$)",
+                    re.IGNORECASE)
+
+
+def parse_log(text, returncode, expected, deck):
+    """Values of the expected measurements; any fault of the run raises."""
+    if returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {returncode}")
+    if not text.strip():
+        raise BenchError(f"{deck}: empty ngspice log")
+    for line in text.splitlines():
+        failed = FAILED.match(line.strip())
+        if failed:
+            name = failed.group(1) or failed.group(2)
+            raise BenchError(f"{deck}: measurement {name} failed: {line.strip()}")
+        if line.lstrip().lower().startswith("error"):
+            raise BenchError(f"{deck}: ngspice reported: {line.strip()}")
+
+    expected = set(expected)
+    values = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match or match.group(1) not in expected:
+            continue
+        name, field = match.groups()
+        if name in values:
+            raise BenchError(f"{deck}: measurement {name} printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise BenchError(f"{deck}: measurement {name} is not a number: {field!r}")
+        if not math.isfinite(value):
+            raise BenchError(f"{deck}: measurement {name} is not finite: {field!r}")
+        values[name] = value
+
+    missing = sorted(expected - set(values))
+    if missing:
+        raise BenchError(f"{deck}: measurements missing from the log: {' '.join(missing)}")
+    return values
+
+
+def check_levels(values, levels, outputs, vdd, deck):
+    """Every output ends each step within the band of its rail."""
+    for step, level in enumerate(levels):
+        for output, polarity in outputs.items():
+            rail = vdd if (level == 1) == polarity else 0.0
+            value = values[level_name(step, output)]
+            if abs(value - rail) > LEVEL_BAND * vdd:
+                raise BenchError(f"{deck}: {output} is {value:.3f} V at the end of step "
+                                 f"{step}, not {rail:.2f} V")
+
+
+# ----------------------------------------------------------------------------
+# Arcs
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Event:
+    arc_class: str
+    edge:      str
+    output:    str
+    step:      int
+    delay:     float
+    slew:      float
+
+    @property
+    def arc(self):
+        return f"{self.arc_class} {self.edge}"
+
+
+def events_of(values, probes, deck):
+    events = []
+    for probe in probes:
+        delay_name, slew_name = measure_names(probe)
+        delay, slew = values[delay_name], values[slew_name]
+        if not 0 < delay < SLOT - RAMP:
+            raise BenchError(f"{deck}: delay {delay_name} = {delay:.4e} s lies outside its step")
+        if not 0 < slew < SLOT - RAMP:
+            raise BenchError(f"{deck}: transition {slew_name} = {slew:.4e} s lies outside its step")
+        events.append(Event(probe.arc_class, probe.edge, probe.output, probe.step, delay, slew))
+    return events
+
+
+def arc_delays(events):
+    """The slowest event of each arc, ties broken by output name and step."""
+    arcs = {}
+    for event in events:
+        rank = (event.delay, event.output, event.step)
+        held = arcs.get(event.arc)
+        if held is None or rank > (held.delay, held.output, held.step):
+            arcs[event.arc] = event
+    return arcs
+
+
+def slowest(delays):
+    """Name of the largest value, ties broken by name."""
+    if not delays:
+        raise BenchError("no arc to pick from")
+    return max(delays, key=lambda name: (delays[name], name))
+
+
+def gate_holds(ours, kit):
+    return ours <= kit
+
+
+def compare(ours, kit):
+    """Arc table of one cell pair at one corner, with its worst arc and largest ratio."""
+    if set(ours) != set(kit):
+        raise BenchError(f"arcs differ: ours {sorted(ours)}, kit {sorted(kit)}")
+    rows = {}
+    for arc in sorted(ours):
+        rows[arc] = {
+            "ours_ps":      ours[arc].delay * 1e12,
+            "kit_ps":       kit[arc].delay * 1e12,
+            "ratio":        ours[arc].delay / kit[arc].delay,
+            "ours_slew_ps": ours[arc].slew * 1e12,
+            "kit_slew_ps":  kit[arc].slew * 1e12,
+            "ours_event":   f"{ours[arc].output} at step {ours[arc].step}",
+            "kit_event":    f"{kit[arc].output} at step {kit[arc].step}",
+        }
+    worst = slowest({arc: ours[arc].delay for arc in ours})
+    largest = slowest({arc: row["ratio"] for arc, row in rows.items()})
+    return {
+        "arcs":  rows,
+        "worst": {"arc": worst, "ours_ps": rows[worst]["ours_ps"],
+                  "kit_ps": rows[worst]["kit_ps"], "ratio": rows[worst]["ratio"],
+                  "holds": gate_holds(ours[worst].delay, kit[worst].delay)},
+        "largest_ratio": {"arc": largest, "ratio": rows[largest]["ratio"]},
+    }
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run_deck(job):
+    cell, corner, netlist, folder, pdk_root = job
+    binding = CELLS[cell]
+    ports = read_ports(netlist, cell)
+    check_ports(ports, binding, netlist)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_text, levels, probes = write_deck(cell, binding, ports, netlist, corner, pdk_root)
+    deck = folder / "deck.sp"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"{deck}: ngspice could not start: {error}")
+    text = (folder / "ngspice.log").read_text(errors="replace")
+
+    expected = [name for probe in probes for name in measure_names(probe)]
+    expected += [level_name(step, output) for step in range(len(levels))
+                 for output in binding.outputs]
+    values = parse_log(text, result.returncode, expected, deck)
+    check_levels(values, levels, binding.outputs, corner.vdd, deck)
+    return arc_delays(events_of(values, probes, deck))
+
+
+def worker_count(jobs):
+    return max(1, min(os.cpu_count() or 1, MAX_WORKERS, jobs))
+
+
+def kit_folder(pdk_root):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
+        raise BenchError("PDK_ROOT must name a folder holding ihp-sg13g2")
+    return Path(pdk_root)
+
+
+def netlist_paths(netlists, cells):
+    """Netlist of every cell, each read and its ports checked before any run."""
+    paths = {cell: Path(netlists) / f"{cell}.spice" for cell in cells}
+    for cell, path in paths.items():
+        check_ports(read_ports(path, cell), CELLS[cell], path)
+    return paths
+
+
+def run_cells(paths, work, corners, pdk_root=None):
+    """Arcs of every cell at every corner, one deck each."""
+    pdk_root = kit_folder(pdk_root)
+    jobs = [(cell, CORNERS[name], path, Path(work) / f"{cell}.{name}", pdk_root)
+            for name in corners for cell, path in paths.items()]
+    with ThreadPoolExecutor(max_workers=worker_count(len(jobs))) as pool:
+        results = list(pool.map(run_deck, jobs))
+    return {(job[0], job[1].name): result for job, result in zip(jobs, results)}
+
+
+def run_bench(netlists, work, corners=tuple(CORNERS), pairs=PAIRS, pdk_root=None):
+    """Arc tables of every pair at every corner, as a report dictionary."""
+    cells = list(dict.fromkeys(cell for pair in pairs for cell in pair))
+    paths = netlist_paths(netlists, cells)
+    arcs = run_cells(paths, work, corners, pdk_root)
+
+    report = {
+        "netlists": {cell: str(path) for cell, path in paths.items()},
+        "load_fF":  LOAD * 1e15,
+        "slew_ps":  SLEW * 1e12,
+        "corners":  {name: asdict(CORNERS[name]) for name in corners},
+        "steps":    {family.name: list(family.sequence) for family in (SELECTOR, LATCH)},
+        "pairs":    [],
+    }
+    for name in corners:
+        for ours, kit in pairs:
+            entry = {"ours": ours, "kit": kit, "corner": name}
+            entry.update(compare(arcs[(ours, name)], arcs[(kit, name)]))
+            report["pairs"].append(entry)
+    return report
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def table(report):
+    lines = []
+    for entry in report["pairs"]:
+        corner = report["corners"][entry["corner"]]
+        lines.append(f"{entry['ours']} against {entry['kit']} at {corner['name']} "
+                     f"({corner['vdd']:.2f} V, {corner['temp']:g} C), "
+                     f"{report['load_fF']:g} fF, {report['slew_ps']:g} ps")
+        lines.append(f"  {'arc':<8} {'ours ps':>8} {'kit ps':>8} {'ratio':>6} "
+                     f"{'ours tr ps':>10} {'kit tr ps':>10}   {'ours event':<12} kit event")
+        for arc, row in entry["arcs"].items():
+            lines.append(f"  {arc:<8} {row['ours_ps']:8.1f} {row['kit_ps']:8.1f} "
+                         f"{row['ratio']:6.3f} {row['ours_slew_ps']:10.1f} "
+                         f"{row['kit_slew_ps']:10.1f}   {row['ours_event']:<12} "
+                         f"{row['kit_event']}")
+        worst = entry["worst"]
+        verdict = "no slower" if worst["holds"] else "slower"
+        lines.append(f"  worst arc {worst['arc']}: ours {worst['ours_ps']:.1f} ps, kit "
+                     f"{worst['kit_ps']:.1f} ps, ratio {worst['ratio']:.3f} ({verdict})")
+        lines.append(f"  largest ratio {entry['largest_ratio']['ratio']:.3f} "
+                     f"at {entry['largest_ratio']['arc']}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Delay arcs of edtree cells against kit cells.")
+    parser.add_argument("report", nargs="?", default="build/kit_compare/report.json",
+                        help="JSON report to write")
+    parser.add_argument("--netlists", default="build/extracted",
+                        help="folder of the extracted CELL.spice netlists")
+    parser.add_argument("--work", default="build/kit_compare/runs",
+                        help="folder of the run folders")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                        help="corner to run (default: all)")
+    options = parser.parse_args(argv)
+
+    corners = tuple(options.corner or CORNERS)
+    start = time.monotonic()
+    try:
+        report = run_bench(options.netlists, options.work, corners)
+    except BenchError as error:
+        print(f"kit_compare: {error}", file=sys.stderr)
+        return 1
+
+    for path in report["netlists"].values():
+        print(f"read {path}")
+    print()
+    print(table(report))
+    output = Path(options.report)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(json.dumps(report, indent=2) + "\n")
+    print(f"wrote {output} after {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
