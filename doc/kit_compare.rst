@@ -1,0 +1,117 @@
+=====================
+edtree Kit Comparison
+=====================
+
+Delay arcs of edtree cells against their sg13g2_stdcell counterparts.
+
+
+1 Bench
+=======
+
+The bench benches/kit_compare.py simulates each edtree cell and its kit
+counterpart with ngspice on the netlists written by ``signoff extract``. Both
+cells of a pair see the same input sequence, the same load and the same input
+ramp, so that every delay arc of the edtree cell has a kit delay beside it.
+One deck is written for each cell and corner, and each deck runs in its own
+folder under build/kit_compare/runs.
+
+The cell pairs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - edtree cell
+     - Kit cell
+     - Pin correspondence
+   * - edtree_sel_1
+     - sg13g2_mux2_1
+     - A and AN to A1, B and BN to A0, S and SN to S, Y and YN to X
+   * - edtree_dlat_1
+     - sg13g2_dlhq_1
+     - D and DN to D, CK and CKN to GATE, Q and QN to Q
+
+The port order of every instance is taken from the .subckt line of its
+netlist.
+
+
+2 Conditions
+============
+
+The conditions below hold for every simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Corners
+     - tt (mos_tt, 1.20 V, 25 C) and ss (mos_ss, 1.08 V, 125 C)
+   * - Input
+     - linear ramp, 40 ps from 20 % to 80 % of the supply
+   * - Load
+     - 5 fF to ground on every output
+   * - Delay threshold
+     - 50 % of the supply on input and output
+   * - Transition thresholds
+     - 20 % and 80 % of the supply
+   * - Step
+     - 1 ns from one input change to the next
+
+The two pins of a pseudo-differential input switch together with opposite
+ramps. Every output must settle within 10 % of the expected rail before the
+next step, otherwise the run is refused.
+
+
+3 Arcs
+======
+
+An arc is an input class with an output edge. Its delay is the largest delay
+among all events of the cell that switch that class and give that edge, on
+every output of the cell. The delay of a complement output is taken from the
+pin of the input pair that moves in the same direction, which crosses 50 %
+at the same instant as its partner.
+
+The input classes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Class
+     - Events
+   * - A
+     - A switches with S at 1, once with B at 0 and once with B at 1
+   * - B
+     - B switches with S at 0, once with A at 0 and once with A at 1
+   * - S
+     - S switches with (A, B) at (1, 0) and at (0, 1)
+   * - D
+     - D switches while CK is 1
+   * - CK
+     - CK rises after D was changed while CK was 0
+
+For every pair and corner the report gives each arc's delay for both cells,
+their ratio and both output transitions. It also names the worst arc of the
+edtree cell (its largest delay) with the kit delay of that arc, and the
+largest ratio over all arcs.
+
+
+4 Running
+=========
+
+The bench reads build/extracted and writes build/kit_compare/report.json,
+or the file named on its command line.
+
+.. code-block:: sh
+
+   make -j4 views
+   signoff extract signoff/edtree.toml edtree_dlat_1 edtree_sel_1 sg13g2_mux2_1 sg13g2_dlhq_1
+   python3 benches/kit_compare.py
+
+The test tests/test_kit_compare.py runs the extraction and the bench itself.
+It requires that the worst arc of each edtree cell is no slower than the kit
+delay of that arc at tt and at ss. It also compares the bench's A1 to X
+delays of sg13g2_mux2_1 at tt with the kit's typical Liberty, interpolated
+at 40 ps and 5 fF.
