@@ -40,8 +40,10 @@ installs included.
      - no block yet
    * - Unit tests and pytest
      - 4
-     - 0.04
-     - the rule cases are counted in their own row
+     - 0.69
+     - the rule cases are counted in their own row. Measured in a clean
+       clone of commit 6d05577, where the kit comparison test takes 0.63
+       (14 s wall).
    * - signoff run with its faults
      - 40
      - 1.09
