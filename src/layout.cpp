@@ -800,8 +800,6 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
             continue;
         const Device* p = column.row[0].device;
         const Device* n = column.row[1].device;
-        if (p && n && p->length != n->length)
-            throw InputError(file, p->line, p->name, "devices sharing a column differ in l");
 
         auto pad = [&](Coord y, const std::string& net, int side) {
             cell.add("GatPoly", centred(column.x, y, 2 * pad_poly_half, 2 * pad_poly_half));

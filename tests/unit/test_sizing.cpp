@@ -263,4 +263,51 @@ BOOST_AUTO_TEST_CASE(cell_name_with_a_path_is_refused)
     check_refused(changed("cell    = \"test_inv_1\"", "cell    = \"../test_inv_1\""), 1, "cell");
 }
 
+// ----------------------------------------------------------------------------
+// Nets kept apart
+// ----------------------------------------------------------------------------
+
+// kStack ends on line 12; the apart line added below is line 13.
+std::string stack_apart(const std::string& list)
+{
+    return kStack + "apart = " + list + "\n";
+}
+
+BOOST_AUTO_TEST_CASE(pairs_kept_apart_load_in_order)
+{
+    SizingFile file(stack_apart("[[\"Y\", \"A\"], [\"N1\", \"B\"]]"));
+    Sizing sizing = load_sizing(file.path.string());
+    BOOST_TEST(sizing.apart.size() == 2u);
+    BOOST_TEST(sizing.apart[0].first == "Y");
+    BOOST_TEST(sizing.apart[1].second == "B");
+}
+
+BOOST_AUTO_TEST_CASE(no_pairs_kept_apart_loads)
+{
+    SizingFile file(kStack);
+    BOOST_TEST(load_sizing(file.path.string()).apart.empty());
+}
+
+BOOST_AUTO_TEST_CASE(garbled_pairs_kept_apart_are_refused)
+{
+    check_refused(stack_apart("\"Y\""), 13, "apart", {"list of net pairs"});
+    check_refused(stack_apart("[[\"Y\", \"A\", \"B\"]]"), 13, "apart", {"pair of net names"});
+    check_refused(stack_apart("[[\"Y\", 3]]"), 13, "apart", {"pair of net names"});
+}
+
+BOOST_AUTO_TEST_CASE(rail_kept_apart_is_refused)
+{
+    check_refused(stack_apart("[[\"Y\", \"VSS\"]]"), 13, "VSS", {"rail"});
+}
+
+BOOST_AUTO_TEST_CASE(unknown_net_kept_apart_is_refused)
+{
+    check_refused(stack_apart("[[\"Y\", \"Yx\"]]"), 13, "Yx", {"no device uses"});
+}
+
+BOOST_AUTO_TEST_CASE(net_kept_apart_from_itself_is_refused)
+{
+    check_refused(stack_apart("[[\"Y\", \"Y\"]]"), 13, "Y", {"itself"});
+}
+
 BOOST_AUTO_TEST_SUITE_END()
