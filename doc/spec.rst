@@ -258,11 +258,11 @@ listed below.
      - clocked inverter from D onto X (NMOS gate CK, PMOS gate CKN), keeper
        of two minimum devices in series from XN onto X, output inverter
        Q = !X
-     - 20, PMOS 1.12 um, NMOS 0.55 um, output NMOS 0.74 um, keepers
+     - 20, PMOS 1.12 um, NMOS 0.78 um, output NMOS 0.74 um, keepers
        0.15 um
    * - edtree_sel_1
      - AOI22 X = !(S & A | SN & B), output inverter Y = !X
-     - 20, PMOS 1.12 um, NMOS 0.55 um, output NMOS 0.74 um
+     - 20, PMOS 1.12 um, NMOS 0.78 um, output NMOS 0.74 um
 
 The two keepers of the latch cross-couple X and XN, so they hold the state
 while CK is low and make X = XN unstable. A selector built from clocked
@@ -274,7 +274,56 @@ direction, as the latch's clocked inverter does.
 Each gate column holds one PMOS and one NMOS on the 0.48 um site grid, with
 contacted diffusion on the columns between gates. Pins are Metal1 columns
 that cover a Metal1 track, and the generator joins a net's columns with
-Metal2 tracks away from the rails.
+Metal2 tracks away from the rails. Every Via1 cut is listed in the LEF, a
+pin's cuts under its PORT and the others under OBS, so a router keeps its own
+cuts clear of them.
+
+The NMOS of the clocked inverters and of the AOI22 are 0.78 um wide, the
+widest that leaves room for separate P and N gate contacts beside 1.12 um
+PMOS in one column. The latch needs such split columns for CK and CKN, and the
+selector keeps the same widths so that the two cells stay sized alike.
+
+The AOI22 pull-up is (S | A) in series with (B | SN), so its middle node PM
+joins four PMOS. When A switches while S is high, PM is charged or discharged
+through X, and the A arcs are slower than the B and S arcs. The series pairs
+of sg13g2_mux2_1 avoid that node, but they put S on a PMOS gate over an NMOS
+gate carrying SN, which the column routing cannot cross. The measured arcs
+are given in doc/kit_compare.rst.
+
+2.4 Coupling and delay of the central cells
+-------------------------------------------
+
+X and XN of the latch, and X and XN of each selector half, swing in opposite
+directions, so the capacitance between them loads each node twice. The select
+pair moves against X in half of its arcs. The generator therefore takes, for
+each cell, a list of net pairs (``apart`` in the sizing file) that it keeps
+off neighbouring Metal1 columns and Metal2 tracks wherever the placement
+allows, and the placement keeps X and XN in their own halves.
+
+The coupling of each listed pair is at most 0.40 fF in the netlist that
+``signoff extract`` writes. Twice 0.40 fF is about a fifth of the gate of
+the output inverter that X drives (3.7 fF for W = 1.86 um and L = 0.13 um,
+at 15.4 fF/um2 from the 2.24 nm oxide of the kit's sg13_lv models). X also
+carries keeper or AOI gates, drains and wire, so the doubled coupling stays
+under a fifth of the node's own load. The pairs held to
+this bound are listed below. A pair over the bound stays in signoff/pending
+with its measured coupling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Pairs
+   * - edtree_dlat_1
+     - X and XN, CK and X, CK and XN, CKN and X, CKN and XN
+   * - edtree_sel_1
+     - X and XN, S and X, S and XN, SN and X, SN and XN
+
+Each cell's worst delay arc is compared with the matching arc of its kit
+counterpart by benches/kit_compare.py (doc/kit_compare.rst), and the worst
+arc must be no slower than the kit's. A cell that misses stays in
+signoff/pending with both delays.
 
 2.3 Pin convention
 ------------------

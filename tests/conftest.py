@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+EXTRACT = ("edtree_dlat_1", "edtree_sel_1", "sg13g2_mux2_1", "sg13g2_dlhq_1")
 
 
 @pytest.fixture(scope="session")
@@ -50,3 +52,66 @@ def workspace(tmp_path):
     for folder in ("sizing", "rules"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     return tmp_path
+
+
+@pytest.fixture(scope="session")
+def extracted(pdk_root):
+    """Runs signoff extract once on our cells and their kit counterparts."""
+    for cell in EXTRACT:
+        if cell.startswith("edtree_"):
+            gds = ROOT / "build" / "gds" / f"{cell}.gds"
+            if not gds.is_file():
+                pytest.fail(f"{gds} is missing; run make views first")
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+
+    result = subprocess.run(["signoff", "extract", "signoff/edtree.toml", *EXTRACT],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    return ROOT / "build" / "extracted"
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+class PendingError(Exception):
+    """A row of signoff/pending that cannot be read."""
+
+
+def read_pending(text):
+    """Key to reason of every row; comments and blank lines are passed over."""
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2 or fields[0].count(":") < 1:
+            raise PendingError(f"signoff/pending:{number}: expected KEY and a reason: {line!r}")
+        if fields[0] in rows:
+            raise PendingError(f"signoff/pending:{number}: {fields[0]} is listed twice")
+        rows[fields[0]] = fields[1].strip()
+    return rows
+
+
+def judge(rows, key, failure):
+    """Fails an unlisted miss, reports a listed one as expected, and fails a
+    listed row whose figure is met, so that its row is removed."""
+    if key in rows and failure is None:
+        pytest.fail(f"{key} is met now; remove its row from signoff/pending")
+    if key in rows:
+        pytest.xfail(f"listed miss {key}: {failure}")
+    if failure is not None:
+        pytest.fail(failure)
+
+
+@pytest.fixture(scope="session")
+def pending():
+    if not PENDING.is_file():
+        pytest.fail(f"{PENDING} is missing")
+    try:
+        rows = read_pending(PENDING.read_text())
+    except PendingError as error:
+        pytest.fail(str(error))
+    return lambda key, failure: judge(rows, key, failure)

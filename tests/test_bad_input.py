@@ -146,7 +146,7 @@ def test_device_placed_twice(run_edtree, workspace, earlier):
 
 
 def widen_first_device(sizing, step):
-    """Adds step (um) to the first device's w and returns its name and line."""
+    """Adds step (um, may be negative) to the first device's w and returns its name and line."""
     name = tomllib.loads(sizing.read_text())["devices"][0][0]
     pattern = rf'^(\s*\[\s*"{name}"\s*,\s*"[^"]*"\s*,\s*)([0-9.]+)'
     width = Decimal(re.search(pattern, sizing.read_text(), flags=re.M).group(2)) + Decimal(step)
@@ -464,7 +464,9 @@ def test_good_input_is_not_taken_for_refused(run_edtree, workspace, earlier):
 
 
 def test_on_grid_width_next_to_the_limit_is_drawn(run_edtree, workspace, earlier):
-    widen_first_device(sizing_file(workspace), "0.005")
+    # The first device sits at the widest NMOS the gate contacts allow, so
+    # the step that stays on the grid goes down.
+    widen_first_device(sizing_file(workspace), "-0.005")
     check_accepted(run_edtree, workspace)
 
 

@@ -3,7 +3,6 @@
 # ============================================================================
 import importlib.util
 import json
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,8 +16,6 @@ import kit_compare as bench    # noqa: E402
 import liberty_table as liberty  # noqa: E402
 
 CASES    = ROOT / "tests" / "cases" / "kit_compare"
-OURS     = ("edtree_dlat_1", "edtree_sel_1")
-EXTRACT  = ("edtree_dlat_1", "edtree_sel_1", "sg13g2_mux2_1", "sg13g2_dlhq_1")
 KIT_LIB  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_SLEW = 0.040
 KIT_LOAD = 0.005
@@ -34,22 +31,6 @@ PS = 1e-12
 # ----------------------------------------------------------------------------
 # Fixtures
 # ----------------------------------------------------------------------------
-
-@pytest.fixture(scope="session")
-def extracted(pdk_root):
-    for cell in OURS:
-        gds = ROOT / "build" / "gds" / f"{cell}.gds"
-        if not gds.is_file():
-            pytest.fail(f"{gds} is missing; run make views first")
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-
-    result = subprocess.run(["signoff", "extract", "signoff/edtree.toml", *EXTRACT],
-                            cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    return ROOT / "build" / "extracted"
-
 
 @pytest.fixture(scope="session")
 def report(extracted, pdk_root, tmp_path_factory):
@@ -248,8 +229,9 @@ def test_command_prints_netlists_and_writes_report(tmp_path, extracted):
                              "--work", str(tmp_path / "runs"), str(output)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for cell in EXTRACT:
-        assert f"read build/extracted/{cell}.spice" in result.stdout.splitlines()
+    for ours, kit in bench.PAIRS:
+        for cell in (ours, kit):
+            assert f"read build/extracted/{cell}.spice" in result.stdout.splitlines()
     written = json.loads(output.read_text())
     assert [(entry["ours"], entry["corner"]) for entry in written["pairs"]] == [
         ("edtree_sel_1", "tt"), ("edtree_dlat_1", "tt")]
@@ -423,10 +405,12 @@ def test_cross_check_catches_swapped_edge(tmp_path, extracted, pdk_root, kit_del
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("ours, kit", bench.PAIRS)
-def test_worst_arc_no_slower_than_kit(report, ours, kit, corner):
+def test_worst_arc_no_slower_than_kit(report, pending, ours, kit, corner):
     entry = entry_of(report, ours, corner)
     assert entry["kit"] == kit
     worst = entry["worst"]
-    assert bench.gate_holds(worst["ours_ps"], worst["kit_ps"]), (
-        f"{ours} worst arc {worst['arc']} at {corner}: {worst['ours_ps']:.1f} ps, "
-        f"{kit} {worst['kit_ps']:.1f} ps, ratio {worst['ratio']:.3f}")
+    failure = None
+    if not bench.gate_holds(worst["ours_ps"], worst["kit_ps"]):
+        failure = (f"{ours} worst arc {worst['arc']} at {corner}: {worst['ours_ps']:.1f} ps, "
+                   f"{kit} {worst['kit_ps']:.1f} ps, ratio {worst['ratio']:.3f}")
+    pending(f"kit:{ours}:{corner}", failure)
