@@ -252,30 +252,24 @@ def test_length_on_the_gate_grid(run_edtree, workspace, earlier, length, refused
         check_accepted(run_edtree, workspace)
 
 
-@pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
-def test_nmos_width_at_the_row(run_edtree, workspace, earlier, steps, refused):
-    sizing = sizing_file(workspace)
-    set_all_widths(sizing, "sg13_lv_pmos", step(str(Decimal(SUM_MOST) - Decimal(NMOS_MOST)), 0))
-    width = step(NMOS_MOST, steps)
-    line = set_size(sizing, "MN4", "w", width)
-    if refused:
-        check_refused(run_edtree, workspace, earlier,
-                      [f"{sizing}:{line}: MN4: w {width} um, the widest in its row, does not fit "
-                       f"the NMOS row; NW.d and pSD.j allow {NMOS_MOST} um"])
-    else:
-        check_accepted(run_edtree, workspace)
+ROWS = {
+    "nmos": ("MN4", "sg13_lv_pmos", NMOS_MOST, "NMOS row; NW.d and pSD.j"),
+    "pmos": ("MP4", "sg13_lv_nmos", PMOS_MOST, "PMOS row; NW.c and pSD.i"),
+}
 
 
+@pytest.mark.parametrize("row", sorted(ROWS))
 @pytest.mark.parametrize("steps, refused", [(1, True), (0, False)])
-def test_pmos_width_at_the_row(run_edtree, workspace, earlier, steps, refused):
+def test_width_at_the_row(run_edtree, workspace, earlier, row, steps, refused):
+    device, other, most, rules = ROWS[row]
     sizing = sizing_file(workspace)
-    set_all_widths(sizing, "sg13_lv_nmos", step(str(Decimal(SUM_MOST) - Decimal(PMOS_MOST)), 0))
-    width = step(PMOS_MOST, steps)
-    line = set_size(sizing, "MP4", "w", width)
+    set_all_widths(sizing, other, step(str(Decimal(SUM_MOST) - Decimal(most)), 0))
+    width = step(most, steps)
+    line = set_size(sizing, device, "w", width)
     if refused:
         check_refused(run_edtree, workspace, earlier,
-                      [f"{sizing}:{line}: MP4: w {width} um, the widest in its row, does not fit "
-                       f"the PMOS row; NW.c and pSD.i allow {PMOS_MOST} um"])
+                      [f"{sizing}:{line}: {device}: w {width} um, the widest in its row, does not fit "
+                       f"the {rules} allow {most} um"])
     else:
         check_accepted(run_edtree, workspace)
 
