@@ -115,3 +115,97 @@ It requires that the worst arc of each edtree cell is no slower than the kit
 delay of that arc at tt and at ss. It also compares the bench's A1 to X
 delays of sg13g2_mux2_1 at tt with the kit's typical Liberty, interpolated
 at 40 ps and 5 fF.
+
+
+5 Results
+=========
+
+The tables below give each cell's worst arc, its kit delay and the largest
+ratio over all arcs, at 5 fF and 40 ps. The "before" figures come from a run
+of the bench on commit 9cdb5a6, and the "after" figures from a run on commit
+42de112, both on the netlists that ``signoff extract`` wrote for that commit.
+Between the two runs the placements of both cells changed, the router began
+to keep the listed pairs apart, and the NMOS of the clocked inverters and of
+the AOI22 grew from 0.55 um to 0.78 um (doc/spec.rst, Sections 2.2 and 2.4).
+
+The selector's figures are given first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 22 14 14 22
+
+   * - Run
+     - Corner
+     - Worst arc (ps)
+     - Kit (ps)
+     - Ratio
+     - Largest ratio
+   * - before
+     - tt
+     - A rise, 148.8
+     - 99.5
+     - 1.496
+     - 1.496 (A rise)
+   * - before
+     - ss
+     - A rise, 241.3
+     - 154.3
+     - 1.564
+     - 1.564 (A rise)
+   * - after
+     - tt
+     - A fall, 135.1
+     - 128.4
+     - 1.052
+     - 1.156 (A rise)
+   * - after
+     - ss
+     - A fall, 210.5
+     - 199.0
+     - 1.058
+     - 1.177 (A rise)
+
+The selector still misses its gate at both corners, so both rows stay in
+signoff/pending. Its B and S arcs are at most 0.97 of the kit's after the
+change. The A arcs are slower because the AOI22 node PM is charged or
+discharged through X while A switches (doc/spec.rst, Section 2.2).
+
+The latch's figures follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 22 14 14 22
+
+   * - Run
+     - Corner
+     - Worst arc (ps)
+     - Kit (ps)
+     - Ratio
+     - Largest ratio
+   * - before
+     - tt
+     - D fall, 149.8
+     - 172.9
+     - 0.867
+     - 0.867 (D fall)
+   * - before
+     - ss
+     - D rise, 237.3
+     - 308.5
+     - 0.769
+     - 0.855 (D fall)
+   * - after
+     - tt
+     - D fall, 133.8
+     - 172.9
+     - 0.774
+     - 0.774 (D fall)
+   * - after
+     - ss
+     - D fall, 207.5
+     - 270.0
+     - 0.768
+     - 0.768 (D fall)
+
+The latch's CK to Q delay at tt fell from 137.9 ps to 99.9 ps (Q rising) and
+from 140.0 ps to 120.2 ps (Q falling) between the two runs.

@@ -21,6 +21,8 @@ The views are built into build/. The committed CDL and LEF in views/ are copies 
 
 `signoff` is the project's sign-off. Only its last line SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that everything that failed is on the pending list signoff/pending, with its reason. That list also holds every cell, row and fault of the specification not built yet, and `make check` prints it before the run.
 
+The project's own figures that are not met yet stand in the same list under their own keys (`kit:` for a cell slower than its kit counterpart, `coupling:` for a net pair over the bound of doc/spec.rst). pytest reports each of them as an expected failure, and fails once the figure is met, so that its row is removed. The delay comparison with the kit cells is made by benches/kit_compare.py and described in doc/kit_compare.rst.
+
 The specification limits in signoff/edtree.limits.toml are a locked copy and are never edited in this repository. `signoff lock` compares the copy with the original.
 
 ## Repository
