@@ -9,10 +9,10 @@ CI must end within 60 minutes. The budget is given in CPU-minutes, so that it
 holds on 8 cores with room and can be checked against 2 cores. Each change to
 a step measures that step again and replaces its row below.
 
-The rows below were measured in a clean clone of commit 19699da on an 8-core
-machine, with every step timed alone by GNU time (user plus system
-time). The whole .ci/run of that clone took 80 s wall and 3.8 CPU-minutes,
-installs included.
+The rows below were measured in a clean clone of commit 1e786e0 on an 8-core
+machine, with every step timed alone by GNU time (user plus system time). The
+whole .ci/run of that clone took 100 s wall and 4.5 CPU-minutes, installs
+included.
 
 .. list-table::
    :header-rows: 1
@@ -24,27 +24,30 @@ installs included.
      - Note
    * - Build of edtree and generation of all cells
      - 3
-     - 1.85
+     - 1.89
      - compilation is nearly all of it; both cells draw in 0.1 s
    * - Rule cases in one run_drc.py run
      - 1
-     - 0.52
+     - 0.45
      - 33 rules, 66 windows, one worker
    * - signoff extract and characterisation at two corners
-     - 40
+     - 35
      - none yet
      - no characteriser yet
    * - Both block builds, STA and Icarus
-     - 12
+     - 16
+     - none yet
+     - no block yet
+   * - Fill and the kit's density deck on the routed block
+     - 4
      - none yet
      - no block yet
    * - Unit tests and pytest
      - 4
-     - 0.69
-     - the rule cases are counted in their own row. Measured in a clean
-       clone of commit 6d05577, where the kit comparison test takes 0.63
-       (14 s wall).
+     - 1.05
+     - the rule cases are counted in their own row; the kit comparison and
+       coupling tests take 0.77 of it (16 s wall)
    * - signoff run with its faults
-     - 40
-     - 1.09
-     - 17 s wall; drawn checks of two cells, no fault listed yet
+     - 35
+     - 1.11
+     - 18 s wall; drawn checks of two cells, no fault listed yet
