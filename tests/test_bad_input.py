@@ -219,35 +219,20 @@ def test_width_at_act_a(run_edtree, workspace, earlier, width, refused):
         check_accepted(run_edtree, workspace)
 
 
-@pytest.mark.parametrize("length, refused", [("0.125", True), ("0.13", False)])
-def test_length_at_gat_a(run_edtree, workspace, earlier, length, refused):
+# Each refused length has its accepted neighbour on the other side of the limit.
+@pytest.mark.parametrize("length, message", [
+    ("0.125",   "is below Gat.a (0.13 um)"),
+    ("0.13",    None),
+    ("0.26",    f"is above the {GATE_MOST} um that Act.c"),
+    (GATE_MOST, None),
+    ("0.135",   "is not a multiple of 0.01 um"),
+    ("0.14",    None),
+])
+def test_length_limits(run_edtree, workspace, earlier, length, message):
     sizing = sizing_file(workspace)
     line = set_column_length(sizing, "MN0", length)
-    if refused:
-        check_refused(run_edtree, workspace, earlier,
-                      [f"{sizing}:{line}: MN0: l {length} um is below Gat.a (0.13 um)"])
-    else:
-        check_accepted(run_edtree, workspace)
-
-
-@pytest.mark.parametrize("length, refused", [("0.26", True), (GATE_MOST, False)])
-def test_length_at_the_column_pitch(run_edtree, workspace, earlier, length, refused):
-    sizing = sizing_file(workspace)
-    line = set_column_length(sizing, "MN0", length)
-    if refused:
-        check_refused(run_edtree, workspace, earlier,
-                      [f"{sizing}:{line}: MN0: l {length} um is above the {GATE_MOST} um that Act.c"])
-    else:
-        check_accepted(run_edtree, workspace)
-
-
-@pytest.mark.parametrize("length, refused", [("0.135", True), ("0.14", False)])
-def test_length_on_the_gate_grid(run_edtree, workspace, earlier, length, refused):
-    sizing = sizing_file(workspace)
-    line = set_column_length(sizing, "MN0", length)
-    if refused:
-        check_refused(run_edtree, workspace, earlier,
-                      [f"{sizing}:{line}: MN0: l {length} um is not a multiple of 0.01 um"])
+    if message:
+        check_refused(run_edtree, workspace, earlier, [f"{sizing}:{line}: MN0: l {length} um {message}"])
     else:
         check_accepted(run_edtree, workspace)
 
