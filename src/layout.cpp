@@ -252,19 +252,36 @@ struct NetUse {
 // Metal1 segments and routing
 // ----------------------------------------------------------------------------
 
+constexpr int kTieReach = 8;   // columns from a tied gate to the rail contact it joins
+
+bool is_rail_net(const std::string& net)
+{
+    return net == kSupply || net == kGround;
+}
+
 struct Segment {
     int         column = 0;
     std::string net;
     Coord       low = 0, high = 0;
     int         side = 0;   // +1 grows upward first, -1 downward
-    bool        rail = false;
+    bool        rail  = false;
+    bool        strap = false;           // gate pad run to its own rail
+    Coord       pin_low = 0, pin_high = 0;  // rail segments before routing
+};
+
+// One way to route a trunk: a track of its pool and, for a tied gate, the
+// rail column that the track reaches. A tied gate's strap has no track.
+struct Option {
+    int track   = -1;
+    int partner = -1;
 };
 
 struct Trunk {
-    std::string      net;
-    std::vector<int> columns;
-    bool             metal2 = true;   // false: pin access point only
-    bool             optional_track = false;
+    std::string         net;
+    std::vector<int>    columns;
+    bool                metal2 = true;   // false: pin access point only
+    const Device*       tie    = nullptr;  // device whose gate pad in columns is tied to net
+    std::vector<Option> options;
 };
 
 class Router {
@@ -288,43 +305,116 @@ public:
                 return a.metal2;
             if (a.columns.size() != b.columns.size())
                 return a.columns.size() > b.columns.size();
-            return a.net < b.net;
+            if (a.net != b.net)
+                return a.net < b.net;
+            return a.columns < b.columns;
         });
+        for (Trunk& trunk : trunks_)
+            if (trunk.options.empty()) {
+                size_t count = (trunk.metal2 ? tracks_ : access_tracks_).size();
+                for (size_t track = 0; track < count; ++track)
+                    trunk.options.push_back(Option{static_cast<int>(track), -1});
+            }
         choice_.assign(trunks_.size(), -1);
-        best_cost_ = LLONG_MAX;
-        search(0);
-        if (best_cost_ == LLONG_MAX)
-            throw InputError(file_, 0, "placement",
-                             "no routing fits the placement; reorder the rows");
-        choice_ = best_;
-    }
+        if (check() < 0)
+            throw InputError(file_, 0, "placement", "no routing fits the placement; reorder the rows");
+        settle_ties();
 
-    Coord track_of(size_t trunk) const
-    {
-        const auto& pool = trunks_[trunk].metal2 ? tracks_ : access_tracks_;
-        return pool[static_cast<size_t>(choice_[trunk])];
+        // Trunks that cannot meet on Metal1 or Metal2 are searched apart, so
+        // the steps add over groups instead of multiplying.
+        std::vector<size_t> group = groups();
+        std::vector<size_t> order(trunks_.size());
+        for (size_t i = 0; i < order.size(); ++i)
+            order[i] = i;
+        std::stable_sort(order.begin(), order.end(),
+                         [&](size_t a, size_t b) { return group[a] < group[b]; });
+        std::vector<Trunk> sorted;
+        std::vector<size_t> sorted_group;
+        for (size_t i : order) {
+            sorted.push_back(trunks_[i]);
+            sorted_group.push_back(group[i]);
+        }
+        trunks_ = std::move(sorted);
+
+        for (size_t begin = 0; begin < trunks_.size();) {
+            size_t end = begin;
+            while (end < trunks_.size() && sorted_group[end] == sorted_group[begin])
+                ++end;
+            best_cost_ = LLONG_MAX;
+            search(begin, end);
+            if (best_cost_ == LLONG_MAX)
+                throw InputError(file_, 0, "placement",
+                                 "no routing fits the placement; reorder the rows");
+            choice_ = best_;
+            begin = end;
+        }
     }
 
     const std::vector<Trunk>& trunks() const { return trunks_; }
 
-    std::vector<Segment> final_segments() const { return build(choice_.size()); }
+    // Track of a routed trunk, or -1 for a strap.
+    Coord track_of(size_t trunk) const
+    {
+        const Option& option = option_of(trunk);
+        if (option.track < 0)
+            return -1;
+        return pool_of(trunk)[static_cast<size_t>(option.track)];
+    }
+
+    std::vector<int> columns_of(size_t trunk) const
+    {
+        const Trunk&  t      = trunks_[trunk];
+        const Option& option = option_of(trunk);
+        if (option.partner < 0)
+            return t.columns;
+        return {std::min(t.columns.front(), option.partner), std::max(t.columns.front(), option.partner)};
+    }
+
+    bool on_metal2(size_t trunk) const
+    {
+        return trunks_[trunk].metal2 && option_of(trunk).track >= 0;
+    }
+
+    std::vector<Segment> final_segments() const { return build(); }
 
 private:
+    const Option& option_of(size_t trunk) const
+    {
+        return trunks_[trunk].options[static_cast<size_t>(choice_[trunk])];
+    }
+
+    const std::vector<Coord>& pool_of(size_t trunk) const
+    {
+        return trunks_[trunk].metal2 ? tracks_ : access_tracks_;
+    }
+
     Coord via_half_height() const { return d_.via / 2 + d_.via_metal1_end; }
 
-    std::vector<Segment> build(size_t assigned) const
+    // Segments with every assigned trunk drawn.
+    std::vector<Segment> build() const
     {
         std::vector<Segment> result = segments_;
-        for (size_t i = 0; i < assigned; ++i) {
-            Coord y = track_of_choice(i);
-            for (int column : trunks_[i].columns) {
+        for (size_t i = 0; i < trunks_.size(); ++i) {
+            if (choice_[i] < 0)
+                continue;
+            const Trunk& trunk = trunks_[i];
+            Coord y = track_of(i);
+            for (int column : columns_of(i)) {
                 bool found = false;
                 for (Segment& segment : result) {
-                    if (segment.column != column || segment.net != trunks_[i].net)
+                    if (segment.column != column || segment.net != trunk.net)
                         continue;
+                    found = true;
+                    if (y < 0) {
+                        segment.strap = true;
+                        if (trunk.net == kGround)
+                            segment.low = 0;
+                        else
+                            segment.high = cell_template().height;
+                        continue;
+                    }
                     segment.low  = std::min(segment.low, y - via_half_height());
                     segment.high = std::max(segment.high, y + via_half_height());
-                    found = true;
                 }
                 if (!found)
                     throw std::logic_error("trunk column without segment");
@@ -336,12 +426,6 @@ private:
         return result;
     }
 
-    Coord track_of_choice(size_t trunk) const
-    {
-        const auto& pool = trunks_[trunk].metal2 ? tracks_ : access_tracks_;
-        return pool[static_cast<size_t>(choice_[trunk])];
-    }
-
     static void merge(std::vector<Segment>& segments)
     {
         std::vector<Segment> merged;
@@ -349,9 +433,10 @@ private:
             bool joined = false;
             for (Segment& other : merged) {
                 if (other.column == segment.column && other.net == segment.net) {
-                    other.low  = std::min(other.low, segment.low);
-                    other.high = std::max(other.high, segment.high);
-                    other.rail = other.rail || segment.rail;
+                    other.low   = std::min(other.low, segment.low);
+                    other.high  = std::max(other.high, segment.high);
+                    other.rail  = other.rail || segment.rail;
+                    other.strap = other.strap || segment.strap;
                     joined = true;
                 }
             }
@@ -363,7 +448,7 @@ private:
 
     void grow(Segment& segment) const
     {
-        if (segment.rail || segment.high - segment.low >= d_.metal1_least_height)
+        if (segment.rail || segment.strap || segment.high - segment.low >= d_.metal1_least_height)
             return;
         Coord missing = d_.metal1_least_height - (segment.high - segment.low);
         if (segment.side > 0) {
@@ -382,13 +467,17 @@ private:
         }
     }
 
-    // Cost of the segments so far, or -1 where two of them clash.
-    long long check(size_t assigned) const
+    // Cost of the assigned trunks, or -1 where two shapes clash.
+    long long check() const
     {
-        std::vector<Segment> built = build(assigned);
+        std::vector<Segment> built = build();
         long long cost = 0;
         for (const Segment& segment : built) {
-            if (!segment.rail && (segment.low < d_.n_metal_floor || segment.high > d_.p_metal_ceiling))
+            // Only Metal1 joined to a rail may reach it.
+            bool reaches = segment.rail || segment.strap;
+            bool low_ok  = segment.low >= d_.n_metal_floor || (reaches && segment.net == kGround);
+            bool high_ok = segment.high <= d_.p_metal_ceiling || (reaches && segment.net == kSupply);
+            if (!low_ok || !high_ok)
                 return -1;
             cost += segment.high - segment.low;
         }
@@ -405,19 +494,19 @@ private:
 
         // A pin's access point stays clear of other nets' Metal2, so a
         // router can land a via there with vertical Metal2.
-        for (size_t i = 0; i < assigned; ++i) {
-            if (trunks_[i].metal2)
+        for (size_t i = 0; i < trunks_.size(); ++i) {
+            if (choice_[i] < 0 || trunks_[i].metal2)
                 continue;
             Coord x = columns_[static_cast<size_t>(trunks_[i].columns.front())].x;
-            Coord y = track_of_choice(i);
+            Coord y = track_of(i);
             Coord side  = d_.via / 2 + d_.via_metal2_side + d_.metal2_space;
             Coord end   = d_.via / 2 + d_.via_metal2_end + d_.metal2_space;
             Coord trunk = d_.via / 2 + d_.via_metal2_side;
-            for (size_t j = 0; j < assigned; ++j) {
-                if (!trunks_[j].metal2)
+            for (size_t j = 0; j < trunks_.size(); ++j) {
+                if (choice_[j] < 0 || !on_metal2(j))
                     continue;
                 auto [low, high] = trunk_span(j);
-                Coord track = track_of_choice(j);
+                Coord track = track_of(j);
                 bool across = low < x + side && high > x - side;
                 bool near   = std::abs(track - y) < end + trunk;
                 if (across && near)
@@ -425,22 +514,29 @@ private:
             }
         }
 
+        // Metal2 of tied gates
+        for (size_t i = 0; i < trunks_.size(); ++i)
+            if (choice_[i] >= 0 && trunks_[i].tie && on_metal2(i)) {
+                auto [low, high] = trunk_span(i);
+                cost += high - low;
+            }
+
         // Side-by-side runs
         for (size_t i = 0; i < built.size(); ++i)
             for (size_t j = i + 1; j < built.size(); ++j) {
                 const Segment& a = built[i];
                 const Segment& b = built[j];
-                if (a.rail || b.rail || std::abs(a.column - b.column) != 1)
+                if (std::abs(a.column - b.column) != 1)
                     continue;
                 cost += beside_cost(a.net, b.net, std::min(a.high, b.high) - std::max(a.low, b.low));
             }
-        for (size_t i = 0; i < assigned; ++i) {
-            if (!trunks_[i].metal2)
+        for (size_t i = 0; i < trunks_.size(); ++i) {
+            if (choice_[i] < 0 || !on_metal2(i))
                 continue;
-            for (size_t j = i + 1; j < assigned; ++j) {
-                if (!trunks_[j].metal2)
+            for (size_t j = i + 1; j < trunks_.size(); ++j) {
+                if (choice_[j] < 0 || !on_metal2(j))
                     continue;
-                Coord distance = std::abs(track_of_choice(i) - track_of_choice(j));
+                Coord distance = std::abs(track_of(i) - track_of(j));
                 auto [a0, a1] = trunk_span(i);
                 auto [b0, b1] = trunk_span(j);
                 Coord run = std::min(a1, b1) - std::max(a0, b0);
@@ -451,11 +547,11 @@ private:
         }
 
         // Metal2 trunks sharing a track
-        for (size_t i = 0; i < assigned; ++i) {
-            if (!trunks_[i].metal2)
+        for (size_t i = 0; i < trunks_.size(); ++i) {
+            if (choice_[i] < 0 || !on_metal2(i))
                 continue;
-            for (size_t j = i + 1; j < assigned; ++j) {
-                if (!trunks_[j].metal2 || choice_[i] != choice_[j])
+            for (size_t j = i + 1; j < trunks_.size(); ++j) {
+                if (choice_[j] < 0 || !on_metal2(j) || track_of(i) != track_of(j))
                     continue;
                 auto [a0, a1] = trunk_span(i);
                 auto [b0, b1] = trunk_span(j);
@@ -467,9 +563,10 @@ private:
     }
 
     // Coupling of a side-by-side run, weighted heavily for nets kept apart.
+    // A rail net shields rather than couples.
     long long beside_cost(const std::string& first, const std::string& second, Coord run) const
     {
-        if (run <= 0 || first == second)
+        if (run <= 0 || first == second || is_rail_net(first) || is_rail_net(second))
             return 0;
         return run * (apart_.count({first, second}) ? kApartWeight : kBesideWeight);
     }
@@ -477,7 +574,7 @@ private:
     std::pair<Coord, Coord> trunk_span(size_t trunk) const
     {
         Coord low = INT_MAX, high = INT_MIN;
-        for (int column : trunks_[trunk].columns) {
+        for (int column : columns_of(trunk)) {
             low  = std::min(low, columns_[static_cast<size_t>(column)].x);
             high = std::max(high, columns_[static_cast<size_t>(column)].x);
         }
@@ -485,24 +582,89 @@ private:
         return {low - end, high + end};
     }
 
-    void search(size_t index)
+    // Trunks whose columns, over all their options, come within two columns
+    // of each other share a group. Shapes further apart neither clash nor
+    // count as side by side, so the groups are searched independently.
+    std::vector<size_t> groups() const
+    {
+        size_t count = trunks_.size();
+        std::vector<std::pair<int, int>> reach(count);
+        for (size_t i = 0; i < count; ++i) {
+            int low = INT_MAX, high = INT_MIN;
+            for (int column : trunks_[i].columns) {
+                low  = std::min(low, column);
+                high = std::max(high, column);
+            }
+            for (const Option& option : trunks_[i].options)
+                if (option.partner >= 0) {
+                    low  = std::min(low, option.partner);
+                    high = std::max(high, option.partner);
+                }
+            reach[i] = {low - 1, high + 1};
+        }
+        std::vector<size_t> parent(count);
+        for (size_t i = 0; i < count; ++i)
+            parent[i] = i;
+        std::function<size_t(size_t)> root = [&](size_t i) {
+            return parent[i] == i ? i : parent[i] = root(parent[i]);
+        };
+        for (size_t i = 0; i < count; ++i)
+            for (size_t j = i + 1; j < count; ++j)
+                if (reach[i].first <= reach[j].second && reach[j].first <= reach[i].second) {
+                    size_t a = root(i), b = root(j);
+                    parent[std::max(a, b)] = std::min(a, b);
+                }
+        std::vector<size_t> group(count);
+        for (size_t i = 0; i < count; ++i)
+            group[i] = root(i);
+        return group;
+    }
+
+    // A strap touches no other net's Metal1 and no Metal2, so a tied gate
+    // whose own column is clear takes it and offers the search nothing
+    // else. A tied gate that no option reaches alone is named here.
+    void settle_ties()
+    {
+        for (size_t i = 0; i < trunks_.size(); ++i) {
+            const Device* device = trunks_[i].tie;
+            if (!device)
+                continue;
+            std::vector<Option> reachable;
+            for (size_t k = 0; k < trunks_[i].options.size(); ++k) {
+                choice_[i] = static_cast<int>(k);
+                if (check() >= 0)
+                    reachable.push_back(trunks_[i].options[k]);
+            }
+            choice_[i] = -1;
+            if (reachable.empty())
+                throw InputError(file_, device->line, device->name,
+                                 "gate tied to " + trunks_[i].net + " reaches it neither by Metal1 in its"
+                                 " own column nor over Metal2 to a " + trunks_[i].net + " contact within "
+                                 + std::to_string(kTieReach) + " columns, each keeping M1.b from other"
+                                 " Metal1; reorder the rows");
+            if (reachable.front().track < 0)
+                reachable.resize(1);
+            trunks_[i].options = reachable;
+        }
+    }
+
+    void search(size_t index, size_t end)
     {
         if (++visited_ > kSearchLimit)
             throw InputError(file_, 0, "placement",
                              "routing search passed " + std::to_string(kSearchLimit)
                              + " steps; reorder the rows");
-        long long cost = check(index);
+        long long cost = check();
         if (cost < 0 || cost >= best_cost_)
             return;
-        if (index == trunks_.size()) {
+        if (index == end) {
             best_cost_ = cost;
             best_      = choice_;
             return;
         }
-        const auto& pool = trunks_[index].metal2 ? tracks_ : access_tracks_;
-        for (size_t track = 0; track < pool.size(); ++track) {
-            choice_[index] = static_cast<int>(track);
-            search(index + 1);
+        for (size_t k = 0; k < trunks_[index].options.size(); ++k) {
+            choice_[index] = static_cast<int>(k);
+            search(index + 1, end);
         }
         choice_[index] = -1;
     }
@@ -518,7 +680,7 @@ private:
     std::vector<int>            choice_, best_;
     long long                   best_cost_ = LLONG_MAX;
     long long                   visited_   = 0;
-    static constexpr long long  kSearchLimit = 200000;
+    static constexpr long long  kSearchLimit  = 200000;
     static constexpr long long  kBesideWeight = 1;    // per nm of run, against 1 per nm of Metal1
     static constexpr long long  kApartWeight  = 50;
     static constexpr Coord      kNearTracks   = 2;    // Metal2 runs this many tracks apart still count
@@ -636,8 +798,6 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         return sizing.is_port(net) || u.gate > 0 || u.diffusion > 2;
     };
     for (const Device& device : sizing.devices) {
-        if (device.gate == kSupply || device.gate == kGround)
-            throw InputError(file, device.line, device.name, "gates tied to a rail are not drawn yet");
         for (const std::string* net : {&device.drain, &device.source}) {
             bool wrong = device.polarity == Polarity::P ? *net == kGround : *net == kSupply;
             if (wrong)
@@ -785,6 +945,8 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
                     segment.high = t.height;
                 else
                     segment.low = 0;
+                segment.pin_low  = segment.low;
+                segment.pin_high = segment.high;
             }
             segments.push_back(segment);
         }
@@ -794,6 +956,7 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
     // Gates and gate contacts
     // ------------------------------------------------------------------------
 
+    std::vector<std::pair<int, const Device*>> ties;  // pad column and the device it names
     for (size_t i = 0; i < columns.size(); ++i) {
         const Column& column = columns[i];
         if (column.kind != Kind::Gate)
@@ -801,7 +964,8 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         const Device* p = column.row[0].device;
         const Device* n = column.row[1].device;
 
-        auto pad = [&](Coord y, const std::string& net, int side) {
+        auto pad = [&](Coord y, const Device* device, int side) {
+            const std::string& net = device->gate;
             cell.add("GatPoly", centred(column.x, y, 2 * pad_poly_half, 2 * pad_poly_half));
             cell.add("Cont", centred(column.x, y, d.contact, d.contact));
             Segment segment;
@@ -811,24 +975,26 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
             segment.high   = y + d.contact / 2 + d.metal1_endcap;
             segment.side   = side;
             segments.push_back(segment);
+            if (is_rail_net(net))
+                ties.push_back({static_cast<int>(i), device});
         };
 
         if (p && n && p->gate == n->gate) {
             Coord half = p->length / 2;
             cell.add("GatPoly", Box{column.x - half, d.n_bottom - d.endcap,
                                     column.x + p->length - half, d.p_top + d.endcap});
-            pad(shared_pad, p->gate, 0);
+            pad(shared_pad, p->line < n->line ? p : n, 0);
             continue;
         }
         if (p) {
             Coord half = p->length / 2;
             cell.add("GatPoly", Box{column.x - half, p_pad, column.x + p->length - half, d.p_top + d.endcap});
-            pad(p_pad, p->gate, +1);
+            pad(p_pad, p, +1);
         }
         if (n) {
             Coord half = n->length / 2;
             cell.add("GatPoly", Box{column.x - half, d.n_bottom - d.endcap, column.x + n->length - half, n_pad});
-            pad(n_pad, n->gate, -1);
+            pad(n_pad, n, -1);
         }
     }
 
@@ -838,7 +1004,7 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
 
     std::map<std::string, std::set<int>> net_columns;
     for (const Segment& segment : segments)
-        if (!segment.rail)
+        if (!is_rail_net(segment.net))
             net_columns[segment.net].insert(segment.column);
     std::vector<Trunk> trunks;
     for (const auto& [net, used] : net_columns) {
@@ -863,6 +1029,29 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         if (y >= 2 * t.track_pitch && y <= t.height - 2 * t.track_pitch)
             tracks.push_back(y);
     }
+
+    // A gate tied to a rail is strapped in its own column, or joined over
+    // Metal2 to a nearby contact on that rail whose Metal1 is stretched to
+    // the track, nearest contact first.
+    for (const auto& [pad_column, device] : ties) {
+        Trunk trunk;
+        trunk.net     = device->gate;
+        trunk.columns.push_back(pad_column);
+        trunk.tie     = device;
+        trunk.options.push_back(Option{});
+        std::vector<int> partners;
+        for (const Segment& segment : segments)
+            if (segment.rail && segment.net == trunk.net
+                && std::abs(segment.column - pad_column) <= kTieReach)
+                partners.push_back(segment.column);
+        std::stable_sort(partners.begin(), partners.end(), [&](int a, int b) {
+            return std::abs(a - pad_column) < std::abs(b - pad_column);
+        });
+        for (int partner : partners)
+            for (size_t track = 0; track < tracks.size(); ++track)
+                trunk.options.push_back(Option{static_cast<int>(track), partner});
+        trunks.push_back(trunk);
+    }
     Router router(d, columns, segments, trunks, tracks, access, sizing);
     router.solve();
     std::vector<Segment> routed = router.final_segments();
@@ -872,9 +1061,11 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         Coord x = columns[static_cast<size_t>(segment.column)].x;
         Box box{x - strip_half, segment.low, x - strip_half + d.metal1_width, segment.high};
         cell.add("Metal1", box);
-        if (sizing.is_port(segment.net) && !segment.rail)
+        if (segment.rail)
+            continue;
+        if (sizing.is_port(segment.net) && !is_rail_net(segment.net))
             layout.pins[segment.net].push_back(box);
-        else if (!segment.rail)
+        else
             layout.metal1_obs.push_back(box);
     }
 
@@ -885,31 +1076,34 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
     for (size_t k = 0; k < placed.size(); ++k) {
         const Trunk& trunk = placed[k];
         Coord y = router.track_of(k);
+        bool metal2 = router.on_metal2(k);
+        bool pin    = sizing.is_port(trunk.net) && !is_rail_net(trunk.net);
         Coord low = INT_MAX, high = INT_MIN;
-        for (int column : trunk.columns) {
+        for (int column : router.columns_of(k)) {
             Coord x = columns[static_cast<size_t>(column)].x;
             low  = std::min(low, x);
             high = std::max(high, x);
-            if (!trunk.metal2)
+            if (!metal2)
                 continue;
             Box cut = centred(x, y, d.via, d.via);
             cell.add("Via1", cut);
-            if (sizing.is_port(trunk.net))
+            if (pin)
                 layout.via1_pins[trunk.net].push_back(cut);
             else
                 layout.via1_obs.push_back(cut);
         }
-        if (trunk.metal2) {
+        if (metal2) {
             Box box{low - via_end, y - trunk_half, high + via_end, y + trunk_half};
             cell.add("Metal2", box);
-            if (sizing.is_port(trunk.net)) {
+            if (pin) {
                 cell.add("Metal2.pin", box);
                 layout.metal2_pins[trunk.net].push_back(box);
             } else {
                 layout.metal2_obs.push_back(box);
             }
         }
-        label_at[trunk.net] = {columns[static_cast<size_t>(trunk.columns.front())].x, y};
+        if (!is_rail_net(trunk.net))
+            label_at[trunk.net] = {columns[static_cast<size_t>(trunk.columns.front())].x, y};
     }
 
     // ------------------------------------------------------------------------
@@ -922,13 +1116,20 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
     cell.add("Metal1", supply);
     layout.pins[kGround].push_back(ground);
     layout.pins[kSupply].push_back(supply);
+    // A rail contact stretched to a tied gate's track keeps its pin shape;
+    // the stretch goes to OBS, so pins of VDD and VSS stay at the rails.
     for (const Segment& segment : routed) {
         if (!segment.rail)
             continue;
-        Coord x = columns[static_cast<size_t>(segment.column)].x;
-        Coord low  = segment.net == kGround ? -d.rail_half : segment.low;
-        Coord high = segment.net == kSupply ? t.height + d.rail_half : segment.high;
-        layout.pins[segment.net].push_back(Box{x - strip_half, low, x - strip_half + d.metal1_width, high});
+        Coord x0 = columns[static_cast<size_t>(segment.column)].x - strip_half;
+        Coord x1 = x0 + d.metal1_width;
+        Coord low  = segment.net == kGround ? -d.rail_half : segment.pin_low;
+        Coord high = segment.net == kSupply ? t.height + d.rail_half : segment.pin_high;
+        layout.pins[segment.net].push_back(Box{x0, low, x1, high});
+        if (segment.low < segment.pin_low)
+            layout.metal1_obs.push_back(Box{x0, segment.low, x1, segment.pin_low});
+        if (segment.high > segment.pin_high)
+            layout.metal1_obs.push_back(Box{x0, segment.pin_high, x1, segment.high});
     }
 
     for (const auto& [net, boxes] : layout.pins) {

@@ -463,3 +463,72 @@ def test_placement_that_columns_cannot_route(run_edtree, tmp_path, root):
         assert str(sizing / case.name) in result.stderr
         assert "placement" in result.stderr and "no routing fits" in result.stderr
         assert not out.exists() or not any(out.iterdir())
+
+
+# ----------------------------------------------------------------------------
+# Gates tied to a rail
+# ----------------------------------------------------------------------------
+
+TIE_REACH = 8   # columns from a tied gate's pad to the rail contact it joins
+
+
+def draw_case(run_edtree, folder, cell, text):
+    """Runs every command on one sizing text and returns the results."""
+    sizing = folder / "sizing"
+    sizing.mkdir(parents=True, exist_ok=True)
+    path = sizing / f"{cell}.toml"
+    path.write_text(text)
+    results = {}
+    for command in COMMANDS:
+        out = folder / command
+        results[command] = (run_edtree(command, "--sizing", sizing, "--out", out, cell), out)
+    return path, results
+
+
+@pytest.mark.parametrize("distance, refused", [(TIE_REACH, False), (TIE_REACH + 1, True)])
+def test_tied_gate_at_and_past_its_reach(run_edtree, tmp_path, root, distance, refused):
+    cell = f"test_reach_{distance}"
+    text = (root / "tests" / "cases" / f"{cell}.toml").read_text()
+    sizing, results = draw_case(run_edtree, tmp_path, cell, text)
+    message = (f"{sizing}:{device_line(sizing, 'MP0')}: MP0: gate tied to VSS reaches it neither by "
+               f"Metal1 in its own column nor over Metal2 to a VSS contact within {TIE_REACH} columns, "
+               "each keeping M1.b from other Metal1")
+    for command, (result, out) in results.items():
+        if refused:
+            assert result.returncode != 0, f"{command} accepted"
+            assert message in result.stderr, result.stderr
+            assert not out.exists() or not any(out.iterdir()), f"a refused {command} run wrote output"
+        else:
+            assert result.returncode == 0, f"{command}: {result.stderr}"
+            assert (out / f"{cell}.{command}").is_file()
+
+
+def test_latch_with_its_clock_tied_in_its_own_placement_is_refused(run_edtree, tmp_path, root):
+    # In the latch's placement each tied PMOS shares its column with a tied
+    # NMOS, so neither pad can be strapped, and no contact of its rail has
+    # room for the other row's diffusion contact beside a stretched strip.
+    text = (root / "sizing" / "edtree_dlat_1.toml").read_text()
+    text = re.sub(r'^(\s*\["M[PN][13]",(?:\s*[^,]+,){5}\s*)"CKN"', r'\1"VSS"', text, flags=re.M)
+    text = re.sub(r'^(\s*\["M[PN][13]",(?:\s*[^,]+,){5}\s*)"CK"', r'\1"VDD"', text, flags=re.M)
+    text = re.sub(r'^inputs\s*=.*$', 'inputs  = ["D", "DN"]', text, flags=re.M)
+    text = re.sub(r'^apart\s*=.*$', 'apart = [["X", "XN"]]', text, flags=re.M)
+    assert not re.search(r'^\s*\[.*"CKN?"', text, flags=re.M), "a clock gate is left"
+    sizing, results = draw_case(run_edtree, tmp_path, "edtree_dlat_1", text)
+    for command, (result, out) in results.items():
+        assert result.returncode != 0, f"{command} accepted"
+        match = re.search(rf"{re.escape(str(sizing))}:(\d+): (M[PN][13]): gate tied to (VDD|VSS) "
+                          r"reaches it neither", result.stderr)
+        assert match, result.stderr
+        assert int(match.group(1)) == device_line(sizing, match.group(2))
+        assert not out.exists() or not any(out.iterdir())
+
+
+@pytest.mark.parametrize("source, refused", [("VSS", True), ("VDD", False)])
+def test_pmos_diffusion_on_a_rail(run_edtree, workspace, earlier, source, refused):
+    sizing = sizing_file(workspace)
+    line = edit(sizing, r'^(\s*\["MP0",(?:\s*[^,]+,){6}\s*)"VDD"', rf'\1"{source}"')
+    if refused:
+        check_refused(run_edtree, workspace, earlier,
+                      [f"{sizing}:{line}: MP0: diffusion on the opposite rail is not drawn"])
+    else:
+        check_accepted(run_edtree, workspace)
