@@ -263,6 +263,20 @@ listed below.
    * - edtree_sel_1
      - AOI22 X = !(S & A | SN & B), output inverter Y = !X
      - 20, PMOS 1.12 um, NMOS 0.78 um, output NMOS 0.74 um
+   * - edtree_dff_1
+     - master: the latch's clocked inverter and keepers with the clock
+       roles swapped, writing XM = !D while CK is low; slave: the latch
+       from XMN onto XS while CK is high, output inverter Q = !XS
+     - 36, sized as edtree_dlat_1
+   * - edtree_td1_1
+     - two latches of edtree_dlat_1 in series with CK tied to VDD and CKN
+       to VSS, A to M and MN, then to Y and YN
+     - 40, sized as edtree_dlat_1
+   * - edtree_dcd_1
+     - one latch of edtree_dlat_1 with CK tied to VDD and CKN to VSS onto M
+       and MN, then 1X inverters Y = !MN and YN = !M
+     - 24, sized as edtree_dlat_1, 1X inverter PMOS 1.12 um and NMOS
+       0.74 um
 
 The two keepers of the latch cross-couple X and XN, so they hold the state
 while CK is low and make X = XN unstable. A selector built from clocked
@@ -282,6 +296,24 @@ The NMOS of the clocked inverters and of the AOI22 are 0.78 um wide, the
 widest that leaves room for separate P and N gate contacts beside 1.12 um
 PMOS in one column. The latch needs such split columns for CK and CKN, and the
 selector keeps the same widths so that the two cells stay sized alike.
+
+A gate tied to a rail is strapped to that rail by Metal1 in its own column
+when no other gate contact stands in the way. Otherwise it is joined over a
+Metal2 track to a diffusion contact of the same rail at most eight columns
+away, whose Metal1 is extended to the track. The LEF lists these shapes under
+OBS, so the VDD and VSS pins hold only the rails and their diffusion
+contacts. A PMOS gate tied to VSS with an NMOS gate contact below it can reach
+only the upper tracks, and a VSS contact reaches them only where no
+full-height PMOS contact sits above it. The transparent latches of td1 and
+the distributor delay cell therefore place each tied PMOS over an empty NMOS
+slot and each tied NMOS under an empty PMOS slot, so that every tied gate is
+strapped. For this reason edtree_td1_1 is 25.92 um wide, against 17.28 um
+for two latches of edtree_dlat_1.
+
+The clock nets of the flip-flop join PMOS gates of the master with NMOS gates
+of the slave. A gate contact with another one in its column reaches only the
+tracks on its own side, so the master takes the placement of the
+transparent latch, and its clock gates reach every track.
 
 The AOI22 pull-up is (S | A) in series with (B | SN), so its middle node PM
 joins four PMOS. When A switches while S is high, PM is charged or discharged
