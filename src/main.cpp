@@ -7,9 +7,11 @@
 #include "gds.hpp"
 #include "layers.hpp"
 #include "layout.hpp"
+#include "liberty.hpp"
 #include "rulecases.hpp"
 #include "rules.hpp"
 #include "sizing.hpp"
+#include "verilog.hpp"
 #include "views.hpp"
 
 #include <cstdio>
@@ -47,13 +49,15 @@ const char* kUsage =
     "  --rules FILE    rule table (default rules/sg13g2.rules)\n"
     "  --sizing DIR    sizing folder (default sizing)\n"
     "  --layers FILE   kit layer properties (default from $PDK_ROOT)\n"
+    "  --lib FILE      Liberty for verilog (default build/liberty/edtree_typ_1p20V_25C.lib)\n"
     "  --out PATH      output folder, or file for rules and rulecases\n";
 
 struct Options {
     std::string              command;
-    std::string              rules  = default_rule_table_path();
-    std::string              sizing = "sizing";
+    std::string              rules   = default_rule_table_path();
+    std::string              sizing  = "sizing";
     std::string              layers;
+    std::string              liberty = kDefaultLiberty;
     std::string              out;
     std::vector<std::string> cells;
 };
@@ -77,6 +81,8 @@ Options parse(int argc, char** argv)
             options.sizing = value();
         else if (arg == "--layers")
             options.layers = value();
+        else if (arg == "--lib")
+            options.liberty = value();
         else if (arg == "--out")
             options.out = value();
         else if (!arg.empty() && arg[0] == '-')
@@ -158,6 +164,26 @@ int run_cells(const Options& options)
     return failed ? 1 : 0;
 }
 
+int run_verilog(const Options& options)
+{
+    Liberty liberty = Liberty::load(options.liberty);
+    std::vector<std::string> cells = options.cells.empty() ? liberty.cell_names() : options.cells;
+    std::string folder = options.out.empty() ? "build/verilog" : options.out;
+
+    int failed = 0;
+    for (const std::string& name : cells) {
+        try {
+            if (!is_cell_name(name))
+                throw InputError(liberty.path(), 0, name, kCellNameRule);
+            write_atomic(folder + "/" + name + ".v", verilog_text(liberty, name));
+        } catch (const InputError& error) {
+            std::cerr << "edtree: " << error.what() << "\n";
+            ++failed;
+        }
+    }
+    return failed ? 1 : 0;
+}
+
 void print_template()
 {
     const CellTemplate& t = cell_template();
@@ -214,6 +240,8 @@ int main(int argc, char** argv)
         if (options.command == "gds" || options.command == "cdl" || options.command == "lef"
             || options.command == "shapes")
             return run_cells(options);
+        if (options.command == "verilog")
+            return run_verilog(options);
         if (options.command == "help" || options.command == "--help") {
             std::cout << kUsage;
             return 0;
