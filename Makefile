@@ -11,8 +11,10 @@ SOURCES := $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp) CMakeLists.txt
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 CDL     := $(CELLS:%=$(BUILD)/cdl/%.cdl)
 LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+TYPICAL := $(BUILD)/liberty/edtree_typ_1p20V_25C.lib
 
-.PHONY: all install generator views commit-views rules unit pytest signoff check clean
+.PHONY: all install generator views verilog commit-views rules unit pytest signoff check clean
 
 all: install views
 
@@ -49,12 +51,20 @@ $(BUILD)/cdl/%.cdl: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 $(BUILD)/lef/%.lef: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 	$(EDTREE) lef --out $(BUILD)/lef $*
 
+# The Verilog view is made from the typical Liberty that edtree char writes,
+# so it has its own target beside views.
+verilog: $(VERILOG)
+
+$(VERILOG): $(BUILD)/verilog/%.v: $(TYPICAL) $(EDTREE)
+	$(EDTREE) verilog --lib $(TYPICAL) --out $(BUILD)/verilog $*
+
 # The committed views are copies of the built ones; signoff's rebuilt check
 # compares the two.
-commit-views: views
-	mkdir -p views/cdl views/lef
+commit-views: views verilog
+	mkdir -p views/cdl views/lef views/verilog
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+	cp $(VERILOG) views/verilog/
 
 # ----------------------------------------------------------------------------
 # Checks
