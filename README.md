@@ -2,20 +2,21 @@
 
 edtree is a library of pseudo-differential row cells for IHP SG13G2. Its cells build the delay-compensated binary-tree 16:1 serialiser of "A CMOS 16:1 Binary-Tree Multiplexer Applying Delay Compensation Techniques", ported to the thin-oxide devices sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The cells abut sg13g2_stdcell cells in the same row.
 
-Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet, of which GDS, CDL and LEF exist so far. The specification and the design review table are in doc/.
+Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet, of which GDS, CDL and LEF exist so far. The Verilog view is made by `edtree verilog` from the typical Liberty, which the characteriser writes. The specification, the design review table and the description of the views are in doc/.
 
 The commands `edtree gds`, `edtree cdl` and `edtree lef` each draw the cell from its sizing file and the rule table rules/sg13g2.rules before anything is written, so the three views accept and refuse the same sizing files. A refused cell leaves every earlier output untouched. Cell names hold only letters, digits and underscores.
 
 ## Commands
 
-Two commands are used from the repository root.
+The commands below are used from the repository root.
 
 | Command | Action |
 |---|---|
 | `make` | installs what is missing and builds every view (today GDS, CDL and LEF; Liberty, Verilog and the blocks are on the pending list) |
+| `make verilog` | writes build/verilog/CELL.v from build/liberty/edtree_typ_1p20V_25C.lib |
 | `make check` | runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml` |
 
-The views are built into build/. The committed CDL and LEF in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
+The views are built into build/. The committed CDL, LEF and Verilog in views/ are copies that `make commit-views` refreshes after a change to a sizing file, to the Liberty or to the generator, and signoff's rebuilt check compares the two. Because the Verilog is made from the typical Liberty, `make commit-views` needs that file. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
 
 ## Sign-off
 
@@ -54,7 +55,7 @@ The project needs the tools below.
 | ngspice 45 | characterisation and benches |
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | Yosys, OpenROAD, OpenSTA | both block builds through OpenROAD-flow-scripts, and their timing |
-| Icarus Verilog | the PRBS run on the routed netlists |
+| Icarus Verilog | the PRBS run on the routed netlists, and the test of the Verilog models |
 | `signoff` | the sign-off of the library |
 
 Every package that the specification names is served on the project's machines, so no substitute was needed.
