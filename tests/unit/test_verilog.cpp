@@ -354,6 +354,12 @@ BOOST_AUTO_TEST_CASE(negative_delay)
                   {"delay -0.155 ns is negative"});
 }
 
+BOOST_AUTO_TEST_CASE(zero_delay_is_written)
+{
+    std::string text = written(library(buffer_cell(delay_arc("A", "combinational", "0", "0.165"))), "buf");
+    BOOST_TEST(has(text, "    (A => Y) = (0, 0.165);\n"), text);
+}
+
 BOOST_AUTO_TEST_CASE(delay_arc_without_fall_table)
 {
     std::string arc = "      timing () {\n        related_pin : \"A\";\n" + delay_table("cell_rise", "0.155") + "      }\n";
