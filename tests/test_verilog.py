@@ -508,8 +508,9 @@ def expected_outputs(cell, steps):
 
 
 def icarus_outputs(model, cell, inputs, outputs, steps, negative, folder):
-    """Outputs after every step in Icarus. negative is 'pair' for legal
-    pairs, or 0 or 1 to hold every negative leg there."""
+    """Outputs after every step in Icarus, with the specify delays. Each
+    phase lasts 1 ns, longer than every delay of the test library. negative
+    is 'pair' for legal pairs, or 0 or 1 to hold every negative leg there."""
     legs  = negative_legs(inputs)
     lines = ["module bench;", f"  reg {', '.join(inputs)};",
              f"  wire {', '.join(outputs)};",
@@ -527,7 +528,7 @@ def icarus_outputs(model, cell, inputs, outputs, steps, negative, folder):
     bench = folder / "bench.v"
     bench.write_text("\n".join(lines) + "\n")
     binary = folder / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-o", str(binary), str(bench), str(model)],
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(bench), str(model)],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
