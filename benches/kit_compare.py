@@ -52,12 +52,16 @@ CORNERS = {
 # Cell families
 # ----------------------------------------------------------------------------
 
-def select(state, stored):
+def select(before, state, stored):
     return state["A"] if state["S"] else state["B"]
 
 
-def latch(state, stored):
+def latch(before, state, stored):
     return state["D"] if state["CK"] else stored
+
+
+def flip_flop(before, state, stored):
+    return state["D"] if state["CK"] and not before["CK"] else stored
 
 
 @dataclass(frozen=True)
@@ -66,6 +70,7 @@ class Family:
     inputs:   tuple
     function: object
     sequence: tuple
+    settle:   int = 0   # steps before the state is known
 
 
 def states(inputs, rows):
@@ -84,6 +89,13 @@ LATCH = Family("latch", ("D", "CK"), latch, states(("D", "CK"), (
     (0, 1), (1, 1), (0, 1), (0, 0), (1, 0), (1, 1), (1, 0), (0, 0), (0, 1),
 )))
 
+# D moves while CK is low and while it is high, so only the rising CK
+# edges switch the outputs.
+FLIP_FLOP = Family("flip_flop", ("D", "CK"), flip_flop, states(("D", "CK"), (
+    (0, 0), (0, 1), (0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0),
+    (1, 1), (1, 0), (0, 0), (0, 1),
+)), settle=1)
+
 
 @dataclass(frozen=True)
 class Binding:
@@ -91,6 +103,7 @@ class Binding:
     family:  Family
     inputs:  dict
     outputs: dict
+    ties:    tuple = ()
 
 
 # Inputs map to a true and a complement pin, outputs to their polarity
@@ -103,9 +116,14 @@ CELLS = {
                              {"Q": True, "QN": False}),
     "sg13g2_dlhq_1": Binding(LATCH, {"D": ("D", None), "CK": ("GATE", None)},
                              {"Q": True}),
+    "edtree_dff_1":  Binding(FLIP_FLOP, {"D": ("D", "DN"), "CK": ("CK", "CKN")},
+                             {"Q": True, "QN": False}),
+    "sg13g2_dfrbp_1": Binding(FLIP_FLOP, {"D": ("D", None), "CK": ("CLK", None)},
+                              {"Q": True, "Q_N": False}, ties=(("RESET_B", 1),)),
 }
 
-PAIRS = (("edtree_sel_1", "sg13g2_mux2_1"), ("edtree_dlat_1", "sg13g2_dlhq_1"))
+PAIRS = (("edtree_sel_1", "sg13g2_mux2_1"), ("edtree_dlat_1", "sg13g2_dlhq_1"),
+         ("edtree_dff_1", "sg13g2_dfrbp_1"))
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -126,7 +144,7 @@ def read_ports(path, cell):
 
 def check_ports(ports, binding, path):
     wanted = {pin for pair in binding.inputs.values() for pin in pair if pin}
-    wanted |= set(binding.outputs) | set(SUPPLIES)
+    wanted |= set(binding.outputs) | set(SUPPLIES) | {pin for pin, _ in binding.ties}
     if sorted(ports) != sorted(wanted):
         raise BenchError(f"netlist {path} has ports {' '.join(ports)}, "
                          f"the bench drives {' '.join(sorted(wanted))}")
@@ -152,18 +170,23 @@ def plan(binding):
     family = binding.family
     levels = []
     probes = []
-    stored = family.function(family.sequence[0], 0)
-    levels.append(stored)
+    stored = family.function(family.sequence[0], family.sequence[0], 0)
+    levels.append(stored if family.settle == 0 else None)
 
     for step in range(1, len(family.sequence)):
         before = family.sequence[step - 1]
         after = family.sequence[step]
         changed = [name for name in family.inputs if before[name] != after[name]]
-        value = family.function(after, stored)
+        value = family.function(before, after, stored)
         if len(changed) != 1:
             raise BenchError(f"{family.name} step {step} changes {changed}, not one input")
+        if step < family.settle:
+            levels.append(None)
+            stored = value
+            continue
         levels.append(value)
-        if value == stored:
+        if value == stored or step == family.settle:
+            stored = value
             continue
 
         name = changed[0]
@@ -193,6 +216,9 @@ def pin_levels(binding):
         levels[true_pin] = values
         if complement_pin:
             levels[complement_pin] = [1 - value for value in values]
+    steps = len(binding.family.sequence)
+    for pin, value in binding.ties:
+        levels[pin] = [value] * steps
     return levels
 
 
@@ -318,6 +344,8 @@ def parse_log(text, returncode, expected, deck):
 def check_levels(values, levels, outputs, vdd, deck):
     """Every output ends each step within the band of its rail."""
     for step, level in enumerate(levels):
+        if level is None:
+            continue
         for output, polarity in outputs.items():
             rail = vdd if (level == 1) == polarity else 0.0
             value = values[level_name(step, output)]
@@ -479,7 +507,7 @@ def run_bench(netlists, work, corners=tuple(CORNERS), pairs=PAIRS, pdk_root=None
         "load_fF":  LOAD * 1e15,
         "slew_ps":  SLEW * 1e12,
         "corners":  {name: asdict(CORNERS[name]) for name in corners},
-        "steps":    {family.name: list(family.sequence) for family in (SELECTOR, LATCH)},
+        "steps":    {family.name: list(family.sequence) for family in (SELECTOR, LATCH, FLIP_FLOP)},
         "pairs":    [],
     }
     for name in corners:

@@ -10,7 +10,8 @@ import pytest
 
 ROOT    = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
-EXTRACT = ("edtree_dlat_1", "edtree_sel_1", "sg13g2_mux2_1", "sg13g2_dlhq_1")
+EXTRACT = ("edtree_dlat_1", "edtree_sel_1", "edtree_dff_1", "edtree_td1_1", "edtree_dcd_1",
+           "sg13g2_mux2_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1")
 
 
 @pytest.fixture(scope="session")

@@ -276,6 +276,8 @@ def test_ramp_is_40ps_from_20_to_80_percent():
     ("sg13g2_mux2_1", "A B S"),
     ("edtree_dlat_1", "D CK"),
     ("sg13g2_dlhq_1", "D CK"),
+    ("edtree_dff_1",  "CK"),
+    ("sg13g2_dfrbp_1", "CK"),
 ])
 def test_every_arc_planned_on_every_output(cell, classes):
     binding = bench.CELLS[cell]
@@ -283,6 +285,26 @@ def test_every_arc_planned_on_every_output(cell, classes):
     wanted = {(name, edge, output) for name in classes.split() for edge in ("rise", "fall")
               for output in binding.outputs}
     assert {(probe.arc_class, probe.edge, probe.output) for probe in probes} == wanted
+
+
+def test_flip_flop_state_unknown_until_first_capture():
+    levels, probes = bench.plan(bench.CELLS["edtree_dff_1"])
+    assert levels[0] is None
+    assert levels[1] == 0
+    assert min(probe.step for probe in probes) > 1
+
+
+def test_flip_flop_data_moves_switch_nothing():
+    sequence = bench.FLIP_FLOP.sequence
+    _, probes = bench.plan(bench.CELLS["edtree_dff_1"])
+    for probe in probes:
+        before, after = sequence[probe.step - 1], sequence[probe.step]
+        assert (before["CK"], after["CK"], before["D"]) == (0, 1, after["D"])
+
+
+def test_kit_flip_flop_reset_held_high():
+    levels = bench.pin_levels(bench.CELLS["sg13g2_dfrbp_1"])
+    assert set(levels["RESET_B"]) == {1}
 
 
 def test_selector_side_states():
