@@ -83,7 +83,7 @@ def write_deck(netlist, corner, state, pdk_root):
         f"cq  q  0 {LOAD}",
         f"cqn qn 0 {LOAD}",
         ".ic " + " ".join(f"v({node})={vdd * level}" for node, level in levels.items()),
-        f".tran 1p {PERIOD * (EDGES + 1.5)}",
+        f".tran 2p {PERIOD * (EDGES + 1.5)} 0 10p",
     ]
     for k, time in enumerate(sample_times(), 1):
         lines.append(f".meas tran q_{k} find v(q) at={time}")
