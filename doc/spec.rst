@@ -351,6 +351,13 @@ with its measured coupling.
      - X and XN, CK and X, CK and XN, CKN and X, CKN and XN
    * - edtree_sel_1
      - X and XN, S and X, S and XN, SN and X, SN and XN
+   * - edtree_dff_1
+     - XM and XMN, XS and XSN, each of CK and CKN with each of XM, XMN, XS
+       and XSN
+   * - edtree_td1_1
+     - X1 and X1N, X2 and X2N
+   * - edtree_dcd_1
+     - X and XN
 
 Each cell's worst delay arc is compared with the matching arc of its kit
 counterpart by benches/kit_compare.py (doc/kit_compare.rst), and the worst

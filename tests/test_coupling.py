@@ -12,6 +12,11 @@ SPEC = ROOT / "doc" / "spec.rst"
 PAIRS = {
     "edtree_dlat_1": [("X", "XN"), ("CK", "X"), ("CK", "XN"), ("CKN", "X"), ("CKN", "XN")],
     "edtree_sel_1":  [("X", "XN"), ("S", "X"), ("S", "XN"), ("SN", "X"), ("SN", "XN")],
+    "edtree_dff_1":  [("XM", "XMN"), ("XS", "XSN"),
+                      ("CK", "XM"), ("CK", "XMN"), ("CKN", "XM"), ("CKN", "XMN"),
+                      ("CK", "XS"), ("CK", "XSN"), ("CKN", "XS"), ("CKN", "XSN")],
+    "edtree_td1_1":  [("X1", "X1N"), ("X2", "X2N")],
+    "edtree_dcd_1":  [("X", "XN")],
 }
 UNITS = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 
