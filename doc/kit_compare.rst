@@ -126,7 +126,7 @@ of the bench on commit 9cdb5a6, and the "after" figures from a run on commit
 42de112, both on the netlists that ``signoff extract`` wrote for that commit.
 Between the two runs the placements of both cells changed, the router began
 to keep the listed pairs apart, and the NMOS of the clocked inverters and of
-the AOI22 grew from 0.55 um to 0.78 um (doc/spec.rst, Sections 2.2 and 2.4).
+the AOI22 grew from 0.55 um to 0.78 um (doc/spec.rst, Sections 2.2 and 2.3).
 
 The selector's figures are given first.
 

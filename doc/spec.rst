@@ -322,7 +322,7 @@ of sg13g2_mux2_1 avoid that node, but they put S on a PMOS gate over an NMOS
 gate carrying SN, which the column routing cannot cross. The measured arcs
 are given in doc/kit_compare.rst.
 
-2.4 Coupling and delay of the central cells
+2.3 Coupling and delay of the central cells
 -------------------------------------------
 
 X and XN of the latch, and X and XN of each selector half, swing in opposite
@@ -364,7 +364,7 @@ counterpart by benches/kit_compare.py (doc/kit_compare.rst), and the worst
 arc must be no slower than the kit's. A cell that misses stays in
 signoff/pending with both delays.
 
-2.3 Pin convention
+2.4 Pin convention
 ------------------
 
 Every cell is pseudo-differential, as in Section III of the reference. The
