@@ -30,6 +30,10 @@ The cell pairs are listed below.
    * - edtree_dlat_1
      - sg13g2_dlhq_1
      - D and DN to D, CK and CKN to GATE, Q and QN to Q
+   * - edtree_dff_1
+     - sg13g2_dfrbp_1
+     - D and DN to D, CK and CKN to CLK, Q to Q and QN to Q_N, with RESET_B
+       held at the supply
 
 The port order of every instance is taken from the .subckt line of its
 netlist.
@@ -90,7 +94,11 @@ The input classes are listed below.
    * - D
      - D switches while CK is 1
    * - CK
-     - CK rises after D was changed while CK was 0
+     - latch: CK rises after D was changed while CK was 0; flip-flop: CK
+       rises after D was changed while CK was 0 or 1
+
+The flip-flop's state is unknown until its first rising CK edge, so the
+levels before that edge are not judged and the edge itself is not measured.
 
 For every pair and corner the report gives each arc's delay for both cells,
 their ratio and both output transitions. It also names the worst arc of the
@@ -107,7 +115,8 @@ or the file named on its command line.
 .. code-block:: sh
 
    make -j4 views
-   signoff extract signoff/edtree.toml edtree_dlat_1 edtree_sel_1 sg13g2_mux2_1 sg13g2_dlhq_1
+   signoff extract signoff/edtree.toml edtree_dlat_1 edtree_sel_1 edtree_dff_1 \
+       sg13g2_mux2_1 sg13g2_dlhq_1 sg13g2_dfrbp_1
    python3 benches/kit_compare.py
 
 The test tests/test_kit_compare.py runs the extraction and the bench itself.
