@@ -77,7 +77,251 @@ Coord size_field(const std::string& path, const toml::array& row, size_t index,
     }
 }
 
+// ----------------------------------------------------------------------------
+// Logic function
+// ----------------------------------------------------------------------------
+
+constexpr const char* kFunctionKeys[] = {"pairs", "storage", "clock", "data", "outputs"};
+
+bool contains(const std::vector<std::string>& list, const std::string& item)
+{
+    return std::find(list.begin(), list.end(), item) != list.end();
+}
+
+// Every assignment of the named variables, in counting order.
+std::vector<Assignment> assignments(const std::vector<std::string>& names)
+{
+    std::vector<Assignment> result;
+    for (unsigned long code = 0; code < (1ul << names.size()); ++code) {
+        Assignment values;
+        for (size_t i = 0; i < names.size(); ++i)
+            values[names[i]] = (code >> (names.size() - 1 - i)) & 1;
+        result.push_back(values);
+    }
+    return result;
+}
+
+void read_pairs(const std::string& path, const toml::table& function, Sizing& sizing)
+{
+    const toml::node* node = function.get("pairs");
+    if (!node)
+        return;
+    const toml::array* pairs = node->as_array();
+    if (!pairs)
+        throw InputError(path, line_of(*node), "pairs", "expected a list of [positive, negative] pins");
+    std::set<std::string> paired;
+    for (const toml::node& entry : *pairs) {
+        long line = line_of(entry);
+        const toml::array* pair = entry.as_array();
+        if (!pair || pair->size() != 2 || !(*pair)[0].is_string() || !(*pair)[1].is_string())
+            throw InputError(path, line, "pairs", "expected a list of [positive, negative] pins");
+        PinPair legs{*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()};
+        for (const std::string& pin : {legs.positive, legs.negative}) {
+            if (pin == kSupply || pin == kGround)
+                throw InputError(path, line, pin, "a supply cannot be a pair leg");
+            if (!sizing.is_port(pin))
+                throw InputError(path, line, pin, "pair leg that is not a port of the cell");
+            if (!paired.insert(pin).second)
+                throw InputError(path, line, pin, "pin in two pairs, or twice in one");
+        }
+        if (contains(sizing.inputs, legs.positive) != contains(sizing.inputs, legs.negative))
+            throw InputError(path, line, legs.positive,
+                             "pair " + legs.positive + ", " + legs.negative + " joins an input and an output");
+        sizing.function.pairs.push_back(legs);
+    }
+}
+
+std::string read_name(const std::string& path, const toml::table& function, const char* key)
+{
+    const toml::node* node = function.get(key);
+    if (!node)
+        return "";
+    auto text = node->value<std::string>();
+    if (!text || text->empty())
+        throw InputError(path, line_of(*node), key, "expected a pin name");
+    return *text;
+}
+
+void read_storage(const std::string& path, const toml::table& function, Sizing& sizing)
+{
+    Function& logic = sizing.function;
+    if (const toml::node* node = function.get("storage")) {
+        auto kind = node->value<std::string>();
+        if (kind && *kind == "latch")
+            logic.storage = Storage::Latch;
+        else if (kind && *kind == "flip_flop")
+            logic.storage = Storage::FlipFlop;
+        else
+            throw InputError(path, line_of(*node), "storage", "expected \"latch\" or \"flip_flop\"");
+    }
+    logic.clock = read_name(path, function, "clock");
+    logic.data  = read_name(path, function, "data");
+
+    for (const char* key : {"clock", "data"}) {
+        const std::string& pin  = std::string(key) == "clock" ? logic.clock : logic.data;
+        const toml::node*  node = function.get(key);
+        if (logic.storage == Storage::None) {
+            if (node)
+                throw InputError(path, line_of(*node), key, "only a latch or flip-flop names a " + std::string(key));
+            continue;
+        }
+        if (!node)
+            throw InputError(path, 0, key, "a latch or flip-flop must name its " + std::string(key) + " pin");
+        if (!contains(sizing.inputs, pin))
+            throw InputError(path, line_of(*node), key, pin + " is not an input");
+        if (logic.is_negative_leg(pin))
+            throw InputError(path, line_of(*node), key,
+                             pin + " is the negative leg of " + logic.pair_of(pin)->positive + "; name the positive leg");
+    }
+    if (logic.storage != Storage::None && logic.clock == logic.data)
+        throw InputError(path, line_of(*function.get("data")), "data", "data and clock are one pin");
+}
+
+void read_outputs(const std::string& path, const toml::table& function, Sizing& sizing)
+{
+    Function& logic = sizing.function;
+    const toml::node* node = function.get("outputs");
+    if (!node)
+        throw InputError(path, 0, "function.outputs", "table missing");
+    const toml::table* outputs = node->as_table();
+    if (!outputs)
+        throw InputError(path, line_of(*node), "function.outputs", "expected a table of output functions");
+
+    std::map<std::string, std::pair<Expression, long>> parsed;
+    for (const auto& [key, value] : *outputs) {
+        std::string pin(key.str());
+        long line = line_of(value);
+        if (!contains(sizing.outputs, pin))
+            throw InputError(path, line, pin, "function given for a pin that is not an output");
+        auto text = value.value<std::string>();
+        if (!text)
+            throw InputError(path, line, pin, "expected a function as text");
+        Expression expression;
+        try {
+            expression = Expression::parse(*text);
+        } catch (const ExpressionError& error) {
+            throw InputError(path, line, pin, std::string("bad expression ") + error.what());
+        }
+        for (const std::string& name : expression.names()) {
+            if (name == kStoredState) {
+                if (logic.storage == Storage::None)
+                    throw InputError(path, line, pin,
+                                     std::string(kStoredState) + " is the stored state of a latch or flip-flop, "
+                                     "and this cell stores nothing");
+                continue;
+            }
+            if (!contains(sizing.inputs, name))
+                throw InputError(path, line, pin, "function names " + name + ", which is not an input");
+            if (logic.is_negative_leg(name))
+                throw InputError(path, line, pin, "function names " + name + ", the negative leg of "
+                                                  + logic.pair_of(name)->positive + "; use !"
+                                                  + logic.pair_of(name)->positive);
+            if (logic.storage != Storage::None)
+                throw InputError(path, line, pin, "a latch or flip-flop output follows "
+                                                  + std::string(kStoredState) + " only, not " + name);
+        }
+        parsed[pin] = {expression, line};
+    }
+    for (const std::string& pin : sizing.outputs) {
+        auto found = parsed.find(pin);
+        if (found == parsed.end())
+            throw InputError(path, line_of(*node), pin, "output without a function");
+        logic.outputs.push_back({pin, found->second.first});
+    }
+}
+
+// Logical inputs: unpaired inputs and the positive legs of input pairs.
+std::vector<std::string> logical_inputs(const Sizing& sizing)
+{
+    std::vector<std::string> names;
+    for (const std::string& pin : sizing.inputs)
+        if (!sizing.function.is_negative_leg(pin))
+            names.push_back(pin);
+    return names;
+}
+
+void check_function(const std::string& path, const toml::table& function, const Sizing& sizing)
+{
+    const Function& logic = sizing.function;
+    std::vector<std::string> inputs = logical_inputs(sizing);
+
+    if (logic.storage != Storage::None) {
+        for (const std::string& pin : inputs)
+            if (pin != logic.clock && pin != logic.data)
+                throw InputError(path, 0, pin, "input of a latch or flip-flop that is neither its clock nor its data");
+    } else {
+        for (const std::string& pin : inputs) {
+            bool used = false;
+            for (const OutputFunction& output : logic.outputs)
+                used = used || output.expression.names().count(pin);
+            if (!used)
+                throw InputError(path, 0, pin, "input that no output function names");
+        }
+    }
+
+    // The negative leg of an output pair is the complement of its positive leg.
+    std::vector<std::string> names = inputs;
+    if (logic.storage != Storage::None)
+        names.push_back(kStoredState);
+    long line = line_of(*function.get("outputs"));
+    for (const PinPair& pair : logic.pairs) {
+        if (!contains(sizing.outputs, pair.positive))
+            continue;
+        const Expression& positive = logic.output(pair.positive).expression;
+        const Expression& negative = logic.output(pair.negative).expression;
+        for (const Assignment& values : assignments(names))
+            if (positive.evaluate(values) == negative.evaluate(values))
+                throw InputError(path, line, pair.negative,
+                                 "function is not the complement of " + pair.positive + "'s");
+    }
+}
+
+void read_function(const std::string& path, const toml::table& table, Sizing& sizing)
+{
+    const toml::node* node = table.get("function");
+    if (!node)
+        return;
+    const toml::table* function = node->as_table();
+    if (!function)
+        throw InputError(path, line_of(*node), "function", "expected a table");
+    for (const auto& [key, value] : *function)
+        if (std::find(std::begin(kFunctionKeys), std::end(kFunctionKeys), key.str()) == std::end(kFunctionKeys))
+            throw InputError(path, line_of(value), std::string(key.str()), "unknown key of [function]");
+
+    sizing.function.present = true;
+    read_pairs(path, *function, sizing);
+    read_storage(path, *function, sizing);
+    read_outputs(path, *function, sizing);
+    check_function(path, *function, sizing);
+}
+
 }  // namespace
+
+// ----------------------------------------------------------------------------
+// Sizing
+// ----------------------------------------------------------------------------
+
+const PinPair* Function::pair_of(const std::string& pin) const
+{
+    for (const PinPair& pair : pairs)
+        if (pair.positive == pin || pair.negative == pin)
+            return &pair;
+    return nullptr;
+}
+
+bool Function::is_negative_leg(const std::string& pin) const
+{
+    const PinPair* pair = pair_of(pin);
+    return pair && pair->negative == pin;
+}
+
+const OutputFunction& Function::output(const std::string& pin) const
+{
+    for (const OutputFunction& candidate : outputs)
+        if (candidate.pin == pin)
+            return candidate;
+    throw std::out_of_range("no function for output " + pin);
+}
 
 std::vector<std::string> Sizing::ports() const
 {
@@ -276,6 +520,8 @@ Sizing load_sizing(const std::string& path)
             sizing.apart.emplace_back(first, second);
         }
     }
+
+    read_function(path, table, sizing);
     return sizing;
 }
 

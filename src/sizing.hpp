@@ -4,6 +4,7 @@
 #pragma once
 
 #include "geometry.hpp"
+#include "logic.hpp"
 
 #include <string>
 #include <vector>
@@ -23,6 +24,43 @@ struct Device {
     long        line     = 0;
 };
 
+// ----------------------------------------------------------------------------
+// Logic function
+// ----------------------------------------------------------------------------
+
+enum class Storage { None, Latch, FlipFlop };
+
+// The negative leg always switches with its positive leg, as its complement.
+struct PinPair {
+    std::string positive;
+    std::string negative;
+};
+
+struct OutputFunction {
+    std::string pin;
+    Expression  expression;
+};
+
+struct Function {
+    bool                        present = false;
+    std::vector<PinPair>        pairs;
+    Storage                     storage = Storage::None;
+    std::string                 clock;
+    std::string                 data;
+    std::vector<OutputFunction> outputs;  // in the order of the outputs list
+
+    const PinPair*        pair_of(const std::string& pin) const;
+    bool                  is_negative_leg(const std::string& pin) const;
+    const OutputFunction& output(const std::string& pin) const;
+};
+
+// Name of the stored state in the functions of latches and flip-flops.
+constexpr const char* kStoredState = "IQ";
+
+// ----------------------------------------------------------------------------
+// Sizing file
+// ----------------------------------------------------------------------------
+
 struct Sizing {
     std::string              path;
     std::string              cell;
@@ -33,6 +71,7 @@ struct Sizing {
     std::vector<std::string> pmos_row;  // device names left to right, "" for none
     std::vector<std::string> nmos_row;
     std::vector<std::pair<std::string, std::string>> apart;  // nets kept from running side by side
+    Function                 function;
 
     std::vector<std::string> ports() const;  // inputs, outputs, VDD, VSS
     const Device& device(const std::string& name) const;
