@@ -2,6 +2,7 @@
 // main.cpp : edtree command line
 // ============================================================================
 #include "cell_template.hpp"
+#include "characterise.hpp"
 #include "error.hpp"
 #include "files.hpp"
 #include "gds.hpp"
@@ -12,6 +13,7 @@
 #include "sizing.hpp"
 #include "views.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -19,6 +21,7 @@
 #include <iostream>
 #include <map>
 #include <string>
+#include <thread>
 #include <vector>
 
 namespace fs = std::filesystem;
@@ -47,7 +50,14 @@ const char* kUsage =
     "  --rules FILE    rule table (default rules/sg13g2.rules)\n"
     "  --sizing DIR    sizing folder (default sizing)\n"
     "  --layers FILE   kit layer properties (default from $PDK_ROOT)\n"
-    "  --out PATH      output folder, or file for rules and rulecases\n";
+    "  --out PATH      output folder, or file for rules and rulecases\n"
+    "\n"
+    "char options:\n"
+    "  --corner NAME   tt or ss, once per corner (default both)\n"
+    "  --jobs N        ngspice runs at a time (default the core count)\n"
+    "  --netlists DIR  extracted netlists CELL.spice (default build/extracted)\n"
+    "  --lef DIR       LEF abstracts CELL.lef, for the area (default views/lef)\n"
+    "  --work DIR      run folders (default build/char)\n";
 
 struct Options {
     std::string              command;
@@ -56,7 +66,26 @@ struct Options {
     std::string              layers;
     std::string              out;
     std::vector<std::string> cells;
+    std::vector<std::string> corners;
+    int                      jobs = 0;
+    std::string              netlists = "build/extracted";
+    std::string              lef      = "views/lef";
+    std::string              work     = "build/char";
 };
+
+int job_count(const std::string& text)
+{
+    size_t used = 0;
+    int    value = 0;
+    try {
+        value = std::stoi(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || value < 1 || value > 256)
+        throw std::invalid_argument("--jobs needs a whole number from 1 to 256, not \"" + text + "\"");
+    return value;
+}
 
 Options parse(int argc, char** argv)
 {
@@ -79,6 +108,19 @@ Options parse(int argc, char** argv)
             options.layers = value();
         else if (arg == "--out")
             options.out = value();
+        else if (arg == "--corner") {
+            std::string corner = find_corner(value()).name;
+            if (std::find(options.corners.begin(), options.corners.end(), corner) == options.corners.end())
+                options.corners.push_back(corner);
+        }
+        else if (arg == "--jobs")
+            options.jobs = job_count(value());
+        else if (arg == "--netlists")
+            options.netlists = value();
+        else if (arg == "--lef")
+            options.lef = value();
+        else if (arg == "--work")
+            options.work = value();
         else if (!arg.empty() && arg[0] == '-')
             throw std::invalid_argument("unknown option " + arg);
         else if (!is_cell_name(arg))
@@ -214,6 +256,24 @@ int main(int argc, char** argv)
         if (options.command == "gds" || options.command == "cdl" || options.command == "lef"
             || options.command == "shapes")
             return run_cells(options);
+        if (options.command == "char") {
+            CharOptions settings;
+            settings.cells    = options.cells.empty() ? all_cells(options.sizing) : options.cells;
+            settings.sizing   = options.sizing;
+            settings.netlists = options.netlists;
+            settings.lef      = options.lef;
+            settings.work     = options.work;
+            settings.out      = options.out.empty() ? "build/liberty" : options.out;
+            settings.jobs     = options.jobs > 0 ? options.jobs
+                                                 : std::max(1, static_cast<int>(std::thread::hardware_concurrency()));
+            if (options.corners.empty())
+                for (const Corner& corner : known_corners())
+                    settings.corners.push_back(corner.name);
+            else
+                settings.corners = options.corners;
+            characterise(settings);
+            return 0;
+        }
         if (options.command == "help" || options.command == "--help") {
             std::cout << kUsage;
             return 0;
