@@ -8,13 +8,15 @@ CELLS   := $(basename $(notdir $(wildcard sizing/*.toml)))
 JOBS    ?= $(shell nproc)
 SOURCES := $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp) CMakeLists.txt
 
-GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-CDL     := $(CELLS:%=$(BUILD)/cdl/%.cdl)
-LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+CDL       := $(CELLS:%=$(BUILD)/cdl/%.cdl)
+LEF       := $(CELLS:%=$(BUILD)/lef/%.lef)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY   := $(BUILD)/liberty/edtree_typ_1p20V_25C.lib $(BUILD)/liberty/edtree_slow_1p08V_125C.lib
 
-.PHONY: all install generator views commit-views rules unit pytest signoff check clean
+.PHONY: all install generator views liberty commit-views rules unit pytest signoff check clean
 
-all: install views
+all: install views liberty
 
 install:
 	@bash .ci/install
@@ -49,12 +51,26 @@ $(BUILD)/cdl/%.cdl: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 $(BUILD)/lef/%.lef: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 	$(EDTREE) lef --out $(BUILD)/lef $*
 
+# ----------------------------------------------------------------------------
+# Extraction and characterisation
+# ----------------------------------------------------------------------------
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds signoff/edtree.toml
+	signoff extract signoff/edtree.toml $*
+
+liberty: $(LIBERTY)
+
+# One run writes the libraries of both corners.
+$(LIBERTY) &: $(EXTRACTED) $(LEF) $(CELLS:%=sizing/%.toml) $(EDTREE)
+	$(EDTREE) char --jobs $(JOBS) --lef $(BUILD)/lef $(CELLS)
+
 # The committed views are copies of the built ones; signoff's rebuilt check
 # compares the two.
-commit-views: views
-	mkdir -p views/cdl views/lef
+commit-views: views liberty
+	mkdir -p views/cdl views/lef views/liberty
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+	cp $(LIBERTY) views/liberty/
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -66,7 +82,7 @@ unit: $(EDTREE)
 pytest: views
 	python3 -m pytest -q tests
 
-signoff: views
+signoff: views liberty
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
