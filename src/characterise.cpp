@@ -7,6 +7,7 @@
 #include "char_cell.hpp"
 #include "error.hpp"
 #include "files.hpp"
+#include "judge.hpp"
 #include "liberty.hpp"
 #include "spice_run.hpp"
 
@@ -64,7 +65,7 @@ const std::vector<double> kConstraintSlews = {0.0186e-9, 0.0966e-9, 0.3294e-9};
 
 // Timeline of a trial
 constexpr double kFirstEdge     = 0.2e-9;
-constexpr double kPrepSpacing   = 2e-9;
+constexpr double kPrepSpacing   = 1e-9;
 constexpr double kPrepSlew      = 0.05e-9;
 constexpr double kSettle        = 2e-9;
 constexpr double kSaveLead      = 0.1e-9;
@@ -77,10 +78,8 @@ constexpr double kLeakageSettle = 5e-3;
 constexpr double kLeakageWindow = 1e-3;
 constexpr double kLeakageStep   = 100e-6;
 
-// Judgement of a constraint trial, in shares of the swing or the delay
-constexpr double kRailBand    = 0.10;
-constexpr double kGlitchLimit = 0.10;
-constexpr double kPushOut     = 0.10;
+// Band around a rail within which an output has ended
+constexpr double kRailBand = 0.10;
 
 // Constraint searches
 constexpr double kWideLow       = -0.5e-9;
@@ -364,11 +363,6 @@ struct ConstraintTrial {
     Assignment before, after;
 };
 
-struct Outcome {
-    bool        pass  = false;
-    double      delay = kNaN;  // slowest switching output, from the launch edge
-    std::string reason;
-};
 
 // A latch closes on the falling clock and a flip-flop captures on the
 // rising one. Setup data moves before that edge and hold data after it.
@@ -425,39 +419,13 @@ Trial constraint_trial(const CharCell& cell, const Corner& corner, Check check, 
     return trial;
 }
 
-Outcome judge_constraint(const CharCell& cell, const Corner& corner, const ConstraintTrial& info, const Waveform& wave)
+std::vector<LegExpectation> expectations(const CharCell& cell, const Assignment& before, const Assignment& after)
 {
-    Outcome outcome;
-    std::string wrong = wrong_rail(cell, corner, wave, info.after, info.tstop);
-    if (!wrong.empty()) {
-        outcome.reason = wrong;
-        return outcome;
-    }
+    std::vector<LegExpectation> legs;
     for (const Group& output : cell.outputs())
-        for (const std::string& leg : output.legs()) {
-            bool before = leg_value(cell, output, leg, info.before);
-            bool after  = leg_value(cell, output, leg, info.after);
-            if (before == after) {
-                double rail  = before ? corner.vdd : 0.0;
-                double glitch = largest_deviation(wave, voltage(leg), rail, info.ready, info.tstop);
-                if (glitch > kGlitchLimit * corner.vdd) {
-                    outcome.reason = leg + " moves " + fixed(glitch, 3) + " V off its rail";
-                    return outcome;
-                }
-                continue;
-            }
-            Edge edge = after ? Edge::Rise : Edge::Fall;
-            auto middle = last_crossing(wave, voltage(leg), 0.5 * corner.vdd, edge, info.ready, info.tstop);
-            if (!middle) {
-                outcome.reason = leg + " never switches";
-                return outcome;
-            }
-            double delay = *middle - info.launch;
-            if (std::isnan(outcome.delay) || delay > outcome.delay)
-                outcome.delay = delay;
-        }
-    outcome.pass = true;
-    return outcome;
+        for (const std::string& leg : output.legs())
+            legs.push_back({voltage(leg), leg_value(cell, output, leg, before), leg_value(cell, output, leg, after)});
+    return legs;
 }
 
 // ----------------------------------------------------------------------------
@@ -683,15 +651,15 @@ std::optional<PendingDeck> Job::search_deck(ConstraintSearch& search)
             const ConstraintTrial& info  = (*infos)[k];
             ConstraintPoint&       point = target->points[info.i][info.j];
             try {
-                Outcome outcome = judge_constraint(cell_, corner_, info, result.waves[k]);
+                Judgement outcome = judge(result.waves[k], expectations(cell_, info.before, info.after),
+                                          corner_.vdd, info.ready, info.tstop, info.launch);
                 if (info.reference) {
                     if (!outcome.pass)
                         throw WaveformError("the cell fails at the far constraint: " + outcome.reason);
                     point.reference = outcome.delay;
                     continue;
                 }
-                bool pass = outcome.pass
-                            && (std::isnan(outcome.delay) || outcome.delay <= (1 + kPushOut) * point.reference);
+                bool pass = outcome.pass && within_push_out(outcome.delay, point.reference);
                 point.search->record(info.value, pass);
                 if (point.search->done()) {
                     point.value = point.search->result();
@@ -807,20 +775,22 @@ TimingArc Job::arc(const std::vector<size_t>& events, const std::string& leg) co
             delay.values.emplace_back();
             slew.values.emplace_back();
             for (size_t j = 0; j < kLoads.size(); ++j) {
-                const EventFigures* slowest = nullptr;
+                std::vector<const EventFigures*> found;
+                std::vector<double>              delays;
                 for (size_t event : events) {
-                    const EventFigures& found = figures(event, i, j);
-                    auto at = found.edge.find(leg);
-                    if (at == found.edge.end() || at->second != edge)
+                    const EventFigures& figure = figures(event, i, j);
+                    auto at = figure.edge.find(leg);
+                    if (at == figure.edge.end() || at->second != edge)
                         continue;
-                    if (!slowest || found.delay.at(leg) > slowest->delay.at(leg))
-                        slowest = &found;
+                    found.push_back(&figure);
+                    delays.push_back(figure.delay.at(leg));
                 }
-                if (!slowest)
+                if (found.empty())
                     throw RunError(cell_.name() + " at " + corner_.name + ": no " + edge_name(edge) + " of " + leg
                                    + " from " + events_[events.front()].input + " in any side state");
-                delay.values.back().push_back(slowest->delay.at(leg));
-                slew.values.back().push_back(slowest->transition.at(leg));
+                const EventFigures& worst = *found[slowest(delays)];
+                delay.values.back().push_back(worst.delay.at(leg));
+                slew.values.back().push_back(worst.transition.at(leg));
             }
         }
         if (edge == Edge::Rise) {
@@ -1056,12 +1026,13 @@ std::vector<std::string> Job::summary() const
                 for (Edge edge : {Edge::Rise, Edge::Fall})
                     for (size_t i = 0; i < kSlews.size(); ++i)
                         for (size_t j = 0; j < kLoads.size(); ++j) {
-                            double crossing = -std::numeric_limits<double>::infinity();
+                            std::vector<double> crossings;
                             for (size_t event : members) {
                                 const EventFigures& found = figures(event, i, j);
                                 if (found.edge.at(output.name) == edge)
-                                    crossing = std::max(crossing, found.pair_delay.at(output.name));
+                                    crossings.push_back(found.pair_delay.at(output.name));
                             }
+                            double crossing = crossings[slowest(crossings)];
                             const Table& own   = edge == Edge::Rise ? positive.cell_rise : positive.cell_fall;
                             const Table& other = edge == Edge::Rise ? negative.cell_fall : negative.cell_rise;
                             char text[200];
