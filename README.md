@@ -2,7 +2,7 @@
 
 edtree is a library of pseudo-differential row cells for IHP SG13G2. Its cells build the delay-compensated binary-tree 16:1 serialiser of "A CMOS 16:1 Binary-Tree Multiplexer Applying Delay Compensation Techniques", ported to the thin-oxide devices sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The cells abut sg13g2_stdcell cells in the same row.
 
-Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet, of which GDS, CDL and LEF exist so far. The specification and the design review table are in doc/.
+Every cell is drawn by the `edtree` command, a C++17 program on Boost.Polygon with its own GDS writer. Its views are GDS, CDL, LEF, Liberty at tt and ss, Verilog with specify delays and a one-page datasheet, of which GDS, CDL, LEF and Liberty exist so far. The specification and the design review table are in doc/.
 
 The commands `edtree gds`, `edtree cdl` and `edtree lef` each draw the cell from its sizing file and the rule table rules/sg13g2.rules before anything is written, so the three views accept and refuse the same sizing files. A refused cell leaves every earlier output untouched. Cell names hold only letters, digits and underscores.
 
@@ -12,10 +12,25 @@ Two commands are used from the repository root.
 
 | Command | Action |
 |---|---|
-| `make` | installs what is missing and builds every view (today GDS, CDL and LEF; Liberty, Verilog and the blocks are on the pending list) |
+| `make` | installs what is missing and builds every view (today GDS, CDL, LEF and Liberty; Verilog with specify blocks and the blocks are on the pending list) |
 | `make check` | runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml` |
 
-The views are built into build/. The committed CDL and LEF in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
+The views are built into build/. The committed CDL, LEF and Liberty in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. views/verilog holds behavioural models without timing, which the logic and liberty checks read until Verilog with specify blocks is written from the Liberty tables. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
+
+## Characterisation
+
+`edtree char` writes build/liberty/edtree_typ_1p20V_25C.lib and build/liberty/edtree_slow_1p08V_125C.lib from the netlists that `signoff extract` writes into build/extracted, so the tables and signoff's re-simulation see the same parasitics. `make` runs the extraction before the characteriser. Beside each library the characteriser writes summary.tt.txt or summary.ss.txt, which gives the delay of every output pair where the pair crosses, measured from the crossing of the input pair, next to each leg's own 50 % delay. The Liberty tables hold each leg's own delays, and doc/characterisation.rst gives the definitions.
+
+The logic of a cell is read from the [function] table of its sizing file, whose keys are listed below.
+
+| Key | Value |
+|---|---|
+| pairs | pin pairs [positive, negative], whose negative leg always switches with the positive leg as its complement |
+| storage | "latch" (transparent while the clock is high) or "flip_flop" (captures on the rising clock), absent for logic without storage |
+| clock, data | the positive legs of the clock and data pairs of a latch or flip-flop |
+| [function.outputs] | one expression per output in !, &, ^, \| and parentheses, over the positive input legs, or over IQ, the stored value, in a latch or flip-flop |
+
+The decks run on a pool of workers (`--jobs`, by default the core count), each ngspice run with one thread in the worker's own folder under build/char. The run prints its simulation count and CPU time, and build/char/CORNER/cpu.txt gives the CPU time of each table. Any ngspice error, missing or unreadable result, output that does not switch or search that does not converge stops the run with a message that names the cell, corner, deck and trial.
 
 ## Sign-off
 
