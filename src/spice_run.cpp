@@ -14,6 +14,7 @@
 #include <cctype>
 #include <cerrno>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -71,9 +72,23 @@ std::string first_error_line(const std::string& log)
     return "";
 }
 
+// Full path of a program on PATH, found before any fork.
+std::string find_program(const std::string& name)
+{
+    const char* path = std::getenv("PATH");
+    std::istringstream folders(path ? path : "");
+    for (std::string folder; std::getline(folders, folder, ':');) {
+        fs::path candidate = fs::path(folder.empty() ? "." : folder) / name;
+        if (::access(candidate.c_str(), X_OK) == 0 && fs::is_regular_file(candidate))
+            return fs::absolute(candidate).string();
+    }
+    throw RunError(name + " is not on PATH");
+}
+
 // Runs ngspice on one deck in folder with one OpenMP thread, and returns
 // its exit status (-1 when it could not start or was killed) and its CPU time.
-int run_ngspice(const std::string& folder, const std::string& deck, const std::string& log, double& cpu)
+int run_ngspice(const std::string& program, const std::string& folder, const std::string& deck,
+                const std::string& log, double& cpu)
 {
     std::vector<std::string> environment;
     for (char** entry = environ; *entry; ++entry)
@@ -85,8 +100,8 @@ int run_ngspice(const std::string& folder, const std::string& deck, const std::s
         envp.push_back(entry.data());
     envp.push_back(nullptr);
 
-    std::string program = "ngspice", batch = "-b", name = deck;
-    char* argv[] = {program.data(), batch.data(), name.data(), nullptr};
+    std::string path = program, batch = "-b", name = deck;
+    char* argv[] = {path.data(), batch.data(), name.data(), nullptr};
 
     int output = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
     if (output < 0)
@@ -100,7 +115,7 @@ int run_ngspice(const std::string& folder, const std::string& deck, const std::s
         if (::chdir(folder.c_str()) != 0 || ::dup2(output, 1) < 0 || ::dup2(output, 2) < 0
             || (input >= 0 && ::dup2(input, 0) < 0))
             ::_exit(126);
-        ::execvpe(argv[0], argv, envp.data());
+        ::execve(argv[0], argv, envp.data());
         ::_exit(127);
     }
     ::close(output);
@@ -211,7 +226,8 @@ std::string spiceinit_text(const std::string& pdk_root)
 // ----------------------------------------------------------------------------
 
 SpicePool::SpicePool(std::string folder, int jobs, std::string spiceinit)
-    : folder_(std::move(folder)), jobs_(std::max(1, jobs)), spiceinit_(std::move(spiceinit))
+    : folder_(std::move(folder)), jobs_(std::max(1, jobs)), spiceinit_(std::move(spiceinit)),
+      ngspice_(find_program("ngspice"))
 {
 }
 
@@ -228,7 +244,7 @@ DeckResult SpicePool::run_deck(const Deck& deck, int worker)
     std::string log_path  = (folder / (deck.stem() + ".log")).string();
     write_atomic((folder / deck_name).string(), deck_text(deck));
     double cpu    = 0;
-    int    status = run_ngspice(folder.string(), deck_name, log_path, cpu);
+    int    status = run_ngspice(ngspice_, folder.string(), deck_name, log_path, cpu);
     {
         std::lock_guard<std::mutex> lock(mutex_);
         RunCount& count = counts_[deck.corner];

@@ -69,7 +69,8 @@ struct RunCount {
 
 class SpicePool {
 public:
-    // Worker k of corner c runs in FOLDER/c/worker_k.
+    // Worker k of corner c runs in FOLDER/c/worker_k. Throws when ngspice
+    // is not on PATH.
     SpicePool(std::string folder, int jobs, std::string spiceinit);
 
     // Runs the decks and returns their results in order, or throws the
@@ -85,6 +86,7 @@ private:
     std::string                     folder_;
     int                             jobs_;
     std::string                     spiceinit_;
+    std::string                     ngspice_;
     mutable std::mutex              mutex_;
     std::map<std::string, RunCount> counts_;
 };

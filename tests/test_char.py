@@ -257,6 +257,15 @@ def test_cell_without_function_stops(run_edtree, workspace, tmp_path, extracted)
     assert "function: table missing" in result.stderr
 
 
+def test_missing_ngspice_stops(edtree, extracted, tmp_path):
+    result = subprocess.run([str(edtree), "char", "--corner", "tt", "--netlists", str(extracted),
+                             "--out", str(tmp_path / "out"), "--work", str(tmp_path / "runs"), CELL],
+                            cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PATH=str(tmp_path)))
+    assert result.returncode != 0
+    assert "ngspice is not on PATH" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
 @pytest.mark.parametrize("options, words", [
     (["--jobs", "0"], "--jobs needs a whole number"),
     (["--jobs", "two"], "--jobs needs a whole number"),
