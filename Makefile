@@ -8,15 +8,17 @@ CELLS   := $(basename $(notdir $(wildcard sizing/*.toml)))
 JOBS    ?= $(shell nproc)
 SOURCES := $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp) CMakeLists.txt
 
-GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-CDL     := $(CELLS:%=$(BUILD)/cdl/%.cdl)
-LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
-TYPICAL := $(BUILD)/liberty/edtree_typ_1p20V_25C.lib
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+CDL       := $(CELLS:%=$(BUILD)/cdl/%.cdl)
+LEF       := $(CELLS:%=$(BUILD)/lef/%.lef)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+TYPICAL   := $(BUILD)/liberty/edtree_typ_1p20V_25C.lib
+LIBERTY   := $(TYPICAL) $(BUILD)/liberty/edtree_slow_1p08V_125C.lib
+VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all install generator views verilog commit-views rules unit pytest signoff check clean
+.PHONY: all install generator views liberty verilog commit-views rules unit pytest signoff check clean
 
-all: install views
+all: install views liberty verilog
 
 install:
 	@bash .ci/install
@@ -51,8 +53,19 @@ $(BUILD)/cdl/%.cdl: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 $(BUILD)/lef/%.lef: sizing/%.toml rules/sg13g2.rules $(EDTREE)
 	$(EDTREE) lef --out $(BUILD)/lef $*
 
-# The Verilog view is made from the typical Liberty that edtree char writes,
-# so it has its own target beside views.
+# ----------------------------------------------------------------------------
+# Extraction, characterisation and Verilog
+# ----------------------------------------------------------------------------
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds signoff/edtree.toml
+	signoff extract signoff/edtree.toml $*
+
+liberty: $(LIBERTY)
+
+# One run writes the libraries of both corners.
+$(LIBERTY) &: $(EXTRACTED) $(LEF) $(CELLS:%=sizing/%.toml) $(EDTREE)
+	$(EDTREE) char --jobs $(JOBS) --lef $(BUILD)/lef $(CELLS)
+
 verilog: $(VERILOG)
 
 $(VERILOG): $(BUILD)/verilog/%.v: $(TYPICAL) $(EDTREE)
@@ -60,10 +73,11 @@ $(VERILOG): $(BUILD)/verilog/%.v: $(TYPICAL) $(EDTREE)
 
 # The committed views are copies of the built ones; signoff's rebuilt check
 # compares the two.
-commit-views: views verilog
-	mkdir -p views/cdl views/lef views/verilog
+commit-views: views liberty verilog
+	mkdir -p views/cdl views/lef views/liberty views/verilog
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+	cp $(LIBERTY) views/liberty/
 	cp $(VERILOG) views/verilog/
 
 # ----------------------------------------------------------------------------
@@ -73,10 +87,10 @@ commit-views: views verilog
 unit: $(EDTREE)
 	ctest --test-dir $(BUILD)/cmake --output-on-failure
 
-pytest: views
+pytest: views liberty verilog
 	python3 -m pytest -q tests
 
-signoff: views
+signoff: views liberty verilog
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"

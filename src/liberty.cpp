@@ -305,9 +305,9 @@ public:
     FunctionParser(const std::string& text, const std::string& file, long line)
         : text_(text), file_(file), line_(line) {}
 
-    Expression parse()
+    LibertyFunction parse()
     {
-        Expression result = either();
+        LibertyFunction result = either();
         skip_space();
         if (at_ < text_.size())
             fail("unexpected '" + std::string(1, text_[at_]) + "'");
@@ -346,77 +346,77 @@ private:
         return name_char(c) || c == '(' || c == '!';
     }
 
-    static Expression binary(Expression::Kind kind, Expression left, Expression right)
+    static LibertyFunction binary(LibertyFunction::Kind kind, LibertyFunction left, LibertyFunction right)
     {
-        Expression node;
+        LibertyFunction node;
         node.kind = kind;
         node.operands.push_back(std::move(left));
         node.operands.push_back(std::move(right));
         return node;
     }
 
-    Expression either()
+    LibertyFunction either()
     {
-        Expression left = all();
+        LibertyFunction left = all();
         while (peek('|') || peek('+')) {
             ++at_;
-            left = binary(Expression::Kind::Or, std::move(left), all());
+            left = binary(LibertyFunction::Kind::Or, std::move(left), all());
         }
         return left;
     }
 
     // A space between two operands is an and, as is & or *.
-    Expression all()
+    LibertyFunction all()
     {
-        Expression left = exclusive();
+        LibertyFunction left = exclusive();
         while (true) {
             if (peek('&') || peek('*'))
                 ++at_;
             else if (!starts_operand())
                 break;
-            left = binary(Expression::Kind::And, std::move(left), exclusive());
+            left = binary(LibertyFunction::Kind::And, std::move(left), exclusive());
         }
         return left;
     }
 
-    Expression exclusive()
+    LibertyFunction exclusive()
     {
-        Expression left = inverted();
+        LibertyFunction left = inverted();
         while (peek('^')) {
             ++at_;
-            left = binary(Expression::Kind::Xor, std::move(left), inverted());
+            left = binary(LibertyFunction::Kind::Xor, std::move(left), inverted());
         }
         return left;
     }
 
-    Expression inverted()
+    LibertyFunction inverted()
     {
         if (peek('!')) {
             ++at_;
-            Expression node;
-            node.kind = Expression::Kind::Not;
+            LibertyFunction node;
+            node.kind = LibertyFunction::Kind::Not;
             node.operands.push_back(inverted());
             return node;
         }
-        Expression node = primary();
+        LibertyFunction node = primary();
         while (peek('\'')) {
             ++at_;
-            Expression outer;
-            outer.kind = Expression::Kind::Not;
+            LibertyFunction outer;
+            outer.kind = LibertyFunction::Kind::Not;
             outer.operands.push_back(std::move(node));
             node = std::move(outer);
         }
         return node;
     }
 
-    Expression primary()
+    LibertyFunction primary()
     {
         skip_space();
         if (at_ >= text_.size())
             fail("ends where an operand is expected");
         if (text_[at_] == '(') {
             ++at_;
-            Expression inner = either();
+            LibertyFunction inner = either();
             if (!peek(')'))
                 fail("a ')' is missing");
             ++at_;
@@ -427,15 +427,15 @@ private:
             ++at_;
         if (at_ == start)
             fail("unexpected '" + std::string(1, text_[at_]) + "'");
-        Expression node;
+        LibertyFunction node;
         std::string word = text_.substr(start, at_ - start);
         if (word == "0" || word == "1") {
-            node.kind  = Expression::Kind::Constant;
+            node.kind  = LibertyFunction::Kind::Constant;
             node.value = word == "1";
         } else if (std::isdigit(static_cast<unsigned char>(word[0]))) {
             fail("'" + word + "' is neither a pin name nor 0 or 1");
         } else {
-            node.kind = Expression::Kind::Name;
+            node.kind = LibertyFunction::Kind::Name;
             node.name = word;
         }
         return node;
@@ -502,15 +502,15 @@ std::string LibertyGroup::text(const std::string& key) const
     return found && !found->complex && !found->values.empty() ? found->values.front() : "";
 }
 
-void Expression::names(std::vector<std::string>& found) const
+void LibertyFunction::names(std::vector<std::string>& found) const
 {
     if (kind == Kind::Name)
         found.push_back(name);
-    for (const Expression& operand : operands)
+    for (const LibertyFunction& operand : operands)
         operand.names(found);
 }
 
-Expression parse_function(const std::string& text, const std::string& file, long line)
+LibertyFunction parse_function(const std::string& text, const std::string& file, long line)
 {
     if (trimmed(text).empty())
         throw InputError(file, line, "function", "is empty");

@@ -60,20 +60,20 @@ struct LibertyTable {
 // Boolean functions
 // ----------------------------------------------------------------------------
 
-struct Expression {
+struct LibertyFunction {
     enum class Kind { Name, Constant, Not, And, Or, Xor };
 
     Kind                    kind  = Kind::Constant;
     std::string             name;
     bool                    value = false;
-    std::vector<Expression> operands;
+    std::vector<LibertyFunction> operands;
 
     void names(std::vector<std::string>& found) const;
 };
 
 // Reads the Liberty function syntax: ! and ' invert, ^ is xor, & * and a
 // space are and, | and + are or, in that order of precedence.
-Expression parse_function(const std::string& text, const std::string& file, long line);
+LibertyFunction parse_function(const std::string& text, const std::string& file, long line);
 
 // ----------------------------------------------------------------------------
 // Library

@@ -66,16 +66,16 @@ std::string ordinal(size_t point)
 // Expressions
 // ----------------------------------------------------------------------------
 
-std::string verilog_expression(const Expression& expression, bool nested = false)
+std::string verilog_expression(const LibertyFunction& expression, bool nested = false)
 {
-    using Kind = Expression::Kind;
+    using Kind = LibertyFunction::Kind;
     switch (expression.kind) {
     case Kind::Name:
         return expression.name;
     case Kind::Constant:
         return expression.value ? "1'b1" : "1'b0";
     case Kind::Not: {
-        const Expression& inner = expression.operands.front();
+        const LibertyFunction& inner = expression.operands.front();
         bool simple = inner.kind == Kind::Name || inner.kind == Kind::Constant;
         return simple ? "~" + verilog_expression(inner) : "~(" + verilog_expression(inner) + ")";
     }
@@ -104,15 +104,15 @@ struct State {
     StateKind   kind = StateKind::None;
     std::string name;
     std::string inverse;
-    Expression  trigger;
-    Expression  data;
+    LibertyFunction  trigger;
+    LibertyFunction  data;
 };
 
 struct Arc {
     std::string               from;
     std::string               to;
     std::string               type;
-    std::optional<Expression> when;
+    std::optional<LibertyFunction> when;
     std::optional<double>     rise;
     std::optional<double>     fall;
     long                      line = 0;
@@ -197,7 +197,7 @@ private:
             fail(cell_.line, cell_.name(), "cell has no pins");
     }
 
-    Expression function(const LibertyGroup& group, const std::string& key, const std::string& item) const
+    LibertyFunction function(const LibertyGroup& group, const std::string& key, const std::string& item) const
     {
         const LibertyAttribute* attribute = group.attribute(key);
         if (!attribute || attribute->complex)
@@ -207,7 +207,7 @@ private:
 
     // A function may read the state as well as the inputs; a clock, data
     // input or when condition reads inputs only.
-    void check_reads(const Expression& expression, long line, const std::string& item, bool state_allowed) const
+    void check_reads(const LibertyFunction& expression, long line, const std::string& item, bool state_allowed) const
     {
         std::vector<std::string> names;
         expression.names(names);
@@ -219,7 +219,7 @@ private:
         }
     }
 
-    void note_reads(const Expression& expression)
+    void note_reads(const LibertyFunction& expression)
     {
         std::vector<std::string> names;
         expression.names(names);
@@ -262,10 +262,10 @@ private:
 
         // A clock is a pin or its inverse, so that one edge of one pin triggers.
         if (!latch) {
-            const Expression& clock = state_.trigger;
-            bool plain    = clock.kind == Expression::Kind::Name;
-            bool inverted = clock.kind == Expression::Kind::Not
-                         && clock.operands.front().kind == Expression::Kind::Name;
+            const LibertyFunction& clock = state_.trigger;
+            bool plain    = clock.kind == LibertyFunction::Kind::Name;
+            bool inverted = clock.kind == LibertyFunction::Kind::Not
+                         && clock.operands.front().kind == LibertyFunction::Kind::Name;
             if (!plain && !inverted)
                 fail(group.attribute(trigger)->line, item, "clocked_on must be one pin or its inverse");
         }
@@ -277,7 +277,7 @@ private:
             if (output.input)
                 continue;
             std::string item = "pin " + output.name;
-            Expression  expression = function(*output.group, "function", item);
+            LibertyFunction  expression = function(*output.group, "function", item);
             check_reads(expression, output.group->attribute("function")->line, item, true);
             note_reads(expression);
             functions_[output.name] = expression;
@@ -527,8 +527,8 @@ private:
                 << "    if (" << verilog_expression(state_.trigger) << ")\n"
                 << "      " << state_.name << " = " << verilog_expression(state_.data) << ";\n";
         } else {
-            const Expression& clock = state_.trigger;
-            bool        rising = clock.kind == Expression::Kind::Name;
+            const LibertyFunction& clock = state_.trigger;
+            bool        rising = clock.kind == LibertyFunction::Kind::Name;
             std::string name   = rising ? clock.name : clock.operands.front().name;
             out << "  always @(" << (rising ? "posedge " : "negedge ") << name << ")\n"
                 << "    " << state_.name << " <= " << verilog_expression(state_.data) << ";\n";
@@ -613,7 +613,7 @@ private:
 
     std::vector<Pin>                  pins_;
     State                             state_;
-    std::map<std::string, Expression> functions_;
+    std::map<std::string, LibertyFunction> functions_;
     std::set<std::string>             reads_;
     std::vector<Arc>                  paths_;
     std::vector<Arc>                  checks_;

@@ -226,24 +226,24 @@ BOOST_AUTO_TEST_CASE(number_lists)
 
 BOOST_AUTO_TEST_CASE(function_precedence)
 {
-    using Kind = Expression::Kind;
-    Expression mux = parse_function("(S&A)|(!S&B)", kFile, 1);
+    using Kind = LibertyFunction::Kind;
+    LibertyFunction mux = parse_function("(S&A)|(!S&B)", kFile, 1);
     BOOST_TEST((mux.kind == Kind::Or));
     BOOST_TEST((mux.operands[0].kind == Kind::And));
     BOOST_TEST((mux.operands[1].operands[0].kind == Kind::Not));
 
     // Xor binds tighter than and, and and tighter than or.
-    Expression mixed = parse_function("A+B*C^D", kFile, 1);
+    LibertyFunction mixed = parse_function("A+B*C^D", kFile, 1);
     BOOST_TEST((mixed.kind == Kind::Or));
     BOOST_TEST((mixed.operands[1].kind == Kind::And));
     BOOST_TEST((mixed.operands[1].operands[1].kind == Kind::Xor));
 
-    Expression spaced = parse_function("A B'", kFile, 1);
+    LibertyFunction spaced = parse_function("A B'", kFile, 1);
     BOOST_TEST((spaced.kind == Kind::And));
     BOOST_TEST((spaced.operands[1].kind == Kind::Not));
     BOOST_TEST(spaced.operands[1].operands[0].name == "B");
 
-    Expression constant = parse_function(" 1 ", kFile, 1);
+    LibertyFunction constant = parse_function(" 1 ", kFile, 1);
     BOOST_TEST((constant.kind == Kind::Constant));
     BOOST_TEST(constant.value);
 
