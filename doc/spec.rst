@@ -490,9 +490,11 @@ Every cell is characterised at the two corners below, on the netlist that
      - edtree_slow_1p08V_125C.lib
 
 Thresholds follow the kit's Liberty (50 % for delay, 20 % to 80 % for slew).
+The tables, side states, constraint searches and power figures are defined in
+doc/characterisation.rst.
 
 The fast corner (mos_ff, 1.32 V, -40 C) is deferred. It is added once the
-characterisation budget of 40 CPU-minutes for every cell of build stages 1 and
+characterisation budget of 35 CPU-minutes for every cell of build stages 1 and
 2 at both corners holds with room for a third corner.
 
 
