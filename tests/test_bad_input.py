@@ -507,7 +507,8 @@ def test_latch_with_its_clock_tied_in_its_own_placement_is_refused(run_edtree, t
     # In the latch's placement each tied PMOS shares its column with a tied
     # NMOS, so neither pad can be strapped, and no contact of its rail has
     # room for the other row's diffusion contact beside a stretched strip.
-    text = (root / "sizing" / "edtree_dlat_1.toml").read_text()
+    # The [function] table names the clock pair, which the case removes.
+    text = (root / "sizing" / "edtree_dlat_1.toml").read_text().split("[function]")[0]
     text = re.sub(r'^(\s*\["M[PN][13]",(?:\s*[^,]+,){5}\s*)"CKN"', r'\1"VSS"', text, flags=re.M)
     text = re.sub(r'^(\s*\["M[PN][13]",(?:\s*[^,]+,){5}\s*)"CK"', r'\1"VDD"', text, flags=re.M)
     text = re.sub(r'^inputs\s*=.*$', 'inputs  = ["D", "DN"]', text, flags=re.M)

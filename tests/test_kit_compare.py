@@ -234,7 +234,7 @@ def test_command_prints_netlists_and_writes_report(tmp_path, extracted):
             assert f"read build/extracted/{cell}.spice" in result.stdout.splitlines()
     written = json.loads(output.read_text())
     assert [(entry["ours"], entry["corner"]) for entry in written["pairs"]] == [
-        ("edtree_sel_1", "tt"), ("edtree_dlat_1", "tt")]
+        ("edtree_sel_1", "tt"), ("edtree_dlat_1", "tt"), ("edtree_dff_1", "tt")]
     assert "worst arc" in result.stdout and "largest ratio" in result.stdout
 
 
