@@ -2,6 +2,7 @@
 // char_cell.cpp : logical model, stimuli and views of a cell
 // ============================================================================
 #include "char_cell.hpp"
+#include "text.hpp"
 
 #include "error.hpp"
 
@@ -17,20 +18,6 @@
 namespace edtree {
 
 namespace {
-
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.10g", value);
-    return text;
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 std::vector<Group> groups(const Sizing& sizing, const std::vector<std::string>& pins)
 {
@@ -206,18 +193,18 @@ std::string pwl_points(const Stimulus& stimulus, const Group& input, bool negati
 
     bool   value = stimulus.initial.at(input.name);
     double free  = 0;
-    std::string text = "[ 0 " + number(level(value));
+    std::string text = "[ 0 " + number_text(level(value));
     for (const Step& step : steps) {
         if (step.start < free || step.start <= 0)
             throw std::logic_error("steps of " + input.name + " overlap");
         if (step.value == value)
             throw std::logic_error("a step of " + input.name + " does not change it");
-        text += " " + number(step.start) + " " + number(level(value));
+        text += " " + number_text(step.start) + " " + number_text(level(value));
         value = step.value;
-        text += " " + number(step.end()) + " " + number(level(value));
+        text += " " + number_text(step.end()) + " " + number_text(level(value));
         free = step.end();
     }
-    return text + " 1 " + number(level(value)) + " ]";
+    return text + " 1 " + number_text(level(value)) + " ]";
 }
 
 // ----------------------------------------------------------------------------
@@ -247,7 +234,7 @@ std::vector<std::string> netlist_ports(const std::string& path, const std::strin
         std::istringstream words(line);
         std::string keyword, name;
         words >> keyword >> name;
-        keyword = lower(keyword);
+        keyword = lower_text(keyword);
         if (subckt == 0 && keyword == ".subckt" && name == cell) {
             subckt = line_number;
             for (std::string port; words >> port;) {

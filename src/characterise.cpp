@@ -2,6 +2,7 @@
 // characterise.cpp : tables, searches and figures of edtree char
 // ============================================================================
 #include "characterise.hpp"
+#include "text.hpp"
 
 #include "bisection.hpp"
 #include "char_cell.hpp"
@@ -93,13 +94,6 @@ constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
 
 const char* kSupplyCurrent = "i(vsupply)";
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.10g", value);
-    return text;
-}
-
 std::string fixed(double value, int digits)
 {
     char text[32];
@@ -107,15 +101,8 @@ std::string fixed(double value, int digits)
     return text;
 }
 
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string voltage(const std::string& pin) { return "v(" + lower(pin) + ")"; }
-std::string current(const std::string& pin) { return "i(vpin_" + lower(pin) + ")"; }
+std::string voltage(const std::string& pin) { return "v(" + lower_text(pin) + ")"; }
+std::string current(const std::string& pin) { return "i(vpin_" + lower_text(pin) + ")"; }
 
 std::string state_text(const Assignment& state, const std::vector<std::string>& names)
 {
@@ -147,21 +134,21 @@ std::string circuit_text(const CharCell& cell, const Corner& corner, const std::
     text << "* edtree char " << cell.name() << " at " << corner.name << ", deck " << deck << "\n"
          << ".lib " << models.string() << " " << corner.section << "\n"
          << ".include " << fs::absolute(cell.netlist()).string() << "\n"
-         << ".temp " << number(corner.temp) << "\n"
+         << ".temp " << number_text(corner.temp) << "\n"
          << ".option " << options << "\n"
          << "\n"
-         << "vsupply vdd 0 " << number(corner.vdd) << "\n"
+         << "vsupply vdd 0 " << number_text(corner.vdd) << "\n"
          << "vground vss 0 0\n";
     for (const Group& input : cell.inputs())
         for (const std::string& leg : input.legs())
-            text << "vpin_" << lower(leg) << " " << lower(leg) << " 0 pwl(0 0 1 0)\n";
+            text << "vpin_" << lower_text(leg) << " " << lower_text(leg) << " 0 pwl(0 0 1 0)\n";
     text << "xdut";
     for (const std::string& port : cell.ports())
-        text << " " << lower(port);
+        text << " " << lower_text(port);
     text << " " << cell.name() << "\n";
     for (const Group& output : cell.outputs())
         for (const std::string& leg : output.legs())
-            text << "cload_" << lower(leg) << " " << lower(leg) << " 0 1e-15\n";
+            text << "cload_" << lower_text(leg) << " " << lower_text(leg) << " 0 1e-15\n";
     text << "\n";
     return text.str();
 }
@@ -186,14 +173,14 @@ std::string alter_commands(const CharCell& cell, const Stimulus& stimulus, doubl
 {
     std::string text;
     for (const Group& input : cell.inputs()) {
-        text += "alter @vpin_" + lower(input.name) + "[pwl] = " + pwl_points(stimulus, input, false, vdd) + "\n";
+        text += "alter @vpin_" + lower_text(input.name) + "[pwl] = " + pwl_points(stimulus, input, false, vdd) + "\n";
         if (!input.negative.empty())
-            text += "alter @vpin_" + lower(input.negative) + "[pwl] = " + pwl_points(stimulus, input, true, vdd)
+            text += "alter @vpin_" + lower_text(input.negative) + "[pwl] = " + pwl_points(stimulus, input, true, vdd)
                     + "\n";
     }
     for (const Group& output : cell.outputs())
         for (const std::string& leg : output.legs())
-            text += "alter cload_" + lower(leg) + " = " + number(load) + "\n";
+            text += "alter cload_" + lower_text(leg) + " = " + number_text(load) + "\n";
     return text;
 }
 
@@ -247,7 +234,7 @@ Trial event_trial(const CharCell& cell, const Corner& corner, const Event& event
     info = {event_index, slew, load, edge.start, edge.ramp(), edge.end() + kSettle};
     Trial trial;
     trial.label = event.input + " " + edge_name(event.edge) + " from " + state_text(event.before, cell.state_names())
-                  + ", slew " + number(kSlews[slew] * 1e9) + " ns, load " + number(kLoads[load] * 1e12) + " pF";
+                  + ", slew " + number_text(kSlews[slew] * 1e9) + " ns, load " + number_text(kLoads[load] * 1e12) + " pF";
     trial.commands = alter_commands(cell, stimulus, corner.vdd, kLoads[load]);
     trial.tstart   = std::max(0.0, info.start - kSaveLead);
     trial.tstop    = info.tstop;
@@ -344,7 +331,7 @@ double measure_leakage(const CharCell& cell, const Corner& corner, const Assignm
             power -= level * integral(wave, current(leg), info.from, info.to) / span;
         }
     if (!(power > 0))
-        throw WaveformError("supply power " + number(power) + " W is not positive");
+        throw WaveformError("supply power " + number_text(power) + " W is not positive");
     return power;
 }
 
@@ -410,9 +397,9 @@ Trial constraint_trial(const CharCell& cell, const Corner& corner, Check check, 
 
     Trial trial;
     trial.label = std::string(check == Check::Setup ? "setup" : "hold") + " " + edge_name(data_edge) + " at "
-                  + number(value * 1e12) + " ps" + (reference ? " (far reference)" : "") + ", " + cell.data()
-                  + " slew " + number(kConstraintSlews[i] * 1e9) + " ns, " + cell.clock() + " slew "
-                  + number(kConstraintSlews[j] * 1e9) + " ns";
+                  + number_text(value * 1e12) + " ps" + (reference ? " (far reference)" : "") + ", " + cell.data()
+                  + " slew " + number_text(kConstraintSlews[i] * 1e9) + " ns, " + cell.clock() + " slew "
+                  + number_text(kConstraintSlews[j] * 1e9) + " ns";
     trial.commands = alter_commands(cell, stimulus, corner.vdd, kLoads.front());
     trial.tstart   = std::max(0.0, stimulus.ready - kSaveLead);
     trial.tstop    = info.tstop;
@@ -1074,7 +1061,7 @@ CharCell load_cell(const CharOptions& options, const std::string& name)
 std::string summary_text(const Corner& corner, const std::vector<std::string>& lines)
 {
     std::string text = "# edtree char summary at " + corner.name + " (" + fixed(corner.vdd, 2) + " V, "
-                       + number(corner.temp) + " C)\n"
+                       + number_text(corner.temp) + " C)\n"
                        "# Delays in ps from the input's 50 % point, or from the input pair's crossing for\n"
                        "# crossing_ps, which ends where the output pair crosses. The slowest side state\n"
                        "# is taken for each; edge is that of the positive output leg.\n";

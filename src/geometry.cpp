@@ -10,13 +10,6 @@
 
 namespace edtree {
 
-std::string number_text(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.10g", value);
-    return text;
-}
-
 Coord to_dbu(double micrometres, const std::string& what)
 {
     if (!std::isfinite(micrometres))

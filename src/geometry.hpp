@@ -3,6 +3,8 @@
 // ============================================================================
 #pragma once
 
+#include "text.hpp"
+
 #include <boost/polygon/polygon.hpp>
 
 #include <map>
@@ -26,7 +28,6 @@ Coord to_dbu(double micrometres, const std::string& what);
 double to_um(Coord dbu);
 
 // Shortest text of a number, and of a length in um (0.145, 1000).
-std::string number_text(double value);
 std::string um_text(Coord dbu);
 
 struct Box {

@@ -2,6 +2,7 @@
 // spice_run.cpp : write, run and read ngspice decks
 // ============================================================================
 #include "spice_run.hpp"
+#include "text.hpp"
 
 #include "files.hpp"
 
@@ -31,20 +32,6 @@ namespace {
 
 constexpr const char* kOsdiFiles[] = {"psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"};
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.10g", value);
-    return text;
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::string read_text(const std::string& path)
 {
     std::ifstream input(path);
@@ -59,7 +46,7 @@ std::string first_error_line(const std::string& log)
 {
     std::istringstream lines(log);
     for (std::string line; std::getline(lines, line);) {
-        std::string text = lower(line);
+        std::string text = lower_text(line);
         size_t start = text.find_first_not_of(" \t");
         if (start == std::string::npos)
             continue;
@@ -166,8 +153,8 @@ std::string deck_text(const Deck& deck)
         const Trial& trial = deck.trials[k];
         text << "* trial " << k << ": " << trial.label << "\n"
              << trial.commands
-             << "tran " << number(deck.step) << " " << number(trial.tstop) << " " << number(trial.tstart)
-             << " " << number(deck.max_step) << "\n"
+             << "tran " << number_text(deck.step) << " " << number_text(trial.tstop) << " " << number_text(trial.tstart)
+             << " " << number_text(deck.max_step) << "\n"
              << "wrdata " << deck.stem() << "." << k << ".txt" << vectors << "\n"
              << "destroy all\n";
     }
@@ -193,9 +180,9 @@ DeckResult read_results(const Deck& deck, const std::string& folder, const std::
             Waveform wave = Waveform::read_wrdata(path, deck.vectors);
             const Trial& trial = deck.trials[k];
             if (wave.end() < trial.tstop * (1 - 1e-9) || wave.start() > trial.tstart + deck.max_step)
-                throw WaveformError(path + ": holds " + number(wave.start()) + " s to " + number(wave.end())
-                                    + " s of a run from " + number(trial.tstart) + " s to "
-                                    + number(trial.tstop) + " s");
+                throw WaveformError(path + ": holds " + number_text(wave.start()) + " s to " + number_text(wave.end())
+                                    + " s of a run from " + number_text(trial.tstart) + " s to "
+                                    + number_text(trial.tstop) + " s");
             result.waves.push_back(std::move(wave));
         } catch (const WaveformError& failure) {
             throw RunError(deck.where(k) + ": " + failure.what());
