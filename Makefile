@@ -6,7 +6,7 @@ BUILD   := build
 EDTREE  := $(BUILD)/cmake/edtree
 CELLS   := $(basename $(notdir $(wildcard sizing/*.toml)))
 JOBS    ?= $(shell nproc)
-SOURCES := $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp) CMakeLists.txt
+SOURCES := $(wildcard src/*.cpp src/*.hpp) CMakeLists.txt
 
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 CDL       := $(CELLS:%=$(BUILD)/cdl/%.cdl)
@@ -31,7 +31,7 @@ generator: $(EDTREE)
 
 $(EDTREE): $(SOURCES)
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	cmake --build $(BUILD)/cmake -j $(JOBS) --target edtree
 	@touch $@
 
 rules: $(EDTREE)
@@ -85,6 +85,7 @@ commit-views: views liberty verilog
 # ----------------------------------------------------------------------------
 
 unit: $(EDTREE)
+	cmake --build $(BUILD)/cmake -j $(JOBS) --target edtree_unit
 	ctest --test-dir $(BUILD)/cmake --output-on-failure
 
 pytest: views liberty verilog
