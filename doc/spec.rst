@@ -288,9 +288,11 @@ direction, as the latch's clocked inverter does.
 Each gate column holds one PMOS and one NMOS on the 0.48 um site grid, with
 contacted diffusion on the columns between gates. Pins are Metal1 columns
 that cover a Metal1 track, and the generator joins a net's columns with
-Metal2 tracks away from the rails. Every Via1 cut is listed in the LEF, a
-pin's cuts under its PORT and the others under OBS, so a router keeps its own
-cuts clear of them.
+Metal2 tracks away from the rails. A pin whose column is crossed by trunks
+on every track near it takes a Metal2 stub of the least Metal2 area (M2.d)
+on a free track, and the stub is part of the pin. Every Via1 cut is listed
+in the LEF, a pin's cuts under its PORT and the others under OBS, so a
+router keeps its own cuts clear of them.
 
 The NMOS of the clocked inverters and of the AOI22 are 0.78 um wide, the
 widest that leaves room for separate P and N gate contacts beside 1.12 um
@@ -312,8 +314,9 @@ for two latches of edtree_dlat_1.
 
 The clock nets of the flip-flop join PMOS gates of the master with NMOS gates
 of the slave. A gate contact with another one in its column reaches only the
-tracks on its own side, so the master takes the placement of the
-transparent latch, and its clock gates reach every track.
+tracks on its own side, so every clocked inverter of the master and of the
+slave takes the placement of the transparent latches of td1, and the clock
+gates reach every track. For this reason edtree_dff_1 is 24.00 um wide.
 
 The AOI22 pull-up is (S | A) in series with (B | SN), so its middle node PM
 joins four PMOS. When A switches while S is high, PM is charged or discharged
@@ -330,7 +333,12 @@ directions, so the capacitance between them loads each node twice. The select
 pair moves against X in half of its arcs. The generator therefore takes, for
 each cell, a list of net pairs (``apart`` in the sizing file) that it keeps
 off neighbouring Metal1 columns and Metal2 tracks wherever the placement
-allows, and the placement keeps X and XN in their own halves.
+allows, and the placement keeps X and XN in their own halves. Where the
+trunks of such a pair run two or more tracks apart over at least 3 um with
+a free track between them, the generator fills that track with a rail
+shield, Metal2 joined to a VDD or VSS contact within four columns, which
+the LEF lists under OBS. A shorter run couples less than a shield would
+load the two nets.
 
 The coupling of each listed pair is at most 0.40 fF in the netlist that
 ``signoff extract`` writes. Twice 0.40 fF is about a fifth of the gate of
@@ -458,9 +466,9 @@ datasheet states this. The 5-latch MUX module (50 um to 70 um) is such a cell.
 
 Signal pins leave Metal2 free where possible. A Metal2 track that joins the
 columns of a port net is part of that pin in the LEF, and every other Metal2
-shape inside a cell is covered by OBS. Each signal pin keeps at least one
-access point clear of other nets' Metal2, so a via can land on it from
-vertical Metal2.
+shape inside a cell is covered by OBS. Each signal pin without a Metal2
+stub keeps at least one access point clear of other nets' Metal2, so a via
+can land on it from vertical Metal2.
 
 
 4 Corners

@@ -12,6 +12,8 @@
 #include <cstdint>
 #include <cstdlib>
 #include <functional>
+#include <map>
+#include <optional>
 #include <set>
 
 namespace edtree {
@@ -41,6 +43,7 @@ struct Dimensions {
     Coord via_metal2_side; // M2.c
     Coord via_metal2_end;  // M2.c1
     Coord metal2_space;    // M2.b
+    Coord stub_half;       // half length of a one-column Metal2 pin, from M2.d
     Coord rail_half;
     Coord n_bottom;        // N active bottom edge
     Coord p_top;           // P active top edge
@@ -84,6 +87,9 @@ Dimensions dimensions(const RuleTable& rules)
     d.metal1_endcap  = rules.dbu("M1.c1");
     double area_nm2  = rules.area_um2("M1.d") * 1e6;
     d.metal1_least_height = snap_up(static_cast<Coord>(area_nm2 / d.metal1_width + 0.999));
+    Coord trunk_width = d.via + 2 * d.via_metal2_side;
+    Coord stub_length = snap_up(static_cast<Coord>(rules.area_um2("M2.d") * 1e6 / trunk_width + 0.999));
+    d.stub_half = std::max(d.via / 2 + d.via_metal2_end, snap_up(stub_length / 2));
     d.rail_half      = t.rail_width / 2;
 
     d.n_metal_floor   = d.rail_half + d.metal1_space;
@@ -272,8 +278,9 @@ struct Segment {
 // One way to route a trunk: a track of its pool and, for a tied gate, the
 // rail column that the track reaches. A tied gate's strap has no track.
 struct Option {
-    int track   = -1;
-    int partner = -1;
+    int  track   = -1;
+    int  partner = -1;
+    bool stub    = false;   // a pin's own Metal2 at its column
 };
 
 struct Trunk {
@@ -282,6 +289,14 @@ struct Trunk {
     bool                metal2 = true;   // false: pin access point only
     const Device*       tie    = nullptr;  // device whose gate pad in columns is tied to net
     std::vector<Option> options;
+};
+
+// Rail Metal2 on a free track between two nets kept apart, joined by Via1
+// to one rail contact whose Metal1 is stretched to the track.
+struct Shield {
+    std::string net;
+    int         column = 0;
+    Coord       y = 0, low = 0, high = 0;
 };
 
 class Router {
@@ -309,11 +324,18 @@ public:
                 return a.net < b.net;
             return a.columns < b.columns;
         });
+        // A pin whose column leaves no access point clear takes a Metal2
+        // stub on a trunk track instead, after every access point.
         for (Trunk& trunk : trunks_)
             if (trunk.options.empty()) {
                 size_t count = (trunk.metal2 ? tracks_ : access_tracks_).size();
                 for (size_t track = 0; track < count; ++track)
                     trunk.options.push_back(Option{static_cast<int>(track), -1});
+                if (trunk.metal2)
+                    continue;
+                for (size_t track = 0; track < count; ++track)
+                    if (std::find(tracks_.begin(), tracks_.end(), access_tracks_[track]) != tracks_.end())
+                        trunk.options.push_back(Option{static_cast<int>(track), -1, true});
             }
         choice_.assign(trunks_.size(), -1);
         if (check() < 0)
@@ -352,6 +374,36 @@ public:
 
     const std::vector<Trunk>& trunks() const { return trunks_; }
 
+    const std::vector<Shield>& shields() const { return shields_; }
+
+    // Shields go in after routing, on track stretches between the trunks of
+    // a kept-apart pair that no trunk, pin access point or Metal2 spacing
+    // claims, the middle track first. A shield loads both neighbours, so
+    // only long exposed runs get one, and a stretch without a reachable
+    // rail contact stays empty.
+    void add_shields()
+    {
+        std::vector<Segment> built = build();
+        for (size_t i = 0; i < trunks_.size(); ++i)
+            for (size_t j = i + 1; j < trunks_.size(); ++j) {
+                if (!on_metal2(i) || !on_metal2(j) || !apart_.count({trunks_[i].net, trunks_[j].net}))
+                    continue;
+                Coord below = std::min(track_of(i), track_of(j));
+                Coord above = std::max(track_of(i), track_of(j));
+                std::vector<Coord> between;
+                for (Coord y : tracks_)
+                    if (y > below && y < above)
+                        between.push_back(y);
+                std::stable_sort(between.begin(), between.end(), [&](Coord a, Coord b) {
+                    return std::abs(2 * a - below - above) < std::abs(2 * b - below - above);
+                });
+                for (Coord y : between)
+                    for (const auto& [low, high] : exposed(i, j))
+                        if (high - low >= kShieldLeast)
+                            shield(built, y, low, high);
+            }
+    }
+
     // Track of a routed trunk, or -1 for a strap.
     Coord track_of(size_t trunk) const
     {
@@ -372,10 +424,23 @@ public:
 
     bool on_metal2(size_t trunk) const
     {
-        return trunks_[trunk].metal2 && option_of(trunk).track >= 0;
+        const Option& option = option_of(trunk);
+        return (trunks_[trunk].metal2 || option.stub) && option.track >= 0;
     }
 
-    std::vector<Segment> final_segments() const { return build(); }
+    std::vector<Segment> final_segments() const
+    {
+        std::vector<Segment> result = build();
+        for (const Shield& shield : shields_)
+            for (Segment& segment : result)
+                if (segment.rail && segment.column == shield.column && segment.net == shield.net) {
+                    segment.low  = std::min(segment.low, shield.y - via_half_height());
+                    segment.high = std::max(segment.high, shield.y + via_half_height());
+                }
+        return result;
+    }
+
+    std::pair<Coord, Coord> metal2_span(size_t trunk) const { return trunk_span(trunk); }
 
 private:
     const Option& option_of(size_t trunk) const
@@ -495,7 +560,7 @@ private:
         // A pin's access point stays clear of other nets' Metal2, so a
         // router can land a via there with vertical Metal2.
         for (size_t i = 0; i < trunks_.size(); ++i) {
-            if (choice_[i] < 0 || trunks_[i].metal2)
+            if (choice_[i] < 0 || on_metal2(i))
                 continue;
             Coord x = columns_[static_cast<size_t>(trunks_[i].columns.front())].x;
             Coord y = track_of(i);
@@ -514,12 +579,15 @@ private:
             }
         }
 
-        // Metal2 of tied gates
+        // Metal2 of tied gates and pin stubs
         for (size_t i = 0; i < trunks_.size(); ++i)
             if (choice_[i] >= 0 && trunks_[i].tie && on_metal2(i)) {
                 auto [low, high] = trunk_span(i);
                 cost += high - low;
             }
+        for (size_t i = 0; i < trunks_.size(); ++i)
+            if (choice_[i] >= 0 && option_of(i).stub)
+                cost += kStubCost;
 
         // Side-by-side runs
         for (size_t i = 0; i < built.size(); ++i)
@@ -540,9 +608,31 @@ private:
                 auto [a0, a1] = trunk_span(i);
                 auto [b0, b1] = trunk_span(j);
                 Coord run = std::min(a1, b1) - std::max(a0, b0);
-                if (distance > 0 && distance <= kNearTracks * d_.track_pitch)
+                if (distance == 0 || run <= 0)
+                    continue;
+                if (apart_.count({trunks_[i].net, trunks_[j].net})) {
+                    Coord exposed = exposed_run(i, j);
+                    if (distance <= kNearTracks * d_.track_pitch || exposed >= kFarLeast)
+                        cost += beside_cost(trunks_[i].net, trunks_[j].net, far_share(distance, exposed));
+                } else if (distance <= kNearTracks * d_.track_pitch)
                     cost += beside_cost(trunks_[i].net, trunks_[j].net,
                                         distance <= d_.track_pitch ? run : run / kNearShare);
+            }
+        }
+
+        // Metal2 over the Metal1 of a net kept apart
+        for (size_t i = 0; i < trunks_.size(); ++i) {
+            if (choice_[i] < 0 || !on_metal2(i))
+                continue;
+            auto [low, high] = trunk_span(i);
+            Coord y = track_of(i);
+            Coord half = d_.via / 2 + d_.via_metal2_side;
+            for (const Segment& segment : built) {
+                Coord x = columns_[static_cast<size_t>(segment.column)].x;
+                if (x < low || x > high || segment.low >= y + half || segment.high <= y - half)
+                    continue;
+                if (apart_.count({trunks_[i].net, segment.net}))
+                    cost += kCrossRun * kApartWeight;
             }
         }
 
@@ -571,6 +661,158 @@ private:
         return run * (apart_.count({first, second}) ? kApartWeight : kBesideWeight);
     }
 
+    // Sidewall coupling falls roughly as one over the spacing, so a run
+    // further out counts by the ratio of the neighbouring track's spacing.
+    Coord far_share(Coord distance, Coord run) const
+    {
+        Coord width = d_.via + 2 * d_.via_metal2_side;
+        return static_cast<Coord>(static_cast<long long>(run) * (d_.track_pitch - width)
+                                  / (distance - width));
+    }
+
+    // A rail contact's Metal1 stretched to track y keeps M1.b from the
+    // other Metal1 of its column.
+    bool can_stretch(const std::vector<Segment>& built, const Segment& rail, Coord y) const
+    {
+        Coord low  = std::min(rail.low, y - via_half_height());
+        Coord high = std::max(rail.high, y + via_half_height());
+        if (low < d_.n_metal_floor && rail.net != kGround)
+            return false;
+        if (high > d_.p_metal_ceiling && rail.net != kSupply)
+            return false;
+        for (const Segment& other : built) {
+            if (other.column != rail.column || &other == &rail)
+                continue;
+            if (std::max(low, other.low) - std::min(high, other.high) < d_.metal1_space)
+                return false;
+        }
+        return true;
+    }
+
+    // Stretches where two trunks run with no other Metal2 between them.
+    std::vector<std::pair<Coord, Coord>> exposed(size_t first, size_t second) const
+    {
+        auto [a0, a1] = trunk_span(first);
+        auto [b0, b1] = trunk_span(second);
+        Coord low = std::max(a0, b0), high = std::min(a1, b1);
+        Coord below = std::min(track_of(first), track_of(second));
+        Coord above = std::max(track_of(first), track_of(second));
+        std::vector<std::pair<Coord, Coord>> covers;
+        for (size_t k = 0; k < trunks_.size(); ++k) {
+            if (k == first || k == second || choice_[k] < 0 || !on_metal2(k))
+                continue;
+            Coord y = track_of(k);
+            if (y > below && y < above)
+                covers.push_back(trunk_span(k));
+        }
+        for (const Shield& shield : shields_)
+            if (shield.y > below && shield.y < above)
+                covers.push_back({shield.low, shield.high});
+        std::sort(covers.begin(), covers.end());
+        std::vector<std::pair<Coord, Coord>> result;
+        Coord reached = low;
+        for (const auto& [c0, c1] : covers) {
+            if (c1 <= reached)
+                continue;
+            if (c0 >= high)
+                break;
+            if (c0 > reached)
+                result.push_back({reached, c0});
+            reached = std::max(reached, c1);
+        }
+        if (reached < high)
+            result.push_back({reached, high});
+        return result;
+    }
+
+    Coord exposed_run(size_t first, size_t second) const
+    {
+        Coord run = 0;
+        for (const auto& [low, high] : exposed(first, second))
+            run += high - low;
+        return run;
+    }
+
+    // A shield on track y over as much of [want_low, want_high] as the free
+    // stretch around it allows, from the nearest rail contact that reaches y.
+    void shield(const std::vector<Segment>& built, Coord y, Coord want_low, Coord want_high)
+    {
+        Coord trunk_half = d_.via / 2 + d_.via_metal2_side;
+        Coord via_end    = d_.via / 2 + d_.via_metal2_end;
+
+        // claimed stretches of the track
+        std::vector<std::pair<Coord, Coord>> blocked;
+        for (size_t k = 0; k < trunks_.size(); ++k) {
+            if (choice_[k] < 0 || track_of(k) < 0)
+                continue;
+            Coord track = track_of(k);
+            if (on_metal2(k)) {
+                if (track != y)
+                    continue;
+                auto [c0, c1] = trunk_span(k);
+                blocked.push_back({c0 - d_.metal2_space, c1 + d_.metal2_space});
+            } else if (std::abs(track - y) < via_end + d_.metal2_space + trunk_half) {
+                Coord x = columns_[static_cast<size_t>(trunks_[k].columns.front())].x;
+                blocked.push_back({x - trunk_half - d_.metal2_space, x + trunk_half + d_.metal2_space});
+            }
+        }
+        for (const Shield& other : shields_)
+            if (other.y == y)
+                blocked.push_back({other.low - d_.metal2_space, other.high + d_.metal2_space});
+
+        // each free piece of the wanted range
+        std::sort(blocked.begin(), blocked.end());
+        Coord free_low = columns_.front().x - via_end, start = want_low;
+        for (size_t k = 0; k <= blocked.size() && start < want_high; ++k) {
+            Coord free_high = columns_.back().x + via_end;
+            if (k < blocked.size()) {
+                if (blocked[k].second <= start) {
+                    free_low = std::max(free_low, blocked[k].second);
+                    continue;
+                }
+                free_high = std::min(free_high, blocked[k].first);
+            }
+            if (free_high > start)
+                place_shield(built, y, start, std::min(want_high, free_high),
+                             std::max(free_low, start - kShieldReach * d_.pitch),
+                             std::min(free_high, want_high + kShieldReach * d_.pitch));
+            if (k < blocked.size()) {
+                free_low = std::max(free_low, blocked[k].second);
+                start    = std::max(start, blocked[k].second);
+            }
+        }
+    }
+
+    void place_shield(const std::vector<Segment>& built, Coord y, Coord want_low, Coord want_high,
+                      Coord free_low, Coord free_high)
+    {
+        Coord via_end = d_.via / 2 + d_.via_metal2_end;
+
+        // nearest reachable rail contact
+        std::optional<Shield> best;
+        for (const Segment& segment : built) {
+            if (!segment.rail)
+                continue;
+            Coord x = columns_[static_cast<size_t>(segment.column)].x;
+            if (x - via_end < free_low || x + via_end > free_high || !can_stretch(built, segment, y))
+                continue;
+            Coord low  = std::min(want_low, x - via_end);
+            Coord high = std::max(want_high, x + via_end);
+            if (!best || high - low < best->high - best->low)
+                best = Shield{segment.net, segment.column, y, low, high};
+        }
+        if (!best)
+            return;
+        Coord least = 2 * d_.stub_half;
+        if (best->high - best->low < least) {
+            best->low  = std::max(free_low, best->high - least);
+            best->high = best->low + least;
+            if (best->high > free_high)
+                return;
+        }
+        shields_.push_back(*best);
+    }
+
     std::pair<Coord, Coord> trunk_span(size_t trunk) const
     {
         Coord low = INT_MAX, high = INT_MIN;
@@ -578,7 +820,7 @@ private:
             low  = std::min(low, columns_[static_cast<size_t>(column)].x);
             high = std::max(high, columns_[static_cast<size_t>(column)].x);
         }
-        Coord end = d_.via / 2 + d_.via_metal2_end;
+        Coord end = option_of(trunk).stub ? d_.stub_half : d_.via / 2 + d_.via_metal2_end;
         return {low - end, high + end};
     }
 
@@ -678,6 +920,7 @@ private:
     std::string                 file_;
     std::set<std::pair<std::string, std::string>> apart_;
     std::vector<int>            choice_, best_;
+    std::vector<Shield>         shields_;
     long long                   best_cost_ = LLONG_MAX;
     long long                   visited_   = 0;
     static constexpr long long  kSearchLimit  = 200000;
@@ -685,6 +928,11 @@ private:
     static constexpr long long  kApartWeight  = 50;
     static constexpr Coord      kNearTracks   = 2;    // Metal2 runs this many tracks apart still count
     static constexpr Coord      kNearShare    = 4;    // a run two tracks apart counts a quarter
+    static constexpr Coord      kFarLeast     = 2000; // shorter runs three or more tracks apart are left out
+    static constexpr Coord      kCrossRun     = 160;  // a crossing couples as 0.16 um of run beside it
+    static constexpr long long  kStubCost     = 200000;
+    static constexpr Coord      kShieldReach  = 4;    // columns a shield may run past its stretch to a rail contact
+    static constexpr Coord      kShieldLeast  = 3000; // shorter exposed runs couple less than a shield loads
 };
 
 }  // namespace
@@ -1054,6 +1302,7 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
     }
     Router router(d, columns, segments, trunks, tracks, access, sizing);
     router.solve();
+    router.add_shields();
     std::vector<Segment> routed = router.final_segments();
 
     Coord strip_half = d.metal1_width / 2;
@@ -1069,7 +1318,6 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
             layout.metal1_obs.push_back(box);
     }
 
-    Coord via_end = d.via / 2 + d.via_metal2_end;
     Coord trunk_half = d.via / 2 + d.via_metal2_side;
     const std::vector<Trunk>& placed = router.trunks();
     std::map<std::string, std::pair<Coord, Coord>> label_at;
@@ -1093,7 +1341,8 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
                 layout.via1_obs.push_back(cut);
         }
         if (metal2) {
-            Box box{low - via_end, y - trunk_half, high + via_end, y + trunk_half};
+            auto [left, right] = router.metal2_span(k);
+            Box box{left, y - trunk_half, right, y + trunk_half};
             cell.add("Metal2", box);
             if (pin) {
                 cell.add("Metal2.pin", box);
@@ -1104,6 +1353,14 @@ CellLayout draw_cell(const Sizing& sizing, const RuleTable& rules)
         }
         if (!is_rail_net(trunk.net))
             label_at[trunk.net] = {columns[static_cast<size_t>(trunk.columns.front())].x, y};
+    }
+    for (const Shield& shield : router.shields()) {
+        Box cut = centred(columns[static_cast<size_t>(shield.column)].x, shield.y, d.via, d.via);
+        Box box{shield.low, shield.y - trunk_half, shield.high, shield.y + trunk_half};
+        cell.add("Via1", cut);
+        cell.add("Metal2", box);
+        layout.via1_obs.push_back(cut);
+        layout.metal2_obs.push_back(box);
     }
 
     // ------------------------------------------------------------------------
