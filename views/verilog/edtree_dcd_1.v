@@ -18,7 +18,7 @@ module edtree_dcd_1 (A, AN, Y, YN);
 
   // Timing
   specify
-    (A => Y) = (0.241309, 0.202259);
-    (A => YN) = (0.24557, 0.206451);
+    (A => Y) = (0.243308, 0.212525);
+    (A => YN) = (0.272057, 0.230942);
   endspecify
 endmodule

@@ -29,17 +29,15 @@ module edtree_dff_1 (D, DN, CK, CKN, Q, QN);
 
   // Timing
   specify
-    (posedge CK => (Q : D)) = (0.184422, 0.216517);
-    (negedge CKN => (Q : D)) = (0.184422, 0.216517);
-    (posedge CK => (QN : D)) = (0.18622, 0.217203);
-    (negedge CKN => (QN : D)) = (0.18622, 0.217203);
-    $setup(posedge D, posedge CK, 0.172363);
-    $setup(negedge D, posedge CK, 0.187744);
-    $hold(posedge CK, posedge D, -0.138184);
-    $hold(posedge CK, negedge D, -0.157959);
-    $setup(posedge D, negedge CKN, 0.172363);
-    $setup(negedge D, negedge CKN, 0.187744);
-    $hold(negedge CKN, posedge D, -0.138184);
-    $hold(negedge CKN, negedge D, -0.157959);
+    (posedge CK => (Q : D)) = (0.218167, 0.243585);
+    (negedge CKN => (Q : D)) = (0.218167, 0.243585);
+    (posedge CK => (QN : D)) = (0.186848, 0.209169);
+    (negedge CKN => (QN : D)) = (0.186848, 0.209169);
+    $setup(posedge D, posedge CK, 0.191406);
+    $setup(negedge D, posedge CK, 0.172363);
+    $hold(posedge CK, D, -0.144043);
+    $setup(posedge D, negedge CKN, 0.191406);
+    $setup(negedge D, negedge CKN, 0.172363);
+    $hold(negedge CKN, D, -0.144043);
   endspecify
 endmodule

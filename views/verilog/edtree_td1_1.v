@@ -18,7 +18,7 @@ module edtree_td1_1 (A, AN, Y, YN);
 
   // Timing
   specify
-    (A => Y) = (0.307927, 0.348073);
-    (A => YN) = (0.310941, 0.352043);
+    (A => Y) = (0.336253, 0.369365);
+    (A => YN) = (0.306651, 0.350284);
   endspecify
 endmodule
