@@ -73,6 +73,40 @@ def extracted(pdk_root):
     return ROOT / "build" / "extracted"
 
 
+# Each kit DRC run costs about 20 s however small its layout, so the drawn
+# test cases share one run.
+DRC_CASES = ("test_tie_1", "test_shield_1", "test_stub_1")
+
+
+@pytest.fixture(scope="session")
+def cases_under_kit_drc(pdk_root, edtree, tmp_path_factory):
+    """Markers of one kit DRC run over the drawn cases, and each case's window."""
+    from test_rulecases import read_markers
+    from test_ties import DRC, SLIVER, kit_tool, tapped_together
+
+    folder = tmp_path_factory.mktemp("cases_drc")
+    sizing = folder / "sizing"
+    sizing.mkdir()
+    for cell in DRC_CASES:
+        (sizing / f"{cell}.toml").write_text((ROOT / "tests" / "cases" / f"{cell}.toml").read_text())
+        result = subprocess.run([str(edtree), "gds", "--sizing", str(sizing), "--out",
+                                 str(folder / "out"), cell], capture_output=True, text=True)
+        if result.returncode != 0:
+            pytest.fail(f"edtree gds refused {cell}:\n{result.stderr}")
+    gds = folder / "drc.gds"
+    top, windows = tapped_together(pdk_root, [(folder / "out" / f"{cell}.gds", cell)
+                                              for cell in DRC_CASES], gds, sliver=SLIVER)
+    run_dir = folder / "drc"
+    result, output = kit_tool(pdk_root, DRC, f"--path={gds}", f"--topcell={top}",
+                              f"--run_dir={run_dir}", "--no_density", "--mp=1")
+    if result.returncode not in (0, 1):
+        pytest.fail(f"run_drc.py exited {result.returncode}:\n{output[-4000:]}")
+    databases = sorted(run_dir.glob("*.lyrdb"))
+    if len(databases) != 1:
+        pytest.fail(f"expected one result database in {run_dir}, found {len(databases)}")
+    return read_markers(databases[0], top_cell=top), windows
+
+
 # ----------------------------------------------------------------------------
 # Listed misses
 # ----------------------------------------------------------------------------

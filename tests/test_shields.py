@@ -11,8 +11,8 @@ import pytest
 from test_lef_vias import lef_shapes
 from test_pin_access import check_cell
 from test_rulecases import read_markers
-from test_ties import (DRC, SLIVER, draw, gate_contacts, kit_tool, lvs_verdict, overlaps,
-                       rail_port_problems, region, tapped)
+from test_ties import (draw, gate_contacts, lvs_verdict, markers_in, rail_port_problems, region,
+                       tapped)
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases"
@@ -149,28 +149,11 @@ def drawn_case(request, tmp_path_factory, edtree):
     return cell, folder
 
 
-def test_case_is_clean_under_kit_drc(pdk_root, drawn_case):
-    # The Metal1 sliver beside the cell shows that the run reports what it
-    # finds; every marker must lie on the sliver.
-    cell, folder = drawn_case
-    gds = folder / "drc.gds"
-    top, window = tapped(pdk_root, folder / "out" / f"{cell}.gds", cell, gds, sliver=SLIVER)
-    run_dir = folder / "drc"
-    result, output = kit_tool(pdk_root, DRC, f"--path={gds}", f"--topcell={top}",
-                              f"--run_dir={run_dir}", "--no_density", "--mp=1")
-    if result.returncode not in (0, 1):
-        pytest.fail(f"run_drc.py exited {result.returncode}:\n{output[-4000:]}")
-    databases = sorted(run_dir.glob("*.lyrdb"))
-    if len(databases) != 1:
-        pytest.fail(f"expected one result database in {run_dir}, found {len(databases)}")
-    markers = read_markers(databases[0], top_cell=top)
-    in_cell = [m for m in markers if overlaps(tuple(round(v * 1000) for v in m.box), window)]
-    on_sliver = [m for m in markers if overlaps(tuple(round(v * 1000) for v in m.box),
-                                                 (SLIVER[0] - 1, SLIVER[1] - 1,
-                                                  SLIVER[2] + 1, SLIVER[3] + 1))]
-    assert on_sliver, "the run reported nothing on the Metal1 sliver"
-    assert not in_cell, f"markers in the cell: {sorted({m.rule for m in in_cell})}"
-    assert len(on_sliver) == len(markers), "markers away from both the cell and the sliver"
+@pytest.mark.parametrize("cell", ["test_shield_1", "test_stub_1"])
+def test_case_is_clean_under_kit_drc(cases_under_kit_drc, cell):
+    markers, windows = cases_under_kit_drc
+    found = markers_in(markers, windows[cell])
+    assert not found, f"markers in the cell: {sorted({m.rule for m in found})}"
 
 
 def test_case_matches_under_kit_lvs(pdk_root, drawn_case):

@@ -229,6 +229,37 @@ def tapped(pdk_root, gds, cell, target, cut=(), sliver=None):
     return top.name, (-TAP_WIDTH, 0, width + TAP_WIDTH, region(layout, inner, BOUNDARY).bbox().height())
 
 
+def tapped_together(pdk_root, cases, target, pitch=10000, sliver=None):
+    """Writes each (gds, cell) of cases between two taps, one row above the
+    other, under one top cell, so that one kit run checks them all. Returns
+    the top cell's name and each cell's window."""
+    layout = kdb.Layout()
+    kit = kdb.Layout()
+    kit.read(str(pdk_root / KIT_GDS))
+    tap = layout.create_cell(TAP)
+    tap.copy_tree(kit.cell(TAP))
+    top = layout.create_cell("cases_tapped")
+    windows = {}
+    for row, (gds, cell) in enumerate(cases):
+        source = kdb.Layout()
+        source.read(str(gds))
+        inner = layout.create_cell(cell)
+        inner.copy_tree(source.cell(cell))
+        outline = region(layout, inner, BOUNDARY).bbox()
+        y = row * pitch
+        for x, child in ((-TAP_WIDTH, tap), (0, inner), (outline.width(), tap)):
+            top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(x, y)))
+        windows[cell] = (-TAP_WIDTH, y, outline.width() + TAP_WIDTH, y + outline.height())
+    if sliver:
+        top.shapes(layout.layer(*METAL1)).insert(kdb.Box(*sliver))
+    layout.write(str(target))
+    return top.name, windows
+
+
+def markers_in(markers, window):
+    return [m for m in markers if overlaps(tuple(round(v * 1000) for v in m.box), window)]
+
+
 def kit_tool(pdk_root, script, *args):
     python = os.environ.get("PYTHON_EXE", "")
     if not python or not Path(python).is_file():
@@ -277,28 +308,20 @@ def tie_case(tmp_path_factory, edtree):
     return folder
 
 
-def test_tie_case_is_clean_under_kit_drc(pdk_root, tie_case):
-    # A lone Metal1 sliver beside the cell shows that the run reports what
-    # it finds; every marker must lie on the sliver.
-    gds = tie_case / "drc.gds"
-    top, window = tapped(pdk_root, tie_case / "out" / "test_tie_1.gds", "test_tie_1", gds,
-                         sliver=SLIVER)
-    run_dir = tie_case / "drc"
-    result, output = kit_tool(pdk_root, DRC, f"--path={gds}", f"--topcell={top}",
-                              f"--run_dir={run_dir}", "--no_density", "--mp=1")
-    if result.returncode not in (0, 1):
-        pytest.fail(f"run_drc.py exited {result.returncode}:\n{output[-4000:]}")
-    databases = sorted(run_dir.glob("*.lyrdb"))
-    if len(databases) != 1:
-        pytest.fail(f"expected one result database in {run_dir}, found {len(databases)}")
-    markers = read_markers(databases[0], top_cell=top)
-    in_cell = [m for m in markers if overlaps(tuple(round(v * 1000) for v in m.box), window)]
-    on_sliver = [m for m in markers if overlaps(tuple(round(v * 1000) for v in m.box),
-                                                 (SLIVER[0] - 1, SLIVER[1] - 1,
-                                                  SLIVER[2] + 1, SLIVER[3] + 1))]
-    assert on_sliver, "the run reported nothing on the Metal1 sliver"
-    assert not in_cell, f"markers in the cell: {sorted({m.rule for m in in_cell})}"
-    assert len(on_sliver) == len(markers), "markers away from both the cell and the sliver"
+def test_kit_drc_of_cases_reports_only_the_sliver(cases_under_kit_drc):
+    # A lone Metal1 sliver beside the cases shows that the run reports what
+    # it finds; every marker must lie on the sliver or in a case's window.
+    markers, windows = cases_under_kit_drc
+    grown = (SLIVER[0] - 1, SLIVER[1] - 1, SLIVER[2] + 1, SLIVER[3] + 1)
+    assert markers_in(markers, grown), "the run reported nothing on the Metal1 sliver"
+    placed = [m for window in [grown, *windows.values()] for m in markers_in(markers, window)]
+    assert len(set(map(id, placed))) == len(markers), "markers away from the cases and the sliver"
+
+
+def test_tie_case_is_clean_under_kit_drc(cases_under_kit_drc):
+    markers, windows = cases_under_kit_drc
+    found = markers_in(markers, windows["test_tie_1"])
+    assert not found, f"markers in the cell: {sorted({m.rule for m in found})}"
 
 
 def test_tie_case_matches_under_kit_lvs(pdk_root, tie_case):
