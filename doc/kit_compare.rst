@@ -218,3 +218,33 @@ The latch's figures follow.
 
 The latch's CK to Q delay at tt fell from 137.9 ps to 99.9 ps (Q rising) and
 from 140.0 ps to 120.2 ps (Q falling) between the two runs.
+
+The flip-flop's figures come from a run of the bench on commit 2637fc8, on
+the layout that holds its listed coupling pairs under the bound of
+doc/spec.rst (Section 2.3). Its CK to Q delays are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 14 14 14
+
+   * - Corner
+     - Q rising (ps)
+     - Q falling (ps)
+     - Kit rising (ps)
+     - Kit falling (ps)
+     - Worst ratio
+   * - tt
+     - 135.8
+     - 164.3
+     - 178.5
+     - 178.0
+     - 0.923 (CK fall)
+   * - ss
+     - 218.7
+     - 259.9
+     - 276.4
+     - 280.6
+     - 0.926 (CK fall)
+
+The same run gave the latch and the selector figures of the "after" rows
+above again, to the digit.
