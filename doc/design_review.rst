@@ -134,9 +134,11 @@ another document is named.
      - The halves of every storage node are cross-coupled by weak
        inverters, and every divider is started from all four (Q, QN)
        states (sections 2.2 and 6).
-     - A divider start-up bench from each of the four states at tt and ss
-       (step 4, Stage-2 cells). The weak inverters are drawn in the D-latch
-       from step 1, Foundations.
+     - benches/divider_startup.py, run by tests/test_divider_startup.py on
+       the extracted edtree_dff_1 wired as a divider (QN to D, Q to DN) from
+       each of the four states at tt and ss; it moves to edtree_div2_1 with
+       step 4, Stage-2 cells. The weak inverters are drawn in the latch, the
+       flip-flop, td1 and the distributor delay cell.
    * - 7
      - At-limit rule windows drew LU.b and chip-wide density markers in one
        run_drc.py run, so the test of clean at-limit windows failed at once.
@@ -165,8 +167,8 @@ another document is named.
        per table with shared pair simulations and warm-started fixed-step
        searches, and the fast corner is deferred (section 4, and edtree
        Architecture, sections 6, 9 and 11).
-     - The simulation count and CPU time that the characteriser prints
-       (step 2, Characterisation), and the CI time recorded at every step.
+     - The simulation count and CPU time that ``edtree char`` prints, and
+       the CI time recorded at every step in doc/budget.rst.
    * - 10
      - A static divider from the planned latch stopped toggling at about
        3.8 GHz at tt and 2.3 GHz at ss before extraction, while the binding
@@ -190,8 +192,8 @@ another document is named.
      - medium
      - Each fault's build regenerates only the views that its check reads
        (section 7).
-     - The faults check in every CI run, from the first faults of step 3,
-       Delay benches.
+     - The faults check in every CI run. The builds of latch_d_ck_swapped
+       and selector_node_cut redraw only the GDS of the patched cell.
    * - 13
      - Clock tree synthesis might rebuild the distributor's nets despite
        dont_touch, and an inserted buffer would break equation (1) of the
