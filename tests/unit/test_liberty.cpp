@@ -5,6 +5,7 @@
 
 #include "error.hpp"
 #include "liberty.hpp"
+#include "sample_text.hpp"
 #include "scratch.hpp"
 
 #include <string>
@@ -59,16 +60,7 @@ const std::string kFile = "sample.lib";
 
 std::string changed(const std::string& from, const std::string& to)
 {
-    std::string text = kLibrary;
-    auto at = text.find(from);
-    if (at == std::string::npos)
-        throw std::logic_error("sample lacks " + from);
-    return text.replace(at, from.size(), to);
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
+    return replaced(kLibrary, from, to);
 }
 
 // Parses text that must be refused and checks where the error points.

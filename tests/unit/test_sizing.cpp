@@ -5,6 +5,7 @@
 
 #include "error.hpp"
 #include "sizing.hpp"
+#include "sample_text.hpp"
 #include "scratch.hpp"
 
 #include <cstdlib>
@@ -41,16 +42,7 @@ const std::string kInverter =
 
 std::string changed(const std::string& from, const std::string& to)
 {
-    std::string text = kInverter;
-    auto at = text.find(from);
-    if (at == std::string::npos)
-        throw std::logic_error("sample lacks " + from);
-    return text.replace(at, from.size(), to);
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
+    return replaced(kInverter, from, to);
 }
 
 // Loads text that must be refused and checks where the error points.

@@ -5,6 +5,7 @@
 
 #include "error.hpp"
 #include "liberty.hpp"
+#include "sample_text.hpp"
 #include "verilog.hpp"
 
 #include <string>
@@ -133,19 +134,6 @@ std::string mux_cell(const std::string& s_arcs)
 std::string written(const std::string& text, const std::string& cell)
 {
     return verilog_text(Liberty::parse("sample_typ.lib", text), cell);
-}
-
-std::string changed(std::string text, const std::string& from, const std::string& to)
-{
-    auto at = text.find(from);
-    if (at == std::string::npos)
-        throw std::logic_error("sample lacks " + from);
-    return text.replace(at, from.size(), to);
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 // Header comment as one line of prose.
@@ -303,7 +291,7 @@ BOOST_AUTO_TEST_CASE(numbers_read_back_exactly)
 BOOST_AUTO_TEST_CASE(two_point_table_is_read)
 {
     std::string two = library(buffer_cell());
-    two = changed(two, "index_1 (\"0.01, 0.1, 1\");\n    index_2 (\"0.001, 0.02, 0.3\")",
+    two = replaced(two, "index_1 (\"0.01, 0.1, 1\");\n    index_2 (\"0.001, 0.02, 0.3\")",
                   "index_1 (\"0.01, 0.1\");\n    index_2 (\"0.001, 0.02\")");
     for (const char* type : {"cell_rise", "cell_fall"}) {
         std::string table = std::string(type) + " (DELAY) {\n          values (";
@@ -318,7 +306,7 @@ BOOST_AUTO_TEST_CASE(two_point_table_is_read)
 BOOST_AUTO_TEST_CASE(one_point_table_is_refused)
 {
     std::string one = library(buffer_cell());
-    one = changed(one, "index_1 (\"0.01, 0.1, 1\");", "index_1 (\"0.01\");");
+    one = replaced(one, "index_1 (\"0.01, 0.1, 1\");", "index_1 (\"0.01\");");
     for (const char* type : {"cell_rise", "cell_fall"}) {
         std::string table = std::string(type) + " (DELAY) {\n          values (";
         size_t at = one.find(table) + table.size();
@@ -369,41 +357,41 @@ BOOST_AUTO_TEST_CASE(delay_arc_without_fall_table)
 BOOST_AUTO_TEST_CASE(delay_table_of_other_variables)
 {
     std::string arc = delay_arc("A", "combinational", "0.155", "0.165");
-    arc = changed(arc, "cell_rise (DELAY)", "cell_rise (CHECK)");
+    arc = replaced(arc, "cell_rise (DELAY)", "cell_rise (CHECK)");
     check_refused(library(buffer_cell(arc)), "buf", {"input_net_transition by total_output_net_capacitance"});
 }
 
 BOOST_AUTO_TEST_CASE(function_reading_an_unknown_pin)
 {
     std::string cell = buffer_cell();
-    cell = changed(cell, "function : \"A\"", "function : \"A&E\"");
+    cell = replaced(cell, "function : \"A\"", "function : \"A&E\"");
     check_refused(library(cell), "buf", {"reads E, which is no input pin and no state"});
 }
 
 BOOST_AUTO_TEST_CASE(output_without_function)
 {
     std::string cell = buffer_cell();
-    cell = changed(cell, "      function : \"A\";\n", "");
+    cell = replaced(cell, "      function : \"A\";\n", "");
     check_refused(library(cell), "buf", {"function is missing"});
 }
 
 BOOST_AUTO_TEST_CASE(garbled_function)
 {
     std::string cell = buffer_cell();
-    cell = changed(cell, "function : \"A\"", "function : \"A&\"");
+    cell = replaced(cell, "function : \"A\"", "function : \"A&\"");
     check_refused(library(cell), "buf", {"function \"A&\""});
 }
 
 BOOST_AUTO_TEST_CASE(inout_pin)
 {
     std::string cell = buffer_cell();
-    cell = changed(cell, "    pin (AN) {\n      direction : input;", "    pin (AN) {\n      direction : inout;");
+    cell = replaced(cell, "    pin (AN) {\n      direction : input;", "    pin (AN) {\n      direction : inout;");
     check_refused(library(cell), "buf", {"direction 'inout' is not modelled"});
 }
 
 BOOST_AUTO_TEST_CASE(three_state_output)
 {
-    std::string cell = changed(buffer_cell(), "      function : \"A\";\n",
+    std::string cell = replaced(buffer_cell(), "      function : \"A\";\n",
                                "      function : \"A\";\n      three_state : \"!AN\";\n");
     check_refused(library(cell), "buf", {"three-state output is not modelled"});
 }
@@ -424,7 +412,7 @@ BOOST_AUTO_TEST_CASE(two_unconditioned_arcs_of_one_pair)
 BOOST_AUTO_TEST_CASE(condition_on_a_constraint)
 {
     std::string cell = flop_cell();
-    cell = changed(cell, "        timing_type : setup_rising;\n",
+    cell = replaced(cell, "        timing_type : setup_rising;\n",
                    "        timing_type : setup_rising;\n        when : \"DN\";\n");
     check_refused(library(cell), "dff", {"when condition on a setup or hold arc"});
 }
