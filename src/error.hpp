@@ -13,11 +13,12 @@ public:
     InputError(const std::string& file, long line, const std::string& item,
                const std::string& message)
         : std::runtime_error(format(file, line, item, message)),
-          file_(file), line_(line), item_(item) {}
+          file_(file), line_(line), item_(item), message_(message) {}
 
     const std::string& file() const { return file_; }
     long               line() const { return line_; }
     const std::string& item() const { return item_; }
+    const std::string& message() const { return message_; }
 
 private:
     static std::string format(const std::string& file, long line,
@@ -34,6 +35,7 @@ private:
     std::string file_;
     long        line_;
     std::string item_;
+    std::string message_;
 };
 
 }  // namespace edtree

@@ -302,8 +302,8 @@ std::string trimmed(const std::string& text)
 
 class FunctionParser {
 public:
-    FunctionParser(const std::string& text, const std::string& file, long line)
-        : text_(text), file_(file), line_(line) {}
+    FunctionParser(const std::string& text, const std::string& file, long line, FunctionForms forms)
+        : text_(text), file_(file), line_(line), liberty_(forms == FunctionForms::Liberty) {}
 
     LibertyFunction parse()
     {
@@ -358,7 +358,7 @@ private:
     LibertyFunction either()
     {
         LibertyFunction left = all();
-        while (peek('|') || peek('+')) {
+        while (peek('|') || (liberty_ && peek('+'))) {
             ++at_;
             left = binary(LibertyFunction::Kind::Or, std::move(left), all());
         }
@@ -370,9 +370,9 @@ private:
     {
         LibertyFunction left = exclusive();
         while (true) {
-            if (peek('&') || peek('*'))
+            if (peek('&') || (liberty_ && peek('*')))
                 ++at_;
-            else if (!starts_operand())
+            else if (!liberty_ || !starts_operand())
                 break;
             left = binary(LibertyFunction::Kind::And, std::move(left), exclusive());
         }
@@ -399,7 +399,7 @@ private:
             return node;
         }
         LibertyFunction node = primary();
-        while (peek('\'')) {
+        while (liberty_ && peek('\'')) {
             ++at_;
             LibertyFunction outer;
             outer.kind = LibertyFunction::Kind::Not;
@@ -418,7 +418,7 @@ private:
             ++at_;
             LibertyFunction inner = either();
             if (!peek(')'))
-                fail("a ')' is missing");
+                fail("missing ')'");
             ++at_;
             return inner;
         }
@@ -444,6 +444,7 @@ private:
     const std::string& text_;
     const std::string& file_;
     long               line_;
+    bool               liberty_;
     size_t             at_ = 0;
 };
 
@@ -510,11 +511,12 @@ void LibertyFunction::names(std::vector<std::string>& found) const
         operand.names(found);
 }
 
-LibertyFunction parse_function(const std::string& text, const std::string& file, long line)
+LibertyFunction parse_function(const std::string& text, const std::string& file, long line,
+                               FunctionForms forms)
 {
     if (trimmed(text).empty())
         throw InputError(file, line, "function", "is empty");
-    return FunctionParser(text, file, line).parse();
+    return FunctionParser(text, file, line, forms).parse();
 }
 
 // ----------------------------------------------------------------------------

@@ -71,9 +71,13 @@ struct LibertyFunction {
     void names(std::vector<std::string>& found) const;
 };
 
-// Reads the Liberty function syntax: ! and ' invert, ^ is xor, & * and a
-// space are and, | and + are or, in that order of precedence.
-LibertyFunction parse_function(const std::string& text, const std::string& file, long line);
+// Liberty forms: ! and ' invert, ^ is xor, & * and a space are and, | and +
+// are or, in that order of precedence. Plain forms keep to ! ^ & | with the
+// same precedence, as sizing files write them.
+enum class FunctionForms { Liberty, Plain };
+
+LibertyFunction parse_function(const std::string& text, const std::string& file, long line,
+                               FunctionForms forms = FunctionForms::Liberty);
 
 // ----------------------------------------------------------------------------
 // Library

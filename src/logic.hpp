@@ -3,6 +3,8 @@
 // ============================================================================
 #pragma once
 
+#include "liberty.hpp"
+
 #include <map>
 #include <memory>
 #include <set>
@@ -19,8 +21,9 @@ public:
 
 using Assignment = std::map<std::string, bool>;
 
-// Operators, by rising precedence: | ^ & !, with parentheses and the
-// constants 0 and 1. These are the forms that Liberty's function accepts.
+// A pin function in the plain Liberty forms (! ^ & | by falling precedence,
+// parentheses, 0 and 1), read by the Liberty reader's own parser so that the
+// characteriser and every Liberty reader give it the same meaning.
 class Expression {
 public:
     Expression() = default;
@@ -30,11 +33,9 @@ public:
     std::set<std::string> names() const;
     const std::string&    text() const { return text_; }
 
-    struct Node;
-
 private:
-    std::string           text_;
-    std::shared_ptr<Node> root_;
+    std::string                            text_;
+    std::shared_ptr<const LibertyFunction> root_;
 };
 
 }  // namespace edtree

@@ -6,6 +6,7 @@
 #include "char_cell.hpp"
 #include "error.hpp"
 #include "liberty_write.hpp"
+#include "sample_text.hpp"
 #include "scratch.hpp"
 #include "spice_run.hpp"
 
@@ -91,11 +92,6 @@ int count_active(const std::vector<Event>& events, const std::string& input, boo
     for (const Event& event : events)
         count += event.input == input && event.active == active;
     return count;
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 }  // namespace

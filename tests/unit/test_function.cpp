@@ -5,6 +5,7 @@
 
 #include "error.hpp"
 #include "logic.hpp"
+#include "sample_text.hpp"
 #include "scratch.hpp"
 #include "sizing.hpp"
 
@@ -52,15 +53,6 @@ const std::string kLatch = kCell +
     "Y  = \"IQ\"\n"
     "YN = \"!IQ\"\n";
 
-std::string replaced(const std::string& text, const std::string& from, const std::string& to)
-{
-    std::string result = text;
-    auto at = result.find(from);
-    if (at == std::string::npos)
-        throw std::logic_error("sample lacks " + from);
-    return result.replace(at, from.size(), to);
-}
-
 // Line number of the first line holding fragment.
 long line_of(const std::string& text, const std::string& fragment)
 {
@@ -68,11 +60,6 @@ long line_of(const std::string& text, const std::string& fragment)
     if (at == std::string::npos)
         throw std::logic_error("sample lacks " + fragment);
     return 1 + static_cast<long>(std::count(text.begin(), text.begin() + static_cast<long>(at), '\n'));
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 void check_refused(const std::string& text, long line, const std::string& item,
@@ -124,13 +111,18 @@ BOOST_AUTO_TEST_CASE(precedence_and_constants)
     BOOST_TEST(select.evaluate({{"S", false}, {"A", true}, {"B", false}}) == false);
     BOOST_TEST((select.names() == std::set<std::string>{"A", "B", "S"}));
 
+    // Xor binds tighter than and, as in every Liberty reader.
+    Expression xor_and = Expression::parse("A ^ B & C");
+    BOOST_TEST(xor_and.evaluate({{"A", true}, {"B", false}, {"C", false}}) == false);
+    BOOST_TEST(xor_and.evaluate({{"A", false}, {"B", true}, {"C", true}}) == true);
+
     BOOST_TEST(Expression::parse("1 & !0").evaluate({}) == true);
     BOOST_TEST(Expression::parse(" IQ ").names().count("IQ") == 1u);
 }
 
 BOOST_AUTO_TEST_CASE(bad_text_is_refused)
 {
-    for (const char* text : {"", "A &", "(A", "A)", "A B", "A $ B", "!", "&A", "2"})
+    for (const char* text : {"", "A &", "(A", "A)", "A B", "A $ B", "!", "&A", "2", "A * B", "A + B", "A'"})
         BOOST_CHECK_THROW(Expression::parse(text), ExpressionError);
 }
 
