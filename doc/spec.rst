@@ -738,8 +738,8 @@ build regenerates only the views that its check reads, because signoff counts
 a crash as no catch. latch_d_ck_swapped and selector_node_cut are entries of
 the sign-off. Their patches are tests/faults/latch_d_ck_swapped.patch and
 tests/faults/selector_node_cut.patch, and each build redraws only the GDS of
-the patched cell with a generator compiled in the copy
-(tests/faults/redraw.sh). td1_one_latch and dccd_dummy_removed wait for the
+the patched cell (tests/faults/redraw.sh). The patch of selector_node_cut is to
+the generator, so its build first compiles the generator in the copy. td1_one_latch and dccd_dummy_removed wait for the
 benches and the tree description and are listed in signoff/pending.
 
 Removing one dummy divider is estimated to shift one path by 7 ps to 10 ps,
