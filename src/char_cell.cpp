@@ -2,9 +2,9 @@
 // char_cell.cpp : logical model, stimuli and views of a cell
 // ============================================================================
 #include "char_cell.hpp"
-#include "text.hpp"
 
 #include "error.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cctype>

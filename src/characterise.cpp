@@ -2,7 +2,6 @@
 // characterise.cpp : tables, searches and figures of edtree char
 // ============================================================================
 #include "characterise.hpp"
-#include "text.hpp"
 
 #include "bisection.hpp"
 #include "char_cell.hpp"
@@ -11,6 +10,7 @@
 #include "judge.hpp"
 #include "liberty_write.hpp"
 #include "spice_run.hpp"
+#include "text.hpp"
 
 #include <sys/resource.h>
 

@@ -2,9 +2,9 @@
 // spice_run.cpp : write, run and read ngspice decks
 // ============================================================================
 #include "spice_run.hpp"
-#include "text.hpp"
 
 #include "files.hpp"
+#include "text.hpp"
 
 #include <fcntl.h>
 #include <sys/resource.h>
