@@ -16,7 +16,7 @@ TYPICAL   := $(BUILD)/liberty/edtree_typ_1p20V_25C.lib
 LIBERTY   := $(TYPICAL) $(BUILD)/liberty/edtree_slow_1p08V_125C.lib
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all install generator views liberty verilog commit-views rules unit pytest signoff check clean
+.PHONY: all install generator views liberty verilog commit-views rules tree unit pytest signoff check clean
 
 all: install views liberty verilog
 
@@ -79,6 +79,14 @@ commit-views: views liberty verilog
 	cp $(LEF) views/lef/
 	cp $(LIBERTY) views/liberty/
 	cp $(VERILOG) views/verilog/
+
+# ----------------------------------------------------------------------------
+# Tree netlists
+# ----------------------------------------------------------------------------
+
+# The generated netlists are committed; a test compares them with fresh ones.
+tree: $(EDTREE)
+	$(EDTREE) tree --tree block/tree.toml --out block/generated
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -12,6 +12,7 @@
 #include "rulecases.hpp"
 #include "rules.hpp"
 #include "sizing.hpp"
+#include "tree.hpp"
 #include "verilog.hpp"
 #include "views.hpp"
 
@@ -42,6 +43,8 @@ const char* kUsage =
     "  lef         write views/lef/CELL.lef\n"
     "  shapes      print the drawn shapes of each cell, for tests\n"
     "  template    print the row template\n"
+    "  tree        write the netlists of both tree builds, the distributor\n"
+    "              subcircuit and the net loads from the tree description\n"
     "\n"
     "gds, cdl, lef and shapes draw every cell with the rule table before they\n"
     "write, so they accept and refuse the same sizing files. A CELL name holds\n"
@@ -60,14 +63,22 @@ const char* kUsage =
     "  --jobs N        ngspice runs at a time (default the core count)\n"
     "  --netlists DIR  extracted netlists CELL.spice (default build/extracted)\n"
     "  --lef DIR       LEF abstracts CELL.lef, for the area (default views/lef)\n"
-    "  --work DIR      run folders (default build/char)\n";
+    "  --work DIR      run folders (default build/char)\n"
+    "\n"
+    "tree options:\n"
+    "  --tree FILE     tree description (default block/tree.toml)\n"
+    "  --lib FILE      edtree Liberty (default views/liberty/edtree_typ_1p20V_25C.lib)\n"
+    "  --kit-lib FILE  kit Liberty (default the kit's typical 1.20 V library)\n"
+    "  --cdl DIR       edtree CDL views CELL.cdl (default views/cdl)\n"
+    "  --kit-cdl FILE  kit CDL netlist (default the kit's sg13g2_stdcell.cdl)\n"
+    "  --out DIR       output folder (default block/generated)\n";
 
 struct Options {
     std::string              command;
     std::string              rules   = default_rule_table_path();
     std::string              sizing  = "sizing";
     std::string              layers;
-    std::string              liberty = kDefaultLiberty;
+    std::string              liberty;
     std::string              out;
     std::vector<std::string> cells;
     std::vector<std::string> corners;
@@ -75,6 +86,10 @@ struct Options {
     std::string              netlists = "build/extracted";
     std::string              lef      = "views/lef";
     std::string              work     = "build/char";
+    std::string              tree     = "block/tree.toml";
+    std::string              kit_liberty;
+    std::string              cdl      = "views/cdl";
+    std::string              kit_cdl;
 };
 
 int job_count(const std::string& text)
@@ -127,6 +142,14 @@ Options parse(int argc, char** argv)
             options.lef = value();
         else if (arg == "--work")
             options.work = value();
+        else if (arg == "--tree")
+            options.tree = value();
+        else if (arg == "--kit-lib")
+            options.kit_liberty = value();
+        else if (arg == "--cdl")
+            options.cdl = value();
+        else if (arg == "--kit-cdl")
+            options.kit_cdl = value();
         else if (!arg.empty() && arg[0] == '-')
             throw std::invalid_argument("unknown option " + arg);
         else if (!is_cell_name(arg))
@@ -208,7 +231,7 @@ int run_cells(const Options& options)
 
 int run_verilog(const Options& options)
 {
-    Liberty liberty = Liberty::load(options.liberty);
+    Liberty liberty = Liberty::load(options.liberty.empty() ? kDefaultLiberty : options.liberty);
     std::vector<std::string> cells = options.cells.empty() ? liberty.cell_names() : options.cells;
     std::string folder = options.out.empty() ? "build/verilog" : options.out;
 
@@ -224,6 +247,35 @@ int run_verilog(const Options& options)
         }
     }
     return failed ? 1 : 0;
+}
+
+std::string kit_file(const std::string& given, const std::string& inside)
+{
+    if (!given.empty())
+        return given;
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root)
+        throw InputError("PDK_ROOT", 0, "", "environment variable is not set");
+    return std::string(root) + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/" + inside;
+}
+
+// Every output is built before the first is written.
+int run_tree(const Options& options)
+{
+    TreeInputs inputs;
+    inputs.tree_path   = options.tree;
+    inputs.liberty     = options.liberty.empty() ? "views/liberty/edtree_typ_1p20V_25C.lib" : options.liberty;
+    inputs.kit_liberty = kit_file(options.kit_liberty, "lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    inputs.cdl         = options.cdl;
+    inputs.kit_cdl     = kit_file(options.kit_cdl, "cdl/sg13g2_stdcell.cdl");
+
+    TreeOutputs outputs = build_tree_outputs(inputs);
+    for (const std::string& message : outputs.messages)
+        std::cerr << "edtree: " << message << "\n";
+    std::string folder = options.out.empty() ? "block/generated" : options.out;
+    for (const auto& [name, text] : outputs.files)
+        write_atomic(folder + "/" + name, text);
+    return 0;
 }
 
 void print_template()
@@ -284,6 +336,8 @@ int main(int argc, char** argv)
             return run_cells(options);
         if (options.command == "verilog")
             return run_verilog(options);
+        if (options.command == "tree")
+            return run_tree(options);
         if (options.command == "char") {
             CharOptions settings;
             settings.cells    = options.cells.empty() ? all_cells(options.sizing) : options.cells;
