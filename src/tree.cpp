@@ -109,6 +109,11 @@ std::string path_digits(const std::string& output)
     return output.substr(2);
 }
 
+std::string counted(int count, const std::string& noun)
+{
+    return std::to_string(count) + " " + noun + (count == 1 ? "" : "s");
+}
+
 std::string rate_text(int exponent)
 {
     return exponent == 0 ? "R" : "R/" + std::to_string(1 << exponent);
@@ -410,12 +415,12 @@ void read_distributor(const Reader& reader, const toml::table& top, TreeDescript
         std::string label = "distributor.dummy_dividers." + net;
         if (level_a && (dividers != 1 || delays != 1))
             reader.fail(dummy_line(net), label,
-                        net + " drives " + std::to_string(dividers) + " divider clock inputs and "
-                            + std::to_string(delays) + " delay-cell inputs; every level-a output drives one of each");
+                        net + " drives " + counted(dividers, "divider clock input") + " and "
+                            + counted(delays, "delay-cell input") + "; every level-a output drives one of each");
         if (!level_a && (dividers != 1 || buffers != 1))
             reader.fail(dummy_line(net), label,
-                        net + " drives " + std::to_string(buffers) + " buffers and " + std::to_string(dividers)
-                            + " divider clock inputs; every level-b output drives one of each");
+                        net + " drives " + counted(buffers, "buffer") + " and " + counted(dividers, "divider clock input")
+                            + "; every level-b output drives one of each");
     }
 }
 
