@@ -192,6 +192,17 @@ public:
         return value;
     }
 
+    // Every key of a table of names, and no other
+    std::map<std::string, std::string> fields(const toml::table& entry, const std::string& section,
+                                              const std::vector<std::string>& keys) const
+    {
+        only_keys(entry, std::set<std::string>(keys.begin(), keys.end()), section);
+        std::map<std::string, std::string> result;
+        for (const std::string& key : keys)
+            result[key] = name(entry, key, section + "." + key, line_of(entry));
+        return result;
+    }
+
     int whole(const toml::node& node, const std::string& label) const
     {
         if (!node.is_integer())
@@ -428,15 +439,9 @@ void read_lines(const Reader& reader, const toml::table& top, TreeDescription& t
 {
     if (top.get("line"))
         for (const toml::table* entry : reader.tables(top, "line", 0)) {
-            long line = line_of(*entry);
-            reader.only_keys(*entry, {"name", "from", "role", "instance"}, "line");
-            DelayLine delay;
-            delay.line     = line;
-            delay.name     = reader.name(*entry, "name", "line.name", line);
-            delay.from     = reader.name(*entry, "from", "line.from", line);
-            delay.role     = reader.name(*entry, "role", "line.role", line);
-            delay.instance = reader.name(*entry, "instance", "line.instance", line);
-            delay.line     = line_of(*entry->get("name"));
+            auto fields = reader.fields(*entry, "line", {"name", "from", "role", "instance"});
+            DelayLine delay{fields["name"], fields["from"], fields["role"], fields["instance"],
+                            line_of(*entry->get("name"))};
             if (!is_pass_role(delay.role))
                 reader.fail(line_of(*entry->get("role")), "line.role",
                             "a clock line passes through td1, td2 or delay, not " + delay.role);
@@ -444,14 +449,9 @@ void read_lines(const Reader& reader, const toml::table& top, TreeDescription& t
         }
     if (top.get("divider"))
         for (const toml::table* entry : reader.tables(top, "divider", 0)) {
-            long line = line_of(*entry);
-            reader.only_keys(*entry, {"name", "clock", "output", "buffer"}, "divider");
-            DividerLine divider;
-            divider.name   = reader.name(*entry, "name", "divider.name", line);
-            divider.clock  = reader.name(*entry, "clock", "divider.clock", line);
-            divider.output = reader.name(*entry, "output", "divider.output", line);
-            divider.buffer = reader.name(*entry, "buffer", "divider.buffer", line);
-            divider.line   = line_of(*entry->get("output"));
+            auto fields = reader.fields(*entry, "divider", {"name", "clock", "output", "buffer"});
+            DividerLine divider{fields["name"], fields["clock"], fields["output"], fields["buffer"],
+                                line_of(*entry->get("output"))};
             if (!is_buffer_role(divider.buffer))
                 reader.fail(line_of(*entry->get("buffer")), "divider.buffer",
                             "names a role whose name begins with buffer, not " + divider.buffer);
