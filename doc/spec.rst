@@ -36,7 +36,7 @@ The stages are listed below for a serial rate R.
      - R/16
      - R/8
      - plain divider
-     - crossed
+     - uncrossed
    * - 2
      - 4
      - R/8
@@ -83,9 +83,11 @@ extra cell.
 Stages 2 and 3 have no td2, so their input data changes a divider delay plus
 td1 + tsel after their own clock edge. At ss this delay is estimated to
 reach the opposite clock edge within the binding rates. Stages 2 and 3
-therefore capture on the uncrossed phase, which makes hold equal to the path
-delay and leaves nearly a full bit for setup. Stage 1 captures on the crossed phase, half an
-R/16 period after the edge that launches its parallel inputs.
+therefore capture on the uncrossed phase, each on the rising edge of its own
+clock, which makes hold equal to the launching path delay and leaves the rest
+of the period for setup. Stage 1 captures the 16 lanes in the same way from a
+source that is clocked by the same R/16 pair (CK16 and CK16N), so its hold is
+the clock-to-Q of that source.
 
 block/tree.toml states the phase of every clock pin. Every stage of the routed
 edtree build must show positive setup and hold slack at tt and at ss.

@@ -77,7 +77,7 @@ For a serial rate R the stages are clocked as the table below gives.
 
 A crossed stage receives the negative leg of its line on every CK pin and
 the positive leg on every CKN pin, so it captures on the opposite phase of
-the line (architecture 2.2). The divider div8 is clocked by CK3 and div16 by
+the line (specification, section 1.2). The divider div8 is clocked by CK3 and div16 by
 ck8. The R/16 line is the output port pair CK16 and CK16N itself, so the
 lane source and stage 1 are clocked by one net.
 
