@@ -16,7 +16,7 @@ TYPICAL   := $(BUILD)/liberty/edtree_typ_1p20V_25C.lib
 LIBERTY   := $(TYPICAL) $(BUILD)/liberty/edtree_slow_1p08V_125C.lib
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all install generator views liberty verilog commit-views rules unit pytest signoff check clean
+.PHONY: all install generator views liberty verilog commit-views rules unit pytest prbs signoff check clean
 
 all: install views liberty verilog
 
@@ -90,6 +90,10 @@ unit: $(EDTREE)
 
 pytest: views liberty verilog
 	python3 -m pytest -q tests
+
+# Icarus PRBS run of both serialiser builds; pytest runs it too.
+prbs:
+	python3 block/prbs.py
 
 signoff: views liberty verilog
 	@echo "---- signoff/pending ----"
