@@ -76,7 +76,8 @@ def reference(count, seed=SEED):
 KEYWORDS   = {"input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1",
               "tri", "wand", "wor", "parameter", "localparam"}
 INSTANCE   = re.compile(r"^(?P<master>[A-Za-z_][\w$]*)\s*(?:#\s*\(.*?\)\s*)?"
-                        r"(?P<name>\\\S+|[A-Za-z_][\w$]*)\s*(?:\[[^\]]*\]\s*)?\((?P<pins>.*)\)$", re.S)
+                        r"(?P<name>\\\S+|[A-Za-z_][\w$]*)\s*(?:\[[^\]]*\]\s*)?"
+                        r"\((?P<pins>.*)\)$", re.S)
 CONNECTION = re.compile(r"\.\s*(?P<pin>[A-Za-z_][\w$]*)\s*\((?P<net>[^()]*)\)")
 
 
@@ -177,6 +178,7 @@ class Result:
     mismatches: int
     unknown:    int
     first:      list = field(default_factory=list)
+    slots:      dict = field(default_factory=dict)
     lanes:      dict = field(default_factory=dict)
 
 
@@ -216,7 +218,8 @@ def lane_map(stream, expected, offset, words=WINDOW):
 
 
 def describe_lanes(slots):
-    moved = [f"slot {slot} carries lane {lane}" for slot, lane in slots.items() if lane != slot]
+    moved = [f"slot {slot} matches no lane" if lane is None else f"slot {slot} carries lane {lane}"
+             for slot, lane in slots.items() if lane != slot]
     return ", ".join(moved) if moved else "every slot carries its own lane"
 
 
@@ -243,18 +246,22 @@ def judge(stream, expected=None, window=WINDOW, bound=BOUND, period=PERIOD):
         raise PrbsError(f"only {compared} bits follow the latency of {latency}; one period "
                         f"is {period}")
 
-    first, unknown, mismatches = [], 0, 0
+    # The source runs on past one period, so the reference repeats
+    repeated = expected[:period] * (compared // period + 1)
+    first, slots, unknown, mismatches = [], {}, 0, 0
     for index in range(compared):
         got = stream[latency + index]
-        want = expected[index % period]
+        want = repeated[index]
         if got in "xz":
             unknown += 1
         if got != want:
             mismatches += 1
+            slots[index % 16] = slots.get(index % 16, 0) + 1
             if len(first) < SHOWN:
                 first.append((index, want, got))
-    lanes = lane_map(stream, expected, latency, words=compared // 16) if mismatches else {}
-    return Result(latency, compared, mismatches, unknown, first, lanes)
+    lanes = lane_map(stream, repeated, latency, words=compared // 16) if mismatches else {}
+    return Result(latency, compared, mismatches, unknown, first, dict(sorted(slots.items())),
+                  lanes)
 
 
 def failure(result):
@@ -264,7 +271,8 @@ def failure(result):
     text = (f"{result.mismatches} of {result.compared} bits differ, {result.unknown} of them "
             "x or z; first at bit " +
             ", ".join(f"{index} (lane {index % 16}, want {want} got {got})"
-                      for index, want, got in result.first))
+                      for index, want, got in result.first) +
+            "; by slot " + ", ".join(f"{slot}: {count}" for slot, count in result.slots.items()))
     if result.lanes:
         text += f"; {describe_lanes(result.lanes)}"
     return text

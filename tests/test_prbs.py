@@ -14,7 +14,7 @@ from prbs import PrbsError  # noqa: E402
 CASES    = ROOT / "tests" / "cases" / "prbs"
 SHIFTER  = CASES / "case_shifter.v"
 EXPECTED = prbs.reference(prbs.PERIOD)
-SHORT    = 1024
+SHORT    = 2048
 
 
 def stream_at(latency, tail=prbs.BOUND, lead="x"):
@@ -77,6 +77,22 @@ def test_reference_with_one_flipped_bit_fails(index):
     result = prbs.judge(stream_at(37), flipped(EXPECTED, index))
     assert result.mismatches == 1
     assert f"lane {index % 16}" in prbs.failure(result)
+
+
+def test_bits_past_one_period_are_compared_too():
+    stream = stream_at(37)
+    result = prbs.judge(flipped(stream, 37 + prbs.PERIOD + 100))
+    assert (result.mismatches, result.first[0][0]) == (1, prbs.PERIOD + 100)
+
+
+def test_stuck_lane_is_named():
+    stream = list(stream_at(37))
+    for index in range(37 + 16 * 10 + 5, len(stream), 16):
+        stream[index] = "0"
+    result = prbs.judge("".join(stream))
+    problem = prbs.failure(result)
+    assert set(result.slots) == {5}
+    assert "by slot 5:" in problem and "slot 5 matches no lane" in problem
 
 
 def test_flipped_bit_inside_the_window_finds_no_offset():
@@ -276,12 +292,6 @@ def test_case_serialiser_passes(icarus, pdk_root, tmp_path):
     assert run.result.compared >= prbs.PERIOD
 
 
-def test_case_serialiser_on_kit_dividers_passes(icarus, pdk_root, tmp_path):
-    run = prbs.run_build("kit", CASES / "kit_ser16.v", tmp_path / "run", None, pdk_root,
-                         models=[SHIFTER])
-    assert prbs.failure(run.result) is None
-
-
 def test_case_serialiser_with_lanes_swapped_fails(icarus, pdk_root, tmp_path):
     netlist = tmp_path / "edtree_ser16.v"
     text = (CASES / "edtree_ser16.v").read_text()
@@ -302,6 +312,20 @@ def test_unknown_compiler_message_fails(icarus, pdk_root, tmp_path):
                        models=[SHIFTER])
 
 
+def test_compiler_error_fails(icarus, pdk_root, tmp_path):
+    netlist = tmp_path / "edtree_ser16.v"
+    text = (CASES / "edtree_ser16.v").read_text()
+    netlist.write_text(text.replace("wire c2, c2n,", "wire c2 c2n,"))
+    with pytest.raises(PrbsError, match="iverilog exited [1-9]"):
+        prbs.run_build("edtree", netlist, tmp_path / "run", "zeros", pdk_root, models=[SHIFTER])
+
+
+def test_run_shorter_than_a_period_fails(icarus, pdk_root, tmp_path):
+    with pytest.raises(PrbsError, match=r"only \d+ bits follow the latency of \d+; one period"):
+        prbs.run_build("kit", prbs.NETLISTS / "kit_ser16.v", tmp_path / "run", None, pdk_root,
+                       bits=SHORT)
+
+
 def test_missing_netlist_fails(pdk_root, tmp_path):
     with pytest.raises(PrbsError, match="missing"):
         prbs.run_build("kit", tmp_path / "kit_ser16.v", tmp_path / "run", None, pdk_root)
@@ -310,13 +334,14 @@ def test_missing_netlist_fails(pdk_root, tmp_path):
 def test_missing_simulator_fails(pdk_root, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(PrbsError, match="iverilog is not on PATH"):
-        prbs.run_build("kit", CASES / "kit_ser16.v", tmp_path / "run", None, pdk_root,
+        prbs.run_build("edtree", CASES / "edtree_ser16.v", tmp_path / "run", "zeros", pdk_root,
                        models=[SHIFTER])
 
 
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(PrbsError, match="missing"):
-        prbs.run_build("kit", CASES / "kit_ser16.v", tmp_path / "run", None, tmp_path)
+        prbs.run_build("edtree", CASES / "edtree_ser16.v", tmp_path / "run", "zeros", tmp_path,
+                       models=[SHIFTER])
 
 
 # ----------------------------------------------------------------------------
@@ -340,3 +365,25 @@ def test_edtree_build_serialises_the_sequence(icarus, pdk_root, pending, tmp_pat
 
 def test_kit_build_serialises_the_sequence(icarus, pdk_root, pending, tmp_path):
     pending("prbs:kit", run_failure("kit", None, tmp_path, pdk_root))
+
+
+# Each planted edit exchanges the connections of lanes 3 and 4 in a copy of
+# the generated netlist.
+PLANTED = {
+    "edtree": [(".D(D[3]), .DN(DN[3])", ".D(D[4]), .DN(DN[4])")],
+    "kit":    [(".D(D[3])", ".D(D[4])")],
+}
+
+
+@pytest.mark.parametrize("build", sorted(PLANTED))
+def test_generated_build_with_lanes_swapped_fails(icarus, pdk_root, tmp_path, build):
+    top = prbs.BUILDS[build]["top"]
+    text = (prbs.NETLISTS / f"{top}.v").read_text()
+    for first, second in PLANTED[build]:
+        assert text.count(first) == 1 and text.count(second) == 1, f"{first} or {second}"
+        text = text.replace(first, "\0").replace(second, first).replace("\0", second)
+    netlist = tmp_path / f"{top}.v"
+    netlist.write_text(text)
+    with pytest.raises(PrbsError, match="slot 3 carries lane 4, slot 4 carries lane 3"):
+        prbs.run_build(build, netlist, tmp_path / "run", "zeros" if build == "edtree" else None,
+                       pdk_root, bits=SHORT)
