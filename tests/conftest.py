@@ -47,6 +47,13 @@ def run_edtree(edtree):
     return run
 
 
+@pytest.fixture(scope="session")
+def icarus():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+
+
 @pytest.fixture
 def workspace(tmp_path):
     """A copy of the sources that edtree reads, for tests that change them."""

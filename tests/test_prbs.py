@@ -277,12 +277,14 @@ def test_unreadable_statement_fails():
 # Bench on the case serialisers
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="session")
-def icarus():
-    import shutil
-    for name in ("iverilog", "vvp"):
-        if shutil.which(name) is None:
-            pytest.fail(f"{name} is not on PATH")
+def run_planted_case(old, new, folder, pdk_root, **options):
+    """Runs the case serialiser with one edit applied to a copy of it."""
+    text = (CASES / "edtree_ser16.v").read_text()
+    assert text.count(old) == 1, old
+    netlist = folder / "edtree_ser16.v"
+    netlist.write_text(text.replace(old, new))
+    return prbs.run_build("edtree", netlist, folder / "run", "zeros", pdk_root, models=[SHIFTER],
+                          **options)
 
 
 def test_case_serialiser_passes(icarus, pdk_root, tmp_path):
@@ -293,31 +295,19 @@ def test_case_serialiser_passes(icarus, pdk_root, tmp_path):
 
 
 def test_case_serialiser_with_lanes_swapped_fails(icarus, pdk_root, tmp_path):
-    netlist = tmp_path / "edtree_ser16.v"
-    text = (CASES / "edtree_ser16.v").read_text()
-    planted = text.replace(".D(D),", ".D({D[15:5], D[3], D[4], D[2:0]}),")
-    assert planted != text
-    netlist.write_text(planted)
     with pytest.raises(PrbsError, match="slot 3 carries lane 4, slot 4 carries lane 3"):
-        prbs.run_build("edtree", netlist, tmp_path / "run", "zeros", pdk_root, bits=SHORT,
-                       models=[SHIFTER])
+        run_planted_case(".D(D),", ".D({D[15:5], D[3], D[4], D[2:0]}),", tmp_path, pdk_root,
+                         bits=SHORT)
 
 
 def test_unknown_compiler_message_fails(icarus, pdk_root, tmp_path):
-    netlist = tmp_path / "edtree_ser16.v"
-    text = (CASES / "edtree_ser16.v").read_text()
-    netlist.write_text(text.replace(".D(D),", ".D(D[7:0]),"))
     with pytest.raises(PrbsError, match="iverilog exited 0"):
-        prbs.run_build("edtree", netlist, tmp_path / "run", "zeros", pdk_root, bits=SHORT,
-                       models=[SHIFTER])
+        run_planted_case(".D(D),", ".D(D[7:0]),", tmp_path, pdk_root, bits=SHORT)
 
 
 def test_compiler_error_fails(icarus, pdk_root, tmp_path):
-    netlist = tmp_path / "edtree_ser16.v"
-    text = (CASES / "edtree_ser16.v").read_text()
-    netlist.write_text(text.replace("wire c2, c2n,", "wire c2 c2n,"))
     with pytest.raises(PrbsError, match="iverilog exited [1-9]"):
-        prbs.run_build("edtree", netlist, tmp_path / "run", "zeros", pdk_root, models=[SHIFTER])
+        run_planted_case("wire c2, c2n,", "wire c2 c2n,", tmp_path, pdk_root)
 
 
 def test_run_shorter_than_a_period_fails(icarus, pdk_root, tmp_path):

@@ -4,7 +4,6 @@
 import itertools
 import random
 import re
-import shutil
 import subprocess
 from collections import Counter
 from pathlib import Path
@@ -536,13 +535,6 @@ def icarus_outputs(model, cell, inputs, outputs, steps, negative, folder):
     rows = [line for line in run.stdout.splitlines() if re.fullmatch(r"[01xz]+", line)]
     assert len(rows) == len(steps), run.stdout
     return rows
-
-
-@pytest.fixture(scope="session")
-def icarus():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
 
 
 def behaviour_problems(model, cell, folder):
