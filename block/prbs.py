@@ -43,7 +43,7 @@ BUILDS = {
 TOLERATED = re.compile(r"^\S*sg13g2_stdcell\.v:\d+: sorry: ifnone with an edge-sensitive "
                        r"path is not supported\.$")
 SUMMARY   = re.compile(r"^prbs_tb: bits (\d+) words (\d+) cycles (\d+) changes rise (\d+) "
-                       r"fall (\d+) between (\d+)$", re.M)
+                       r"fall (\d+) between (\d+) legs (\d+)$", re.M)
 
 
 class PrbsError(Exception):
@@ -318,11 +318,13 @@ def edtree_models():
 
 
 def check_summary(stdout, build, bits):
-    """The bench's closing line: the bit count and the edges at which Q moved."""
+    """The bench's closing line: the bit count, the edges at which Q moved
+    and the samples at which a negative output leg was not the complement of
+    its positive leg."""
     found = SUMMARY.findall(stdout)
     if len(found) != 1:
         raise PrbsError(f"the bench printed no summary line:\n{stdout[-2000:]}")
-    written, words, cycles, rise, fall, between = map(int, found[0])
+    written, words, cycles, rise, fall, between, legs = map(int, found[0])
     if written < bits:
         raise PrbsError(f"the bench wrote {written} of {bits} bits in {cycles} cycles "
                         f"({words} words)")
@@ -332,6 +334,9 @@ def check_summary(stdout, build, bits):
         raise PrbsError(f"Q moved {rise} times at the rising edge of CK, {fall} at the falling "
                         f"edge and {between} between edges; the {build} retimer moves it only "
                         f"at the {'rising' if moves == 'rise' else 'falling'} edge")
+    if legs:
+        raise PrbsError(f"at {legs} samples QN was not the complement of Q or CK16N not the "
+                        "complement of CK16")
 
 
 def run_build(build, netlist, folder, pattern=None, pdk_root=None, bits=BITS, models=()):

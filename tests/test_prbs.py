@@ -174,9 +174,9 @@ def test_output_file_lines_are_joined(tmp_path):
 # Bench summary
 # ----------------------------------------------------------------------------
 
-def summary(bits=prbs.BITS, rise=0, fall=100, between=0):
+def summary(bits=prbs.BITS, rise=0, fall=100, between=0, legs=0):
     return (f"prbs_tb: bits {bits} words 4112 cycles {bits + 40} changes rise {rise} "
-            f"fall {fall} between {between}\n")
+            f"fall {fall} between {between} legs {legs}\n")
 
 
 def test_summary_of_a_good_run_passes():
@@ -191,6 +191,12 @@ def test_q_moving_at_the_sampling_edge_fails(build, moves):
     counts.update({"between": 0, **moves})
     with pytest.raises(PrbsError, match="Q moved"):
         prbs.check_summary(summary(**counts), build, prbs.BITS)
+
+
+def test_negative_leg_that_is_not_the_complement_fails():
+    prbs.check_summary(summary(legs=0), "edtree", prbs.BITS)
+    with pytest.raises(PrbsError, match="complement"):
+        prbs.check_summary(summary(legs=1), "edtree", prbs.BITS)
 
 
 def test_bench_that_stopped_short_fails():
@@ -377,3 +383,13 @@ def test_generated_build_with_lanes_swapped_fails(icarus, pdk_root, tmp_path, bu
     with pytest.raises(PrbsError, match="slot 3 carries lane 4, slot 4 carries lane 3"):
         prbs.run_build(build, netlist, tmp_path / "run", "zeros" if build == "edtree" else None,
                        pdk_root, bits=SHORT)
+
+
+def test_generated_build_with_a_negative_leg_miswired_fails(icarus, pdk_root, tmp_path):
+    text = (prbs.NETLISTS / "edtree_ser16.v").read_text()
+    old = ".A(div16_qn), .X(CK16N)"
+    assert text.count(old) == 1, old
+    netlist = tmp_path / "edtree_ser16.v"
+    netlist.write_text(text.replace(old, ".A(div16_q), .X(CK16N)"))
+    with pytest.raises(PrbsError, match="CK16N not the complement"):
+        prbs.run_build("edtree", netlist, tmp_path / "run", "zeros", pdk_root, bits=SHORT)

@@ -109,6 +109,7 @@ module prbs_tb;
   integer at_rise = 0;
   integer at_fall = 0;
   integer between = 0;
+  integer legs    = 0;
   reg [63:0] phase;
 
   initial out = $fopen(`OUT, "w");
@@ -122,6 +123,11 @@ module prbs_tb;
 `endif
     cycles = cycles + 1;
     if (started && written < BITS) begin
+`ifdef BUILD_EDTREE
+      // Negative output legs
+      if ((^Q !== 1'bx && QN !== ~Q) || (^CK16 !== 1'bx && CK16N !== ~CK16))
+        legs = legs + 1;
+`endif
       $fwrite(out, "%b", Q);
       written = written + 1;
       if (written % 64 == 0)
@@ -147,8 +153,9 @@ module prbs_tb;
   task close_run;
     begin
       $fclose(out);
-      $display("prbs_tb: bits %0d words %0d cycles %0d changes rise %0d fall %0d between %0d",
-               written, words, cycles, at_rise, at_fall, between);
+      $display({"prbs_tb: bits %0d words %0d cycles %0d changes rise %0d fall %0d ",
+                "between %0d legs %0d"},
+               written, words, cycles, at_rise, at_fall, between, legs);
       $finish;
     end
   endtask

@@ -14,7 +14,7 @@ The commands below are used from the repository root.
 |---|---|
 | `make` | installs what is missing and builds every view: GDS, CDL, LEF, the extracted netlists, Liberty at tt and ss and Verilog (the datasheets and the blocks are on the pending list) |
 | `make tree` | runs `edtree tree`, which writes the structural Verilog of both tree builds, the distributor subcircuit and the net loads from block/tree.toml into block/generated (doc/tree.rst) |
-| `make prbs` | runs the Icarus PRBS run of both tree builds on the netlists in block/generated with zero-delay cell models, and prints the latency and mismatches of each run, as the document edtree PRBS Run describes |
+| `make prbs` | runs the PRBS run of both tree builds in Icarus on the netlists in block/generated with zero-delay cell models, and prints the latency and mismatches of each run, as the document edtree PRBS Run describes |
 | `make check` | runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml` |
 
 The views are built into build/. The committed CDL, LEF, Liberty and Verilog in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
