@@ -91,7 +91,9 @@ With zero-delay models Q changes at one edge of CK only, so the opposite edge
 is the middle of the bit. The testbench writes Q at that edge once per cycle
 of CK, one character per bit (0, 1, x or z), from the first sample after the
 first rising edge of CK16. It also counts the changes of Q at each edge of CK
-and between the edges.
+and between the edges. In the edtree build it counts the samples at which QN
+is not the complement of Q or CK16N not the complement of CK16, wherever the
+positive leg is 0 or 1.
 
 The settings of the run are given below.
 
@@ -134,6 +136,7 @@ The run fails in each of the cases below.
   model.
 - The testbench prints no summary, or writes fewer bits than asked for.
 - Q changes at the sampling edge or between the edges of CK.
+- QN or CK16N is not the complement of its positive leg at any sample.
 - The output file is missing or empty, or holds a character other than 0, 1,
   x or z.
 - No offset below the bound matches the window.
@@ -157,8 +160,9 @@ The netlists are those that ``edtree tree`` writes, not routed netlists. A run
 of the routed netlist of each build with specify delays from Liberty will
 follow.
 
-The edtree cell models read only the positive leg of every pair, so a fault
-on a negative leg is not seen. The td2 positions of the edtree build are wired
+The edtree cell models read only the positive leg of every input pair, so a
+fault on a negative leg inside the tree is not seen. Only the negative legs of
+the output ports are checked. The td2 positions of the edtree build are wired
 through until edtree_td2_1 exists. The lane source is a behavioural register
 in the testbench and not the source built from edtree_xdff_1 cells, so the
 recovery of that source from all zeros is not part of this run.
@@ -180,15 +184,16 @@ run is chosen on the command line.
 Each run works in build/prbs/BUILD/PATTERN (build/prbs/kit/reset for the kit
 build), which holds the start block, the compiler and simulator logs and the
 sampled stream serial.txt. The test tests/test_prbs.py runs the same builds
-and requires that no bit differs. It also runs planted faults: two adjacent
-lanes exchanged in a copy of each generated netlist, a reference with one bit
-flipped, a short and an empty stream and an x bit, each of which must fail.
+and requires that no bit differs. It also runs planted faults, each of which must fail. Two adjacent lanes
+are exchanged in a copy of each generated netlist, CK16N is driven from the
+positive leg in a copy of the edtree netlist, and the judgement is given a
+reference with one bit flipped, a short and an empty stream and an x bit.
 
 
 8 Results
 =========
 
-The figures below come from a run of ``make prbs`` on commit 2bd549d, with
+The figures below come from a run of ``make prbs`` on commit 8d18a12, with
 the netlists that ``edtree tree`` wrote on that commit, on an 8-core machine
 with one run at a time. The latency is the number of samples taken after the
 first rising edge of CK16, at which stage 1 captures the first word, and
@@ -211,30 +216,32 @@ compilation.
      - 13
      - 65778
      - 0
-     - 2.14
-     - 2.14
+     - 2.41
+     - 2.41
    * - edtree
      - ones
      - 13
      - 65778
      - 0
-     - 2.11
-     - 2.11
+     - 2.37
+     - 2.37
    * - edtree
      - alternate
      - 13
      - 65778
      - 0
-     - 2.57
-     - 2.58
+     - 2.30
+     - 2.30
    * - kit
      - reset
      - 15
      - 65776
      - 0
-     - 1.11
-     - 1.11
+     - 1.06
+     - 1.06
 
-The four runs took 8.5 s wall and 8.6 s of CPU time together. The test
-tests/test_prbs.py took 15.6 s wall and 15.7 s of CPU time on the same
-commit, which adds 0.26 CPU-minutes to the unit test and pytest step.
+The four runs took 8.7 s wall and 8.8 s of CPU time together. Three runs of
+``make prbs`` on the same commit took from 8.8 s to 10.8 s of CPU time, on a
+machine that other jobs shared. The test tests/test_prbs.py took 14.4 s wall
+and 14.5 s of CPU time on the same commit, which adds 0.24 CPU-minutes to the
+unit test and pytest step.
