@@ -109,7 +109,12 @@ signoff: views liberty verilog
 	@echo "-------------------------"
 	signoff run signoff/edtree.toml
 
-check: all unit pytest signoff
+# Each step is timed for its row of doc/budget.rst; GNU time counts the CPU
+# time of every process that the step waits for.
+check:
+	@for step in all unit pytest signoff; do \
+	  /usr/bin/time -f "check: make $$step took %e s wall and %U + %S s CPU" $(MAKE) $$step || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

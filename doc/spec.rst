@@ -696,6 +696,44 @@ that net in the routed block.
 Until edtree_div2_1 exists, the dcd bench compares the distributor delay cell
 with the clock-to-Q of edtree_dff_1, and afterwards with that of the divider.
 
+The td1 and dcd benches (benches/td1.sp and benches/dcd.sp) drive their cells
+from an ideal clock pair with 80 ps ramps and a 2 ns period, and every delay
+runs from the crossing of the clock pair to the crossing of the output pair.
+Each output is loaded with the typical Liberty pin capacitance of its sinks
+in block/generated/loads.spice, at both corners and without wire until the
+block is routed. benches/delay_figures.py reads the deck's measures from the
+log and prints the figures below, one value per clock edge or distributor
+level, and signoff judges every value that is printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Figure
+     - Cells and loads
+     - Definition
+   * - td1.ratio
+     - flip-flop A, the latch (clocked crossed) and td1 of a stage-4 module,
+       each driving its selector pins
+     - On the rising clock edge, the td1 rise over the slower of the
+       flip-flop's rise and fall. On the falling clock edge, the td1 fall
+       over the slower of the latch's rise and fall, since the latch opens
+       on that edge.
+   * - dcd.track_pct
+     - a divider (edtree_dff_1 with crossed feedback) and a delay cell at
+       each distributor level, with the loads of dccd_a23 and dccd_a1
+       (level a) and of dccd_b3 and dccd_b1 (level b)
+     - At each level, the largest of abs(dcd - tcq) / tcq x 100 over both
+       edges of the delay cell and both edges of the divider. The delay
+       cell's falling edge is included because the falling edge of CK2
+       passes through it.
+
+Both dividers of the dcd bench start from Q = 0 by an initial condition,
+because a divider with no defined start can rest at Q = QN until a clock edge
+upsets it. A test recomputes both figures from the waveforms of one transient
+at tt with its own crossing search, and requires them to agree with the
+script's within 0.5 % (td1.ratio) and 0.1 percentage point (dcd.track_pct).
+
 The margins bench drives stage 4 with PRBS data. At the D pin of the retimer
 it measures the time from each data crossing to the sampling edge (setup) and
 from that edge to the next crossing (hold), and it prints the smallest of each
