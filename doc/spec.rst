@@ -197,7 +197,7 @@ simulation and has been routed in the block.
      - sg13g2_mux2_1
    * - edtree_td1_1
      - 1
-     - td1, two transparent latches
+     - td1, transparent latch and two inverters
      - A AN Y YN
      - none
    * - edtree_dcd_1
@@ -271,9 +271,10 @@ listed below.
        from XMN onto XS while CK is high, output inverter Q = !XS
      - 36, sized as edtree_dlat_1
    * - edtree_td1_1
-     - two latches of edtree_dlat_1 in series with CK tied to VDD and CKN
-       to VSS, A to M and MN, then to Y and YN
-     - 40, sized as edtree_dlat_1
+     - one latch of edtree_dlat_1 with CK tied to VDD and CKN to VSS onto M
+       and MN, then two inverters Z = !M and Y = !Z, ZN = !MN and YN = !ZN
+     - 28, sized as edtree_dlat_1, inverters PMOS 1.12 um and NMOS
+       0.74 um
    * - edtree_dcd_1
      - one latch of edtree_dlat_1 with CK tied to VDD and CKN to VSS onto M
        and MN, then 1X inverters Y = !MN and YN = !M
@@ -286,6 +287,16 @@ inverters would need the select pair on a PMOS gate in one column and on an
 NMOS gate in the next, which the generator's column routing cannot cross, so
 the AOI22 is used. It drives X through two series devices in either
 direction, as the latch's clocked inverter does.
+
+td1 departs from Section III of the reference, which builds it from two
+transparent latches. The reference uses transmission-gate latches, whose
+clock-to-Q is the switch-on time of the gate plus the latch propagation. A
+transparent latch of edtree_dlat_1 has no such switch, and its data drives
+the device at the rail end of the clocked inverter's stack, so its D-to-Q
+exceeds the latch's clock-to-Q. Two of them in series come to about 2.4 times the latch's
+clock-to-Q, above the upper limit of td1_ratio. td1 therefore uses one
+transparent latch and two inverters on each half. Every device is a device
+of the latch, so td1 still tracks the flip-flop and the latch over corners.
 
 Each gate column holds one PMOS and one NMOS on the 0.48 um site grid, with
 contacted diffusion on the columns between gates. Pins are Metal1 columns
@@ -308,16 +319,16 @@ away, whose Metal1 is extended to the track. The LEF lists these shapes under
 OBS, so the VDD and VSS pins hold only the rails and their diffusion
 contacts. A PMOS gate tied to VSS with an NMOS gate contact below it can reach
 only the upper tracks, and a VSS contact reaches them only where no
-full-height PMOS contact sits above it. The transparent latches of td1 and
-the distributor delay cell therefore place each tied PMOS over an empty NMOS
-slot and each tied NMOS under an empty PMOS slot, so that every tied gate is
-strapped. For this reason edtree_td1_1 is 25.92 um wide, against 17.28 um
-for two latches of edtree_dlat_1.
+full-height PMOS contact sits above it. The transparent latch of td1 and
+of the distributor delay cell therefore places each tied PMOS over an empty
+NMOS slot and each tied NMOS under an empty PMOS slot, so that every tied gate
+is strapped. For this reason the transparent latch alone is 13.44 um wide,
+against 8.64 um for edtree_dlat_1, and edtree_td1_1 is 19.20 um wide.
 
 The clock nets of the flip-flop join PMOS gates of the master with NMOS gates
 of the slave. A gate contact with another one in its column reaches only the
 tracks on its own side, so every clocked inverter of the master and of the
-slave takes the placement of the transparent latches of td1, and the clock
+slave takes the placement of the transparent latch of td1, and the clock
 gates reach every track. For this reason edtree_dff_1 is 24.00 um wide.
 
 The AOI22 pull-up is (S | A) in series with (B | SN), so its middle node PM
@@ -365,7 +376,7 @@ with its measured coupling.
      - XM and XMN, XS and XSN, each of CK and CKN with each of XM, XMN, XS
        and XSN
    * - edtree_td1_1
-     - X1 and X1N, X2 and X2N
+     - X and XN
    * - edtree_dcd_1
      - X and XN
 
@@ -735,7 +746,9 @@ part that it tests.
      - one dummy divider removed from block/tree.toml
      - the distributor load test, and spec:dccd_skew
 
-Each patch starts by stating that it is a deliberate test bug. A fault's
+Each patch starts by stating that it is a deliberate test bug. The patch of
+td1_one_latch removes the two inverters of each half of edtree_td1_1, so Y
+and YN are taken from the output inverters of its transparent latch. A fault's
 build regenerates only the views that its check reads, because signoff counts
 a crash as no catch. latch_d_ck_swapped and selector_node_cut are entries of
 the sign-off. Their patches are tests/faults/latch_d_ck_swapped.patch and

@@ -15,7 +15,7 @@ PAIRS = {
     "edtree_dff_1":  [("XM", "XMN"), ("XS", "XSN"),
                       ("CK", "XM"), ("CK", "XMN"), ("CKN", "XM"), ("CKN", "XMN"),
                       ("CK", "XS"), ("CK", "XSN"), ("CKN", "XS"), ("CKN", "XSN")],
-    "edtree_td1_1":  [("X1", "X1N"), ("X2", "X2N")],
+    "edtree_td1_1":  [("X", "XN")],
     "edtree_dcd_1":  [("X", "XN")],
 }
 UNITS = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
