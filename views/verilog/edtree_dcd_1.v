@@ -18,7 +18,7 @@ module edtree_dcd_1 (A, AN, Y, YN);
 
   // Timing
   specify
-    (A => Y) = (0.243308, 0.212525);
-    (A => YN) = (0.272057, 0.230942);
+    (A => Y) = (0.241161, 0.203823);
+    (A => YN) = (0.238234, 0.200988);
   endspecify
 endmodule

@@ -18,7 +18,7 @@ module edtree_td1_1 (A, AN, Y, YN);
 
   // Timing
   specify
-    (A => Y) = (0.336253, 0.369365);
-    (A => YN) = (0.306651, 0.350284);
+    (A => Y) = (0.24012, 0.256086);
+    (A => YN) = (0.237031, 0.252959);
   endspecify
 endmodule
