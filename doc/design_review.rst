@@ -12,7 +12,9 @@ one kind of failure each (ordinary operation, limits and errors, budgets), and
 its thirteen findings are entries 1 to 13 below. No requirement was eased by
 them. The second reading covered the plan and the specification, and its five
 cases are entries 14 to 18. Entries 19 to 21 were found while the first two
-cells were sized and drawn.
+cells were sized and drawn. A third reading of the plan, before the routed
+block, gave entries 22 to 26, and entries 27 and 28 came from the delay
+benches of step 3.
 
 The figures in entries 1 to 13 are estimates and pre-layout probes of the
 first reading, and the project's benches have not reproduced them yet. Entries
@@ -104,9 +106,9 @@ another document is named.
      - Pair delays are taken at the pair crossing, and each ratio is the
        worst over every clock and data edge pair that meets in the tree
        (sections 2.2 and 5). The locked text was corrected before the lock.
-     - A unit test of the figure code with unequal edges in both orders,
-       and a hand calculation of td1.ratio from one transient (step 3,
-       Delay benches).
+     - tests/test_delay_benches.py: the figure code with unequal edges in
+       both orders, and td1.ratio and dcd.track_pct recomputed from the
+       waveforms of one transient at tt (step 3, Delay benches).
    * - 4
      - CK3 drives about nine clock loads (24 fF) and CK1 and CK2 about
        2.5 fF each. A 1X kit buffer then adds about 60 ps to CK3, and a
@@ -280,10 +282,83 @@ another document is named.
      - The logic check of edtree_dlat_1 at tt and ss (step 2,
        Characterisation).
    * - 21
-     - td1 is two transparent latches, and a latch's D-to-Q is about 1.2
-       times its clock-to-Q, so a schematic probe put td1 near 2.5 times
-       the clock-to-Q it covers, above the 2.00 limit of td1_ratio.
-     - high, not yet shown on extracted cells
-     - Open. The figure is judged by the td1 bench on extracted cells,
-       against the flip-flop's clock-to-Q.
-     - spec:td1_ratio at tt and ss (step 3, Delay benches).
+     - td1 was two transparent latches, and a latch's D-to-Q is about 1.2
+       times its clock-to-Q. On extracted cells with the loads of the tree
+       the td1 bench measured 257 ps against 105.5 ps of latch clock-to-Q,
+       a td1.ratio of 2.39 at tt and 2.50 at ss, above the 2.00 limit.
+     - high
+     - edtree_td1_1 is one transparent latch followed by two inverters on
+       each half, all devices of the latch (section 2.2). It measures
+       186 ps at tt, ratios 1.45 and 1.76, and 1.47 and 1.82 at ss.
+     - spec:td1_ratio and spec:td1_ratio_mismatch at every run, and the
+       fault td1_one_latch (step 3, Delay benches).
+   * - 22
+     - The dummy loads were fixed cells chosen before any wire existed, so
+       60 um to 150 um of extra CK3 wire behind a kit buffer would move
+       CK3 by 25 ps to 75 ps against a 3 % limit of 7 ps to 14 ps, while a
+       load test of cell pins alone passed.
+     - high
+     - The load test covers the three buffer outputs and both td2 outputs
+       with routed wire, and the dummy loads are balanced on routed
+       capacitance (sections 1.4 and 8).
+     - The distributor load test on the routed block and the dccd bench
+       with routed loads (step 5, Full proof).
+   * - 23
+     - The flow's floorplan and placement steps resize, swap and remove
+       cells and buffer ports before any step of the project runs. A
+       resized instance keeps its name and nets, so a test of connections
+       alone passes.
+     - high
+     - dont_touch on every instance and net of the edtree build before the
+       first step that can change it, no port buffers, and a test that the
+       Yosys and routed netlists equal the generated one, master by master
+       (section 8).
+     - That netlist test, with an inserted buffer, a resized instance and
+       a port buffer that must fail (step 5, Full proof).
+   * - 24
+     - Clock tree synthesis built separate trees for the two legs of a
+       clock pair, so they could differ by tens of picoseconds, and Liberty
+       gives each leg its own arcs, so STA never compares them.
+     - medium to high
+     - No clock tree synthesis on the edtree build. Every clock pair is
+       driven by its own cells, both legs alike, and a test bounds the leg
+       difference from the STA arrival times (section 8).
+     - The leg-skew test at tt and ss and the flip-flop skew bench that
+       sets its bound (step 5, Full proof).
+   * - 25
+     - One trial block build took 218 s on 4 threads, so two builds, STA
+       and three Icarus runs did not fit the block row, and fill with the
+       density deck was in no row.
+     - medium to high
+     - The block row is 16 CPU-minutes, density has its own row, and CI
+       prints the CPU time of every step (doc/budget.rst).
+     - The step times that ``make check`` prints at every landing.
+   * - 26
+     - With the flow's synthesis netlist setting, synthesis copies the
+       netlist and exits, so Yosys never reads the edtree build and its keep
+       attributes are never exercised.
+     - medium
+     - Both builds pass through Yosys, the edtree build with keep on every
+       instance (section 8).
+     - The netlist test on the Yosys netlist (step 5, Full proof).
+   * - 27
+     - The distributor delay cell measured 13.3 % above the divider's
+       clock-to-Q at tt and 14.5 % at ss with the tree loads, against the
+       8 % limit. Its net M ran across the latch on the track beside X,
+       which switches the other way, and that coupling cost about 20 ps.
+     - high
+     - Each 1X inverter is placed beside the output inverter that drives
+       it, so no net crosses the latch. dcd.track_pct is 1.6 % and 2.1 %
+       at tt. X and XN now couple 0.484 fF, over the bound of section 2.3,
+       and that pair stands in signoff/pending.
+     - spec:dcd_tracking and spec:dcd_tracking_mismatch at every run (step
+       3, Delay benches).
+   * - 28
+     - td2 was planned as td1 and one more transparent latch. With td1
+       now one latch and two inverters, that circuit is no longer td1 plus
+       a stage of known delay, and td2 must still cover td1 + tsel within
+       1.00 to 1.10.
+     - medium, not yet simulated
+     - edtree_td2_1 is sized against the td2 bench rather than taken as a
+       fixed number of latches.
+     - spec:td2_cover at tt and ss (step 4, Stage-2 cells).

@@ -523,8 +523,10 @@ characterisation budget of 35 CPU-minutes for every cell of build stages 1 and
 ========
 
 The limits below are the rows of the locked limits file. They were fixed
-before any cell was simulated, and none has been measured yet. Every row holds
-on extracted netlists at tt and ss unless its corners say otherwise.
+before any cell was simulated. Every row holds on extracted netlists at tt
+and ss unless its corners say otherwise. The rows of td1 and the distributor
+delay cell are measured by the benches of section 6, and the others wait for
+edtree_td2_1, the distributor bench and the margins bench.
 
 Each ratio is computed for every pair of clock and data edges that meet in the
 tree, and the worst pair is reported. For td1 this is the td1 delay after a
@@ -739,6 +741,44 @@ level, and signoff judges every value that is printed.
        cell's falling edge is included because the falling edge of CK2
        passes through it.
 
+The figures below come from ``signoff run signoff/edtree.toml`` on commit
+138745e. Each mismatch row ran 30 samples at tt with signoff's fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+     - 30 samples at tt
+   * - td1.ratio, rising clock edge
+     - 1.450
+     - 1.466
+     - 1.25 to 2.00
+     - 1.412 to 1.822 over both edges, against at least 1.10
+   * - td1.ratio, falling clock edge
+     - 1.764
+     - 1.820
+     - 1.25 to 2.00
+     -
+   * - dcd.track_pct, level a
+     - 1.58 %
+     - 2.10 %
+     - at most 8 %
+     - 0.52 % to 6.60 % over both levels, against at most 12 %
+   * - dcd.track_pct, level b
+     - 2.05 %
+     - 1.16 %
+     - at most 8 %
+     -
+
+At tt, td1 is 186 ps on both edges against a clock-to-Q of 128.5 ps
+(flip-flop A) and 105.5 ps (latch). The delay cell is 176.8 ps at level a
+against 174.0 ps and 177.9 ps of the divider, and 190.4 ps at level b
+against 189.3 ps and 194.4 ps.
+
 Both dividers of the dcd bench start from Q = 0 by an initial condition,
 because a divider with no defined start can rest at Q = QN until a clock edge
 upsets it. A test recomputes both figures from the waveforms of one transient
@@ -784,16 +824,18 @@ part that it tests.
      - one dummy divider removed from block/tree.toml
      - the distributor load test, and spec:dccd_skew
 
-Each patch starts by stating that it is a deliberate test bug. The patch of
-td1_one_latch removes the two inverters of each half of edtree_td1_1, so Y
-and YN are taken from the output inverters of its transparent latch. A fault's
+Each patch starts by stating that it is a deliberate test bug. A fault's
 build regenerates only the views that its check reads, because signoff counts
-a crash as no catch. latch_d_ck_swapped and selector_node_cut are entries of
-the sign-off. Their patches are tests/faults/latch_d_ck_swapped.patch and
-tests/faults/selector_node_cut.patch, and each build redraws only the GDS of
-the patched cell (tests/faults/redraw.sh). The patch of selector_node_cut is to
-the generator, so its build first compiles the generator in the copy. td1_one_latch and dccd_dummy_removed wait for the
-benches and the tree description and are listed in signoff/pending.
+a crash as no catch. latch_d_ck_swapped, selector_node_cut and td1_one_latch
+are entries of the sign-off, with their patches in tests/faults, and each
+build redraws only the GDS of the patched cell (tests/faults/redraw.sh). The
+patch of selector_node_cut is to the generator, so its build first compiles
+the generator in the copy. The patch of td1_one_latch removes the two
+inverters of each half of edtree_td1_1, so Y and YN are taken from the output
+inverters of its transparent latch. On commit 138745e its td1.ratio fell to
+1.015 at ss and 1.022 at tt on the rising clock edge, and the run caught it.
+dccd_dummy_removed waits for the distributor bench and is listed in
+signoff/pending.
 
 Removing one dummy divider is estimated to shift one path by 7 ps to 10 ps,
 which is close to the 3 % skew limit. The load test catches it by

@@ -15,7 +15,7 @@ The commands below are used from the repository root.
 | `make` | installs what is missing and builds every view: GDS, CDL, LEF, the extracted netlists, Liberty at tt and ss and Verilog (the datasheets and the blocks are on the pending list) |
 | `make tree` | runs `edtree tree`, which writes the structural Verilog of both tree builds, the distributor subcircuit and the net loads from block/tree.toml into block/generated (doc/tree.rst) |
 | `make prbs` | runs the PRBS run of both tree builds in Icarus on the netlists in block/generated with zero-delay cell models, and prints the latency and mismatches of each run, as the document edtree PRBS Run describes |
-| `make check` | runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml` |
+| `make check` | builds everything, then runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml`, and prints the wall and CPU time of each of these steps |
 
 The views are built into build/. The committed CDL, LEF, Liberty and Verilog in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
 
@@ -41,6 +41,10 @@ The decks run on a pool of workers (`--jobs`, by default the core count), each n
 The project's own figures that are not met yet stand in the same list under their own keys (`kit:` for a cell slower than its kit counterpart, `coupling:` for a net pair over the bound of doc/spec.rst). pytest reports each of them as an expected failure, and fails once the figure is met, so that its row is removed. The delay comparison with the kit cells is made by benches/kit_compare.py and described in doc/kit_compare.rst.
 
 The specification limits in signoff/edtree.limits.toml are a locked copy and are never edited in this repository. `signoff lock` compares the copy with the original.
+
+## Benches
+
+The delay rows of the specification are measured by the ngspice benches benches/td1.sp and benches/dcd.sp, which `signoff run` simulates on the extracted cells at tt and ss and in 30 mismatch samples at tt. Each cell drives the pin capacitance of its sinks in the tree, read from block/generated/loads.spice, and benches/delay_figures.py turns the deck's measures into the figures td1.ratio and dcd.track_pct. While a cell is being designed, `signoff sim signoff/edtree.toml td1 --corner tt` prints everything that one bench measures. Section 6 of doc/spec.rst defines the figures and gives the measured values.
 
 ## Repository
 
