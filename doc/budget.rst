@@ -9,12 +9,14 @@ CI must end within 60 minutes. The budget is given in CPU-minutes, so that it
 holds on 8 cores with room and can be checked against 2 cores. Each change to
 a step measures that step again and replaces its row below.
 
-The rows below were measured on commit 2637fc8 on an 8-core machine, each
-step timed alone by GNU time (user plus system time). The characterisation row
-gives the CPU time that ``edtree char`` prints (its own and its ngspice runs')
-for all five cells of build stage 1 at both corners, from the run that made
-the libraries of commit eb3a965, and the sign-off row was timed on that
-commit. The rule cases were timed on commit 1cf8e5d, and no change since has
+``make check`` prints the wall and CPU time of each of its steps (the build,
+the unit tests, pytest and the sign-off), as GNU time counts them with every
+process that the step waits for. The rows below come from two clean-clone CI
+runs on an 8-core machine. The run of commit 955d9c0 had the machine to
+itself and gives the unit test and pytest rows. The run of commit 99a2b1d
+gives the characterisation and sign-off rows, and a build of the generator
+that shared the machine with the first minutes of that run gives the first
+row. The rule cases were timed on commit 1cf8e5d, and no change since has
 touched them.
 
 .. list-table::
@@ -27,33 +29,37 @@ touched them.
      - Note
    * - Build of edtree and generation of all cells
      - 3
-     - 1.84
-     - the generator alone; the five cells draw in under a second
+     - 2.39
+     - the generator 2.35, the five cells 0.04
    * - Rule cases in one run_drc.py run
      - 1
      - 0.55
      - 33 rules, 66 windows, one worker
    * - signoff extract and characterisation at two corners
      - 35
-     - 9.15
-     - 2700 simulations and 9.06 CPU-minutes in edtree char, 0.09 in
-       signoff extract; the setup and hold searches of the flip-flop and
-       the latch take most of it
+     - 8.64
+     - 2700 simulations and 518.1 s of CPU in edtree char; signoff
+       extract takes under a second a cell
    * - Both block builds, STA and Icarus
      - 16
-     - none yet
-     - no block yet
+     - 0.15
+     - the four Icarus PRBS runs of the generated netlists, 8.8 s of CPU
+       in ``make prbs`` on commit 8d18a12; pytest runs them too, and no
+       block is built yet
    * - Fill and the kit's density deck on the routed block
      - 4
      - none yet
      - no block yet
    * - Unit tests and pytest
      - 4
-     - 4.84
-     - over its row, and listed in signoff/pending; compiling the unit tests
-       takes 0.90 and pytest 3.94, of which the kit DRC and LVS runs of the
-       drawn cases, the characteriser tests and the kit comparison take most
+     - 4.73
+     - over its row, and listed in signoff/pending; compiling the unit
+       tests takes 0.84 and pytest 3.89, of which the kit DRC and LVS runs
+       of the drawn cases, the characteriser tests and the kit comparison
+       take most. The run of commit 99a2b1d, with a build beside it, took
+       0.96 and 5.01
    * - signoff run with its faults
      - 35
-     - 7.58
-     - 102 s wall; five cells, the arcs check 35 s and the two faults 53 s
+     - 13.9
+     - 152 s wall; five cells, the td1 and dcd benches at tt, ss and 30
+       samples each, and three faults
