@@ -174,3 +174,21 @@ def test_stage_phases(cells, stage):
 def test_retimer_is_crossed(cells):
     name, line = RETIMER
     assert (cells[name].pins["CK"], cells[name].pins["CKN"]) == (negative(line), line)
+
+
+# ----------------------------------------------------------------------------
+# Distributor
+# ----------------------------------------------------------------------------
+
+def test_one_level_a_divider_serves_ck2_and_ck3(cells):
+    # Two level-a dividers could start in opposite states, so CK3 would
+    # change on the falling edges of CK2.
+    clocked = [cell for cell, pin in sinks(cells, "CK") if pin == "CK" and cell.master == FLOP]
+    assert [cell.name for cell in clocked] == ["dccd_a23_div"]
+    divider = clocked[0]
+    assert (divider.pins["D"], divider.pins["DN"]) == (divider.pins["QN"], divider.pins["Q"])
+
+    feeds = {(cell.name, pin) for cell, pin in sinks(cells, divider.pins["Q"])}
+    assert ("dccd_b2_dly", "A") in feeds and ("dccd_b3_div", "CK") in feeds
+    assert driver(cells, "dccd_b2").name == "dccd_b2_dly"
+    assert driver(cells, "dccd_b3").name == "dccd_b3_div"
