@@ -110,14 +110,11 @@ signoff: views liberty verilog
 	signoff run signoff/edtree.toml
 
 # Each step is timed for its row of doc/budget.rst; GNU time counts the CPU
-# time of every process that the step waits for. pytest extracts the cells
-# again into build/extracted, so the later steps take those netlists as old
-# to keep the characteriser from running a second time on the same layouts.
+# time of every process that the step waits for.
 check:
 	@for step in all unit pytest signoff; do \
-	  old=; [ $$step = all ] || old="$(EXTRACTED:%=-o %)"; \
-	  /usr/bin/time -f "check: make $$step took %e s wall and %U + %S s CPU" \
-	    $(MAKE) --no-print-directory $$step $$old || exit 1; \
+	  command time -f "check: make $$step took %e s wall and %U + %S s CPU" \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
 	done
 
 clean:

@@ -12,11 +12,11 @@ from pathlib import Path
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE   = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
+LEVELS    = ("a", "b")
 TD1_NAMES = ("tcq_ffa_rise_ps", "tcq_ffa_fall_ps", "tcq_lat_rise_ps", "tcq_lat_fall_ps",
              "td1_rise_ps", "td1_fall_ps")
-DCD_NAMES = tuple(f"{name}_{level}" for level in ("a", "b") for name in ("tcq_4_ps", "tcq_6_ps",
-                  "dcd_rise_ps", "dcd_fall_ps", "after_4"))
-LEVELS    = ("a", "b")
+DCD_NAMES = tuple(f"{name}_{level}" for level in LEVELS
+                  for name in ("tcq_4_ps", "tcq_6_ps", "dcd_rise_ps", "dcd_fall_ps", "after_4"))
 
 
 class FigureError(Exception):

@@ -3,9 +3,13 @@
 // ============================================================================
 #include "files.hpp"
 
+#include "error.hpp"
+
 #include <cerrno>
 #include <cstring>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 #include <fcntl.h>
@@ -77,6 +81,16 @@ void write_atomic(const std::string& path, const std::string& text)
         ::unlink(temporary.c_str());
         throw std::runtime_error(failure(path, "cannot rename into place", error));
     }
+}
+
+std::string read_whole(const std::string& path, const std::string& message)
+{
+    std::ifstream input(path, std::ios::binary);
+    if (!input)
+        throw InputError(path, 0, "", message);
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    return buffer.str();
 }
 
 }  // namespace edtree

@@ -13,4 +13,8 @@ constexpr const char* kPartialSuffix = ".partial";
 // Writes through a temporary file, so a failed run leaves the old output.
 void write_atomic(const std::string& path, const std::string& text);
 
+// The whole file as bytes; a file that cannot be opened is an InputError
+// with the given message.
+std::string read_whole(const std::string& path, const std::string& message);
+
 }  // namespace edtree

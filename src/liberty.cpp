@@ -4,6 +4,7 @@
 #include "liberty.hpp"
 
 #include "error.hpp"
+#include "files.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -565,12 +566,7 @@ double LibertyTable::at(const std::vector<size_t>& point) const
 
 Liberty Liberty::load(const std::string& path)
 {
-    std::ifstream input(path, std::ios::binary);
-    if (!input)
-        throw InputError(path, 0, "", "cannot open the Liberty file");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    return parse(path, buffer.str());
+    return parse(path, read_whole(path, "cannot open the Liberty file"));
 }
 
 Liberty Liberty::parse(const std::string& path, const std::string& text)

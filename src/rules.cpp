@@ -4,6 +4,7 @@
 #include "rules.hpp"
 
 #include "error.hpp"
+#include "files.hpp"
 
 #include <boost/json.hpp>
 
@@ -23,12 +24,7 @@ const char* kMaximalDeck = "sg13g2_maximal.drc";
 
 std::string read_file(const std::string& path)
 {
-    std::ifstream in(path);
-    if (!in)
-        throw InputError(path, 0, "", "cannot read kit file");
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
+    return read_whole(path, "cannot read kit file");
 }
 
 // Values kept only in the deck's message, such as "... = 0.05".

@@ -3,7 +3,9 @@
 // ============================================================================
 #include "tree.hpp"
 
+#include "char_cell.hpp"
 #include "error.hpp"
+#include "files.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -272,7 +274,6 @@ void read_stages(const Reader& reader, const toml::table& top, TreeDescription& 
         long line = line_of(*entry);
         reader.only_keys(*entry, {"modules", "clock", "phase"}, "stage");
         TreeStage stage;
-        stage.line    = line;
         stage.modules = reader.whole(*entry, "modules", "stage.modules", line);
         stage.clock   = reader.name(*entry, "clock", "stage.clock", line);
         stage.phase   = reader.phase(*entry, "phase", "stage.phase", line);
@@ -462,7 +463,6 @@ void read_lines(const Reader& reader, const toml::table& top, TreeDescription& t
             long line = line_of(*entry);
             reader.only_keys(*entry, {"name", "line", "cells"}, "load");
             DummyLoad load;
-            load.line  = line;
             load.name  = reader.name(*entry, "name", "load.name", line);
             load.clock = reader.name(*entry, "line", "load.line", line);
             load.line  = line_of(*entry->get("line"));
@@ -701,12 +701,7 @@ TreeDescription parse_tree(const std::string& path, const std::string& text)
 
 TreeDescription load_tree(const std::string& path)
 {
-    std::ifstream input(path, std::ios::binary);
-    if (!input)
-        throw InputError(path, 0, "", "cannot read the tree description");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    return parse_tree(path, buffer.str());
+    return parse_tree(path, read_whole(path, "cannot read the tree description"));
 }
 
 int lane_module(int lane, int stages)
@@ -964,6 +959,13 @@ void Builder::load(const DummyLoad& load, const std::string& group)
 
 void Builder::stage_inputs(int stage, int index, std::string& d0, std::string& d1) const
 {
+    if (stage == 1) {
+        int stages = static_cast<int>(tree_.stages.size());
+        for (int lane = 0; lane < tree_.lanes; ++lane)
+            if (lane_module(lane, stages) == index)
+                (lane_input(lane, stages) ? d1 : d0) = bit("D", lane);
+        return;
+    }
     std::string previous = "s" + std::to_string(stage - 1) + "_m";
     d0 = previous + std::to_string(2 * index) + "_y";
     d1 = previous + std::to_string(2 * index + 1) + "_y";
@@ -975,12 +977,10 @@ void Builder::module_compensated(int stage, int index, const std::string& d0, co
     std::string base  = "s" + std::to_string(stage) + "_m" + std::to_string(index);
     std::string group = "Stage " + std::to_string(stage);
 
-    // The module clock is the line as the stage's phase presents it.
-    auto [module_clock, module_clock_n] = clock_of(clock, phase);
-    auto phase_of = [&](const std::string& cell) { return tree_.module_phases.at(cell); };
-    auto pins     = [&](const std::string& cell) {
-        return phase_of(cell) == Phase::Crossed ? std::make_pair(module_clock_n, module_clock)
-                                                : std::make_pair(module_clock, module_clock_n);
+    // A cell crossed against a crossed module clock takes the line straight.
+    auto phase_of = [&](const std::string& cell) {
+        return (tree_.module_phases.at(cell) == Phase::Crossed) != (phase == Phase::Crossed) ? Phase::Crossed
+                                                                                            : Phase::Straight;
     };
     auto d_negative = [](const std::string& data) {
         if (data.back() == ']')
@@ -988,26 +988,10 @@ void Builder::module_compensated(int stage, int index, const std::string& d0, co
         return negative(data);
     };
 
-    auto flop = [&](const std::string& cell, const std::string& data, const std::string& q) {
-        auto [ck, ckn] = pins(cell);
-        Instance& instance = add(base + "_" + cell, cell == "lat" ? "latch" : "flipflop", group);
-        in(instance, "D", data);
-        in(instance, "DN", d_negative(data));
-        in(instance, "CK", ck);
-        in(instance, "CKN", ckn);
-        out(instance, "Q", q);
-        out(instance, "QN", negative(q));
-    };
-    flop("ffa", d0, base + "_a");
-    flop("ffb", d1, base + "_b");
-    flop("lat", base + "_b", base + "_l");
-
-    auto [ck, ckn] = pins("td1");
-    Instance& td1 = add(base + "_td1", "td1", group);
-    in(td1, "A", ck);
-    in(td1, "AN", ckn);
-    out(td1, "Y", base + "_s");
-    out(td1, "YN", base + "_sn");
+    storage(base + "_ffa", "flipflop", group, d0, d_negative(d0), clock, phase_of("ffa"), base + "_a");
+    storage(base + "_ffb", "flipflop", group, d1, d_negative(d1), clock, phase_of("ffb"), base + "_b");
+    storage(base + "_lat", "latch", group, base + "_b", base + "_bn", clock, phase_of("lat"), base + "_l");
+    pass(base + "_td1", "td1", group, clock, phase_of("td1"), base + "_s");
 
     Instance& sel = add(base + "_sel", "selector", group);
     in(sel, "A", base + "_a");
@@ -1053,13 +1037,7 @@ Netlist Builder::compensated()
         const TreeStage& entry = tree_.stages[stage - 1];
         for (int index = 0; index < entry.modules; ++index) {
             std::string d0, d1;
-            if (stage == 1) {
-                for (int lane = 0; lane < tree_.lanes; ++lane)
-                    if (lane_module(lane, stages) == index)
-                        (lane_input(lane, stages) ? d1 : d0) = bit("D", lane);
-            } else {
-                stage_inputs(stage, index, d0, d1);
-            }
+            stage_inputs(stage, index, d0, d1);
             module_compensated(stage, index, d0, d1, entry.clock, entry.phase);
         }
     }
@@ -1108,13 +1086,7 @@ Netlist Builder::conventional()
         std::string group = "Stage " + std::to_string(stage);
         for (int index = 0; index < entry.modules; ++index) {
             std::string d0, d1;
-            if (stage == 1) {
-                for (int lane = 0; lane < tree_.lanes; ++lane)
-                    if (lane_module(lane, stages) == index)
-                        (lane_input(lane, stages) ? d1 : d0) = bit("D", lane);
-            } else {
-                stage_inputs(stage, index, d0, d1);
-            }
+            stage_inputs(stage, index, d0, d1);
             std::string base = "s" + std::to_string(stage) + "_m" + std::to_string(index);
             for (const auto& [cell, data] : {std::make_pair(std::string("ffa"), d0), std::make_pair(std::string("ffb"), d1)}) {
                 Instance& flop = add(base + "_" + cell, "flipflop", group);
@@ -1310,44 +1282,6 @@ std::string spice_net(const std::string& net)
     return result;
 }
 
-std::vector<std::string> cdl_ports(const std::string& path, const std::string& cell)
-{
-    std::ifstream input(path);
-    if (!input)
-        throw InputError(path, 0, cell, "cannot read the CDL netlist");
-    std::string line;
-    long        number = 0;
-    std::vector<std::string> ports;
-    bool inside = false;
-    while (std::getline(input, line)) {
-        ++number;
-        std::istringstream words(line);
-        std::string        first;
-        if (!(words >> first))
-            continue;
-        if (inside) {
-            if (first != "+")
-                return ports;
-            std::string word;
-            while (words >> word)
-                ports.push_back(word);
-            continue;
-        }
-        std::string upper = first;
-        std::transform(upper.begin(), upper.end(), upper.begin(), [](unsigned char c) { return std::toupper(c); });
-        std::string name;
-        if (upper == ".SUBCKT" && words >> name && name == cell) {
-            inside = true;
-            std::string word;
-            while (words >> word)
-                ports.push_back(word);
-        }
-    }
-    if (!inside)
-        throw InputError(path, 0, cell, "no .SUBCKT of this cell");
-    return ports;
-}
-
 }  // namespace
 
 std::string verilog_netlist(const Netlist& netlist, const TreeDescription& tree, const std::string& notice_text)
@@ -1461,8 +1395,10 @@ std::string distributor_subckt(const Netlist& netlist, const TreeDescription& tr
             throw InputError(inputs.tree_path, 0, instance.name, instance.master + " is a gap and cannot stand in the distributor");
         if (!port_orders.count(instance.master)) {
             bool ours = find_cell(libraries.cells, instance.master) != nullptr;
-            port_orders[instance.master] = ours ? cdl_ports(inputs.cdl + "/" + instance.master + ".cdl", instance.master)
-                                                : cdl_ports(inputs.kit_cdl, instance.master);
+            std::string cdl = ours ? inputs.cdl + "/" + instance.master + ".cdl" : inputs.kit_cdl;
+            if (!std::ifstream(cdl))
+                throw InputError(cdl, 0, instance.master, "cannot read the CDL netlist");
+            port_orders[instance.master] = netlist_ports(cdl, instance.master);
         }
         out << "X" << instance.name;
         for (const std::string& port : port_orders[instance.master]) {

@@ -64,20 +64,25 @@ def workspace(tmp_path):
 
 @pytest.fixture(scope="session")
 def extracted(pdk_root):
-    """Runs signoff extract once on our cells and their kit counterparts."""
+    """Our cells as make extracted them for the characteriser, and their kit
+    counterparts extracted once here."""
+    folder = ROOT / "build" / "extracted"
     for cell in EXTRACT:
         if cell.startswith("edtree_"):
-            gds = ROOT / "build" / "gds" / f"{cell}.gds"
+            gds, netlist = ROOT / "build" / "gds" / f"{cell}.gds", folder / f"{cell}.spice"
             if not gds.is_file():
                 pytest.fail(f"{gds} is missing; run make views first")
+            if not netlist.is_file() or netlist.stat().st_mtime < gds.stat().st_mtime:
+                pytest.fail(f"{netlist} is missing or older than its layout; run make liberty first")
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
 
-    result = subprocess.run(["signoff", "extract", "signoff/edtree.toml", *EXTRACT],
+    kit = [cell for cell in EXTRACT if not cell.startswith("edtree_")]
+    result = subprocess.run(["signoff", "extract", "signoff/edtree.toml", *kit],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    return ROOT / "build" / "extracted"
+    return folder
 
 
 # Each kit DRC run costs about 20 s however small its layout, so the drawn
