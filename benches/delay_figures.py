@@ -3,89 +3,70 @@
 # delay_figures.py : td1 and dcd figures from a bench log
 # ============================================================================
 import argparse
-import math
-import os
-import re
 import sys
-from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE   = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+from bench_log import positive, read_log, run
 
-LEVELS    = ("a", "b")
-TD1_NAMES = ("tcq_ffa_rise_ps", "tcq_ffa_fall_ps", "tcq_lat_rise_ps", "tcq_lat_fall_ps",
-             "td1_rise_ps", "td1_fall_ps")
-DCD_NAMES = tuple(f"{name}_{level}" for level in LEVELS
-                  for name in ("tcq_4_ps", "tcq_6_ps", "dcd_rise_ps", "dcd_fall_ps", "after_4"))
+LEVELS = ("a", "b")
+LEGS   = ("p", "n")
 
 
-class FigureError(Exception):
-    pass
+def names(events):
+    return tuple(f"{event}_{leg}_ps" for event in events for leg in (*LEGS, "x"))
 
 
-# ----------------------------------------------------------------------------
-# Log
-# ----------------------------------------------------------------------------
+# Clock edge: the td1 event and the data events that the same edge launches
+TD1_EDGES = {"rising": ("td14", ("ffa4", "ffa6")), "falling": ("td15", ("lat5", "lat7"))}
+TD1_NAMES = names(("ffa4", "ffa6", "lat5", "lat7", "td14", "td15"))
 
-def read_log(text, names):
-    """The last value of each wanted measure; a missing or failed one is an error."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match[1].lower() in names:
-            found[match[1].lower()] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise FigureError(f"the log has no line '{name} = number'")
-        if not re.fullmatch(NUMBER, found[name]) or not math.isfinite(float(found[name])):
-            raise FigureError(f"{name} is '{found[name]}', not a finite number")
-        values[name] = float(found[name])
-    return values
+# Level: the delay-cell events and the divider events
+DCD_LEVELS = {level: ((f"dly{level}4", f"dly{level}5"), (f"div{level}4", f"div{level}6"))
+              for level in LEVELS}
+DCD_NAMES  = names(event for cells, dividers in DCD_LEVELS.values() for event in cells + dividers)
+
+
+def legs(values, events):
+    return [values[f"{event}_{leg}_ps"] for event in events for leg in LEGS]
+
+
+def crossings(values, events):
+    return [values[f"{event}_x_ps"] for event in events]
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-def positive(values):
-    for name, value in values.items():
-        if not value > 0:
-            raise FigureError(f"{name} is {value:g} ps; a delay must be positive")
-
-
 def td1_figures(values):
-    """One (tcq, td1, ratio) per clock edge: td1 over the slower data edge
-    that the same clock edge launches."""
+    """One (tcq, td1, ratio, crossing ratio) per clock edge: td1's earlier
+    leg over the latest data leg that the same clock edge launches."""
     positive(values)
-    rising  = max(values["tcq_ffa_rise_ps"], values["tcq_ffa_fall_ps"])
-    falling = max(values["tcq_lat_rise_ps"], values["tcq_lat_fall_ps"])
-    return [(rising, values["td1_rise_ps"], values["td1_rise_ps"] / rising),
-            (falling, values["td1_fall_ps"], values["td1_fall_ps"] / falling)]
-
-
-def dcd_figures(values):
-    """One (tcq, dcd, track_pct) per distributor level: the largest
-    difference between either delay-cell edge and either divider edge,
-    over that divider edge."""
     figures = []
-    for level in LEVELS:
-        level_values = {name: values[f"{name}_{level}"] for name in
-                        ("tcq_4_ps", "tcq_6_ps", "dcd_rise_ps", "dcd_fall_ps")}
-        positive(level_values)
-        dividers = (level_values["tcq_4_ps"], level_values["tcq_6_ps"])
-        cells    = (level_values["dcd_rise_ps"], level_values["dcd_fall_ps"])
-        worst = max(((abs(cell - divider) / divider * 100, divider, cell)
-                     for divider in dividers for cell in cells), key=lambda item: item[0])
-        figures.append((worst[1], worst[2], worst[0]))
+    for td1_event, data_events in TD1_EDGES.values():
+        tcq = max(legs(values, data_events))
+        td1 = min(legs(values, (td1_event,)))
+        crossing = values[f"{td1_event}_x_ps"] / max(crossings(values, data_events))
+        figures.append((tcq, td1, td1 / tcq, crossing))
     return figures
 
 
-def divider_edges(values, level):
-    """(rise, fall) clock-to-Q of one level's divider."""
-    up_first = values[f"after_4_{level}"] > 0
-    first, second = values[f"tcq_4_ps_{level}"], values[f"tcq_6_ps_{level}"]
-    return (first, second) if up_first else (second, first)
+def worst_track(cells, dividers):
+    """(divider, cell, percent) of the largest abs(cell - divider) / divider."""
+    return max(((divider, cell, abs(cell - divider) / divider * 100)
+                for divider in dividers for cell in cells), key=lambda item: item[2])
+
+
+def dcd_figures(values):
+    """One (tcq, dcd, track_pct, crossing track_pct) per distributor level:
+    the largest difference between any delay-cell leg and any divider leg,
+    over that divider leg."""
+    positive(values)
+    figures = []
+    for cell_events, divider_events in DCD_LEVELS.values():
+        tcq, dcd, track = worst_track(legs(values, cell_events), legs(values, divider_events))
+        crossing = worst_track(crossings(values, cell_events), crossings(values, divider_events))[2]
+        figures.append((tcq, dcd, track, crossing))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -95,15 +76,13 @@ def divider_edges(values, level):
 def lines(bench, text):
     out = []
     if bench == "td1":
-        values = read_log(text, TD1_NAMES)
-        for tcq, td1, ratio in td1_figures(values):
-            out += [f"tcq_ps = {tcq:.4f}", f"td1_ps = {td1:.4f}", f"ratio = {ratio:.6f}"]
+        for tcq, td1, ratio, crossing in td1_figures(read_log(text, TD1_NAMES)):
+            out += [f"tcq_ps = {tcq:.4f}", f"td1_ps = {td1:.4f}", f"ratio = {ratio:.6f}",
+                    f"ratio_crossing = {crossing:.6f}"]
     else:
-        values = read_log(text, DCD_NAMES)
-        for level, (tcq, dcd, track) in zip(LEVELS, dcd_figures(values)):
-            rise, fall = divider_edges(values, level)
-            out += [f"tcq_rise_ps = {rise:.4f}", f"tcq_fall_ps = {fall:.4f}",
-                    f"tcq_ps = {tcq:.4f}", f"dcd_ps = {dcd:.4f}", f"track_pct = {track:.4f}"]
+        for tcq, dcd, track, crossing in dcd_figures(read_log(text, DCD_NAMES)):
+            out += [f"tcq_ps = {tcq:.4f}", f"dcd_ps = {dcd:.4f}", f"track_pct = {track:.4f}",
+                    f"track_crossing_pct = {crossing:.4f}"]
     return out
 
 
@@ -112,22 +91,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=("td1", "dcd"))
     parser.add_argument("--log", help="ngspice log (default $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
-
-    if args.log:
-        log = Path(args.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("delay_figures: give --log or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        if not log.is_file():
-            raise FigureError(f"{log} is missing")
-        print("\n".join(lines(args.bench, log.read_text(errors="replace"))))
-    except FigureError as error:
-        print(f"delay_figures: {log}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run("delay_figures", args.log, lambda text: lines(args.bench, text))
 
 
 if __name__ == "__main__":

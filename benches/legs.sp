@@ -4,7 +4,7 @@ output legs of every stage-1 cell at its tree load
 * ============================================================================
 * The clock pair crosses at 2, 4, 6 and 8 ns (rising) and 3, 5, 7 and 9 ns
 * (falling), and the select pair of the selector at 2.5, 3.5, 5.5 and 6.5 ns.
-* Each event is measured in the 1 ns after its input crossing: the 50 % time
+* Each event is measured in the window after its input crossing: the 50 % time
 * of the positive leg (_p), of the negative leg (_n) and the crossing of the
 * pair (_x), each in ps from the input crossing.
 
@@ -97,86 +97,86 @@ cybn   ybn   0 {load_dccd_b1n}
 * ----------------------------------------------------------------------------
 * Module cells
 * ----------------------------------------------------------------------------
-.meas tran t_ffa4_p  when v(qa)=v(mid)   rise=1 from=4n to=5n
-.meas tran t_ffa4_n  when v(qan)=v(mid)  fall=1 from=4n to=5n
-.meas tran t_ffa4_x  when v(qa)=v(qan)   rise=1 from=4n to=5n
-.meas tran t_ffa6_p  when v(qa)=v(mid)   fall=1 from=6n to=7n
-.meas tran t_ffa6_n  when v(qan)=v(mid)  rise=1 from=6n to=7n
-.meas tran t_ffa6_x  when v(qa)=v(qan)   fall=1 from=6n to=7n
-.meas tran t_ffb4_p  when v(qb)=v(mid)   fall=1 from=4n to=5n
-.meas tran t_ffb4_n  when v(qbn)=v(mid)  rise=1 from=4n to=5n
-.meas tran t_ffb4_x  when v(qb)=v(qbn)   fall=1 from=4n to=5n
-.meas tran t_ffb6_p  when v(qb)=v(mid)   rise=1 from=6n to=7n
-.meas tran t_ffb6_n  when v(qbn)=v(mid)  fall=1 from=6n to=7n
-.meas tran t_ffb6_x  when v(qb)=v(qbn)   rise=1 from=6n to=7n
-.meas tran t_lat5_p  when v(ql)=v(mid)   rise=1 from=5n to=6n
-.meas tran t_lat5_n  when v(qln)=v(mid)  fall=1 from=5n to=6n
-.meas tran t_lat5_x  when v(ql)=v(qln)   rise=1 from=5n to=6n
-.meas tran t_lat7_p  when v(ql)=v(mid)   fall=1 from=7n to=8n
-.meas tran t_lat7_n  when v(qln)=v(mid)  rise=1 from=7n to=8n
-.meas tran t_lat7_x  when v(ql)=v(qln)   fall=1 from=7n to=8n
-.meas tran t_td14_p  when v(s)=v(mid)    rise=1 from=4n to=5n
-.meas tran t_td14_n  when v(sn)=v(mid)   fall=1 from=4n to=5n
-.meas tran t_td14_x  when v(s)=v(sn)     rise=1 from=4n to=5n
-.meas tran t_td15_p  when v(s)=v(mid)    fall=1 from=5n to=6n
-.meas tran t_td15_n  when v(sn)=v(mid)   rise=1 from=5n to=6n
-.meas tran t_td15_x  when v(s)=v(sn)     fall=1 from=5n to=6n
-.meas tran t_sel25_p when v(y)=v(mid)    rise=1 from=2.5n to=3.5n
-.meas tran t_sel25_n when v(yn)=v(mid)   fall=1 from=2.5n to=3.5n
-.meas tran t_sel25_x when v(y)=v(yn)     rise=1 from=2.5n to=3.5n
-.meas tran t_sel35_p when v(y)=v(mid)    fall=1 from=3.5n to=4.25n
-.meas tran t_sel35_n when v(yn)=v(mid)   rise=1 from=3.5n to=4.25n
-.meas tran t_sel35_x when v(y)=v(yn)     fall=1 from=3.5n to=4.25n
-.meas tran t_sel55_p when v(y)=v(mid)    fall=1 from=5.5n to=6.5n
-.meas tran t_sel55_n when v(yn)=v(mid)   rise=1 from=5.5n to=6.5n
-.meas tran t_sel55_x when v(y)=v(yn)     fall=1 from=5.5n to=6.5n
-.meas tran t_sel65_p when v(y)=v(mid)    rise=1 from=6.5n to=7.5n
-.meas tran t_sel65_n when v(yn)=v(mid)   fall=1 from=6.5n to=7.5n
-.meas tran t_sel65_x when v(y)=v(yn)     rise=1 from=6.5n to=7.5n
+.meas tran t_ffa4_p   when v(qa)=v(mid)      rise=1  from=4n   to=5n
+.meas tran t_ffa4_n   when v(qan)=v(mid)     fall=1  from=4n   to=5n
+.meas tran t_ffa4_x   when v(qa)=v(qan)      rise=1  from=4n   to=5n
+.meas tran t_ffa6_p   when v(qa)=v(mid)      fall=1  from=6n   to=7n
+.meas tran t_ffa6_n   when v(qan)=v(mid)     rise=1  from=6n   to=7n
+.meas tran t_ffa6_x   when v(qa)=v(qan)      fall=1  from=6n   to=7n
+.meas tran t_ffb4_p   when v(qb)=v(mid)      fall=1  from=4n   to=5n
+.meas tran t_ffb4_n   when v(qbn)=v(mid)     rise=1  from=4n   to=5n
+.meas tran t_ffb4_x   when v(qb)=v(qbn)      fall=1  from=4n   to=5n
+.meas tran t_ffb6_p   when v(qb)=v(mid)      rise=1  from=6n   to=7n
+.meas tran t_ffb6_n   when v(qbn)=v(mid)     fall=1  from=6n   to=7n
+.meas tran t_ffb6_x   when v(qb)=v(qbn)      rise=1  from=6n   to=7n
+.meas tran t_lat5_p   when v(ql)=v(mid)      rise=1  from=5n   to=6n
+.meas tran t_lat5_n   when v(qln)=v(mid)     fall=1  from=5n   to=6n
+.meas tran t_lat5_x   when v(ql)=v(qln)      rise=1  from=5n   to=6n
+.meas tran t_lat7_p   when v(ql)=v(mid)      fall=1  from=7n   to=8n
+.meas tran t_lat7_n   when v(qln)=v(mid)     rise=1  from=7n   to=8n
+.meas tran t_lat7_x   when v(ql)=v(qln)      fall=1  from=7n   to=8n
+.meas tran t_td14_p   when v(s)=v(mid)       rise=1  from=4n   to=5n
+.meas tran t_td14_n   when v(sn)=v(mid)      fall=1  from=4n   to=5n
+.meas tran t_td14_x   when v(s)=v(sn)        rise=1  from=4n   to=5n
+.meas tran t_td15_p   when v(s)=v(mid)       fall=1  from=5n   to=6n
+.meas tran t_td15_n   when v(sn)=v(mid)      rise=1  from=5n   to=6n
+.meas tran t_td15_x   when v(s)=v(sn)        fall=1  from=5n   to=6n
+.meas tran t_sel25_p  when v(y)=v(mid)       rise=1  from=2.5n to=3.5n
+.meas tran t_sel25_n  when v(yn)=v(mid)      fall=1  from=2.5n to=3.5n
+.meas tran t_sel25_x  when v(y)=v(yn)        rise=1  from=2.5n to=3.5n
+.meas tran t_sel35_p  when v(y)=v(mid)       fall=1  from=3.5n to=4.25n
+.meas tran t_sel35_n  when v(yn)=v(mid)      rise=1  from=3.5n to=4.25n
+.meas tran t_sel35_x  when v(y)=v(yn)        fall=1  from=3.5n to=4.25n
+.meas tran t_sel55_p  when v(y)=v(mid)       fall=1  from=5.5n to=6.5n
+.meas tran t_sel55_n  when v(yn)=v(mid)      rise=1  from=5.5n to=6.5n
+.meas tran t_sel55_x  when v(y)=v(yn)        fall=1  from=5.5n to=6.5n
+.meas tran t_sel65_p  when v(y)=v(mid)       rise=1  from=6.5n to=7.5n
+.meas tran t_sel65_n  when v(yn)=v(mid)      fall=1  from=6.5n to=7.5n
+.meas tran t_sel65_x  when v(y)=v(yn)        rise=1  from=6.5n to=7.5n
 
 * ----------------------------------------------------------------------------
 * Distributor cells; each divider's direction is read after its edge
 * ----------------------------------------------------------------------------
-.meas tran t_dlya4_p when v(ya)=v(mid)   rise=1 from=4n to=5n
-.meas tran t_dlya4_n when v(yan)=v(mid)  fall=1 from=4n to=5n
-.meas tran t_dlya4_x when v(ya)=v(yan)   rise=1 from=4n to=5n
-.meas tran t_dlya5_p when v(ya)=v(mid)   fall=1 from=5n to=6n
-.meas tran t_dlya5_n when v(yan)=v(mid)  rise=1 from=5n to=6n
-.meas tran t_dlya5_x when v(ya)=v(yan)   fall=1 from=5n to=6n
-.meas tran t_dlyb4_p when v(yb)=v(mid)   rise=1 from=4n to=5n
-.meas tran t_dlyb4_n when v(ybn)=v(mid)  fall=1 from=4n to=5n
-.meas tran t_dlyb4_x when v(yb)=v(ybn)   rise=1 from=4n to=5n
-.meas tran t_dlyb5_p when v(yb)=v(mid)   fall=1 from=5n to=6n
-.meas tran t_dlyb5_n when v(ybn)=v(mid)  rise=1 from=5n to=6n
-.meas tran t_dlyb5_x when v(yb)=v(ybn)   fall=1 from=5n to=6n
-.meas tran t_diva4_p when v(qa_a)=v(mid) cross=1 from=4n to=5n
-.meas tran t_diva4_n when v(qan_a)=v(mid) cross=1 from=4n to=5n
-.meas tran t_diva4_x when v(qa_a)=v(qan_a) cross=1 from=4n to=5n
-.meas tran t_diva6_p when v(qa_a)=v(mid) cross=1 from=6n to=7n
-.meas tran t_diva6_n when v(qan_a)=v(mid) cross=1 from=6n to=7n
-.meas tran t_diva6_x when v(qa_a)=v(qan_a) cross=1 from=6n to=7n
-.meas tran t_divb4_p when v(qb_b)=v(mid) cross=1 from=4n to=5n
-.meas tran t_divb4_n when v(qbn_b)=v(mid) cross=1 from=4n to=5n
-.meas tran t_divb4_x when v(qb_b)=v(qbn_b) cross=1 from=4n to=5n
-.meas tran t_divb6_p when v(qb_b)=v(mid) cross=1 from=6n to=7n
-.meas tran t_divb6_n when v(qbn_b)=v(mid) cross=1 from=6n to=7n
-.meas tran t_divb6_x when v(qb_b)=v(qbn_b) cross=1 from=6n to=7n
-.meas tran t_div84_p when v(q8)=v(mid)   cross=1 from=4n to=5n
-.meas tran t_div84_n when v(q8n)=v(mid)  cross=1 from=4n to=5n
-.meas tran t_div84_x when v(q8)=v(q8n)   cross=1 from=4n to=5n
-.meas tran t_div86_p when v(q8)=v(mid)   cross=1 from=6n to=7n
-.meas tran t_div86_n when v(q8n)=v(mid)  cross=1 from=6n to=7n
-.meas tran t_div86_x when v(q8)=v(q8n)   cross=1 from=6n to=7n
-.meas tran t_div164_p when v(q16)=v(mid) cross=1 from=4n to=5n
-.meas tran t_div164_n when v(q16n)=v(mid) cross=1 from=4n to=5n
-.meas tran t_div164_x when v(q16)=v(q16n) cross=1 from=4n to=5n
-.meas tran t_div166_p when v(q16)=v(mid) cross=1 from=6n to=7n
-.meas tran t_div166_n when v(q16n)=v(mid) cross=1 from=6n to=7n
-.meas tran t_div166_x when v(q16)=v(q16n) cross=1 from=6n to=7n
-.meas tran after_diva4  find par('v(qa_a) - v(qan_a)') at=5.9n
-.meas tran after_divb4  find par('v(qb_b) - v(qbn_b)') at=5.9n
-.meas tran after_div84  find par('v(q8) - v(q8n)')     at=5.9n
-.meas tran after_div164 find par('v(q16) - v(q16n)')   at=5.9n
+.meas tran t_dlya4_p  when v(ya)=v(mid)      rise=1  from=4n   to=5n
+.meas tran t_dlya4_n  when v(yan)=v(mid)     fall=1  from=4n   to=5n
+.meas tran t_dlya4_x  when v(ya)=v(yan)      rise=1  from=4n   to=5n
+.meas tran t_dlya5_p  when v(ya)=v(mid)      fall=1  from=5n   to=6n
+.meas tran t_dlya5_n  when v(yan)=v(mid)     rise=1  from=5n   to=6n
+.meas tran t_dlya5_x  when v(ya)=v(yan)      fall=1  from=5n   to=6n
+.meas tran t_dlyb4_p  when v(yb)=v(mid)      rise=1  from=4n   to=5n
+.meas tran t_dlyb4_n  when v(ybn)=v(mid)     fall=1  from=4n   to=5n
+.meas tran t_dlyb4_x  when v(yb)=v(ybn)      rise=1  from=4n   to=5n
+.meas tran t_dlyb5_p  when v(yb)=v(mid)      fall=1  from=5n   to=6n
+.meas tran t_dlyb5_n  when v(ybn)=v(mid)     rise=1  from=5n   to=6n
+.meas tran t_dlyb5_x  when v(yb)=v(ybn)      fall=1  from=5n   to=6n
+.meas tran t_diva4_p  when v(qa_a)=v(mid)    cross=1 from=4n   to=5n
+.meas tran t_diva4_n  when v(qan_a)=v(mid)   cross=1 from=4n   to=5n
+.meas tran t_diva4_x  when v(qa_a)=v(qan_a)  cross=1 from=4n   to=5n
+.meas tran t_diva6_p  when v(qa_a)=v(mid)    cross=1 from=6n   to=7n
+.meas tran t_diva6_n  when v(qan_a)=v(mid)   cross=1 from=6n   to=7n
+.meas tran t_diva6_x  when v(qa_a)=v(qan_a)  cross=1 from=6n   to=7n
+.meas tran t_divb4_p  when v(qb_b)=v(mid)    cross=1 from=4n   to=5n
+.meas tran t_divb4_n  when v(qbn_b)=v(mid)   cross=1 from=4n   to=5n
+.meas tran t_divb4_x  when v(qb_b)=v(qbn_b)  cross=1 from=4n   to=5n
+.meas tran t_divb6_p  when v(qb_b)=v(mid)    cross=1 from=6n   to=7n
+.meas tran t_divb6_n  when v(qbn_b)=v(mid)   cross=1 from=6n   to=7n
+.meas tran t_divb6_x  when v(qb_b)=v(qbn_b)  cross=1 from=6n   to=7n
+.meas tran t_div84_p  when v(q8)=v(mid)      cross=1 from=4n   to=5n
+.meas tran t_div84_n  when v(q8n)=v(mid)     cross=1 from=4n   to=5n
+.meas tran t_div84_x  when v(q8)=v(q8n)      cross=1 from=4n   to=5n
+.meas tran t_div86_p  when v(q8)=v(mid)      cross=1 from=6n   to=7n
+.meas tran t_div86_n  when v(q8n)=v(mid)     cross=1 from=6n   to=7n
+.meas tran t_div86_x  when v(q8)=v(q8n)      cross=1 from=6n   to=7n
+.meas tran t_div164_p when v(q16)=v(mid)     cross=1 from=4n   to=5n
+.meas tran t_div164_n when v(q16n)=v(mid)    cross=1 from=4n   to=5n
+.meas tran t_div164_x when v(q16)=v(q16n)    cross=1 from=4n   to=5n
+.meas tran t_div166_p when v(q16)=v(mid)     cross=1 from=6n   to=7n
+.meas tran t_div166_n when v(q16n)=v(mid)    cross=1 from=6n   to=7n
+.meas tran t_div166_x when v(q16)=v(q16n)    cross=1 from=6n   to=7n
+.meas tran after_diva4  find par('v(qa_a) - v(qan_a)')  at=5.9n
+.meas tran after_divb4  find par('v(qb_b) - v(qbn_b)')  at=5.9n
+.meas tran after_div84  find par('v(q8) - v(q8n)')      at=5.9n
+.meas tran after_div164 find par('v(q16) - v(q16n)')    at=5.9n
 
 * ----------------------------------------------------------------------------
 * Leg and pair delays in ps from each input crossing

@@ -4,94 +4,151 @@
 import os
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
-from delay_figures import (DCD_NAMES, TD1_NAMES, FigureError, dcd_figures,  # noqa: E402
-                           divider_edges, lines, main, read_log, td1_figures)
+from bench_log import FigureError, read_log  # noqa: E402
+from delay_figures import (DCD_NAMES, TD1_NAMES, dcd_figures, lines, main,  # noqa: E402
+                           td1_figures)
 from kit_compare import spiceinit  # noqa: E402
 
-
-def td1_values(**changes):
-    values = {"tcq_ffa_rise_ps": 130.0, "tcq_ffa_fall_ps": 120.0,
-              "tcq_lat_rise_ps": 100.0, "tcq_lat_fall_ps": 110.0,
-              "td1_rise_ps": 200.0, "td1_fall_ps": 190.0}
-    return values | changes
+NS = 1e-9
 
 
-def dcd_values(**changes):
+def event(name, positive, negative, crossing=None):
+    crossing = (positive + negative) / 2 if crossing is None else crossing
+    return {f"{name}_p_ps": positive, f"{name}_n_ps": negative, f"{name}_x_ps": crossing}
+
+
+def td1_values(**events):
+    values = (event("ffa4", 130.0, 126.0) | event("ffa6", 120.0, 124.0)
+              | event("lat5", 100.0, 104.0) | event("lat7", 110.0, 106.0)
+              | event("td14", 200.0, 204.0) | event("td15", 190.0, 186.0))
+    for name, legs in events.items():
+        values |= event(name, *legs)
+    return values
+
+
+def dcd_values(**events):
     values = {}
     for level in ("a", "b"):
-        values |= {f"tcq_4_ps_{level}": 170.0, f"tcq_6_ps_{level}": 180.0,
-                   f"dcd_rise_ps_{level}": 175.0, f"dcd_fall_ps_{level}": 185.0,
-                   f"after_4_{level}": 1.2}
-    return values | changes
+        values |= (event(f"div{level}4", 170.0, 172.0) | event(f"div{level}6", 180.0, 178.0)
+                   | event(f"dly{level}4", 175.0, 176.0) | event(f"dly{level}5", 185.0, 184.0))
+    for name, legs in events.items():
+        values |= event(name, *legs)
+    return values
 
 
 def log_of(values):
     return "\n".join(f"{name:<20s}=  {value:.5e}" for name, value in values.items())
 
 
+def locked_limit(row, bound):
+    limits = tomllib.loads((ROOT / "signoff" / "edtree.limits.toml").read_text())
+    found = [spec[bound] for spec in limits["spec"] if spec["name"] == row]
+    assert len(found) == 1, f"the locked limits hold {row} {len(found)} times"
+    return found[0]
+
+
+def printed(name, text_lines):
+    return [float(line.split("=")[1]) for line in text_lines if line.split("=")[0].strip() == name]
+
+
 # ----------------------------------------------------------------------------
 # td1 figure
 # ----------------------------------------------------------------------------
 
-def test_td1_takes_the_slower_data_edge_in_either_order():
+def test_td1_takes_the_latest_data_leg_in_either_order():
     rising, falling = td1_figures(td1_values())
-    assert rising == (130.0, 200.0, pytest.approx(200.0 / 130.0))
-    assert falling == (110.0, 190.0, pytest.approx(190.0 / 110.0))
+    assert rising[:3] == (130.0, 200.0, pytest.approx(200.0 / 130.0))
+    assert falling[:3] == (110.0, 186.0, pytest.approx(186.0 / 110.0))
 
-    swapped = td1_figures(td1_values(tcq_ffa_rise_ps=120.0, tcq_ffa_fall_ps=130.0,
-                                     tcq_lat_rise_ps=110.0, tcq_lat_fall_ps=100.0))
-    assert swapped[0][0] == 130.0 and swapped[1][0] == 110.0
+    swapped = td1_figures(td1_values(ffa4=(126.0, 131.0), lat7=(106.0, 111.0)))
+    assert swapped[0][0] == 131.0 and swapped[1][0] == 111.0
+    later_edge = td1_figures(td1_values(ffa6=(120.0, 135.0), lat5=(112.0, 104.0)))
+    assert later_edge[0][0] == 135.0 and later_edge[1][0] == 112.0
+
+
+def test_td1_takes_its_earlier_leg_in_either_order():
+    rising, _ = td1_figures(td1_values(td14=(210.0, 195.0)))
+    assert rising[1] == 195.0
+    rising, _ = td1_figures(td1_values(td14=(195.0, 210.0)))
+    assert rising[1] == 195.0
 
 
 def test_td1_pairs_each_clock_edge_with_its_own_cell():
     # A slow latch must not be divided into the rising edge's td1.
-    rising, falling = td1_figures(td1_values(tcq_lat_rise_ps=150.0))
+    rising, falling = td1_figures(td1_values(lat5=(150.0, 104.0)))
     assert rising[2] == pytest.approx(200.0 / 130.0)
-    assert falling[2] == pytest.approx(190.0 / 150.0)
+    assert falling[2] == pytest.approx(186.0 / 150.0)
 
 
-def test_td1_prints_one_ratio_per_clock_edge():
-    printed = lines("td1", log_of(td1_values()))
-    ratios = [float(line.split("=")[1]) for line in printed if line.startswith("ratio")]
-    assert ratios == [pytest.approx(200.0 / 130.0, rel=1e-5), pytest.approx(190.0 / 110.0, rel=1e-5)]
+def test_td1_crossing_ratio_is_printed_beside_and_judges_nothing():
+    values = td1_values(ffa4=(150.0, 110.0, 128.0), td14=(200.0, 204.0, 202.0))
+    text_lines = lines("td1", log_of(values))
+    assert printed("ratio", text_lines)[0] == pytest.approx(200.0 / 150.0, rel=1e-5)
+    assert printed("ratio_crossing", text_lines)[0] == pytest.approx(202.0 / 128.0, rel=1e-5)
+
+
+def test_td1_ratio_just_past_the_lower_limit():
+    lower = locked_limit("td1_ratio", "min")
+    at = td1_values(td14=(130.0 * lower, 130.0 * lower + 5))
+    past = td1_values(td14=(130.0 * lower - 0.01, 130.0 * lower + 5))
+    assert printed("ratio", lines("td1", log_of(at)))[0] >= lower
+    assert printed("ratio", lines("td1", log_of(past)))[0] < lower
 
 
 # ----------------------------------------------------------------------------
 # dcd figure
 # ----------------------------------------------------------------------------
 
-def test_dcd_takes_the_largest_difference_in_either_order():
-    # |185 - 170| / 170 is the worst of the four pairs.
+def test_dcd_takes_the_largest_leg_difference_in_either_order():
+    # |185 - 170| / 170 is the worst of the sixteen leg pairs.
     level_a, level_b = dcd_figures(dcd_values())
-    assert level_a == (170.0, 185.0, pytest.approx(15.0 / 170.0 * 100))
+    assert level_a[:3] == (170.0, 185.0, pytest.approx(15.0 / 170.0 * 100))
     assert level_b == level_a
 
-    swapped = dcd_figures(dcd_values(tcq_4_ps_a=180.0, tcq_6_ps_a=170.0,
-                                     dcd_rise_ps_a=185.0, dcd_fall_ps_a=175.0))
-    assert swapped[0] == (170.0, 185.0, pytest.approx(15.0 / 170.0 * 100))
+    swapped = dcd_figures(dcd_values(diva4=(180.0, 178.0), diva6=(172.0, 170.0),
+                                     dlya4=(176.0, 185.0), dlya5=(184.0, 175.0)))
+    assert swapped[0][:3] == (170.0, 185.0, pytest.approx(15.0 / 170.0 * 100))
+
+
+def test_dcd_negative_legs_are_judged():
+    level_a, _ = dcd_figures(dcd_values(diva6=(180.0, 150.0, 178.0)))
+    assert level_a[:3] == (150.0, 185.0, pytest.approx(35.0 / 150.0 * 100))
+    level_a, _ = dcd_figures(dcd_values(dlya5=(184.0, 200.0, 185.0)))
+    assert level_a[:3] == (170.0, 200.0, pytest.approx(30.0 / 170.0 * 100))
 
 
 def test_dcd_sees_a_cell_faster_than_the_divider():
-    level_a, _ = dcd_figures(dcd_values(dcd_rise_ps_a=150.0, dcd_fall_ps_a=160.0))
-    assert level_a == (180.0, 150.0, pytest.approx(30.0 / 180.0 * 100))
+    level_a, _ = dcd_figures(dcd_values(dlya4=(150.0, 151.0), dlya5=(160.0, 159.0)))
+    assert level_a[:3] == (180.0, 150.0, pytest.approx(30.0 / 180.0 * 100))
 
 
 def test_dcd_levels_are_judged_apart():
-    level_a, level_b = dcd_figures(dcd_values(dcd_fall_ps_b=200.0))
+    level_a, level_b = dcd_figures(dcd_values(dlyb5=(200.0, 184.0)))
     assert level_a[2] == pytest.approx(15.0 / 170.0 * 100)
     assert level_b[2] == pytest.approx(30.0 / 170.0 * 100)
 
 
-def test_divider_direction_follows_the_level_after_the_first_edge():
-    values = dcd_values(tcq_4_ps_a=171.0, tcq_6_ps_a=179.0)
-    assert divider_edges(values, "a") == (171.0, 179.0)
-    assert divider_edges(values | {"after_4_a": -1.2}, "a") == (179.0, 171.0)
+def test_dcd_crossing_figure_is_printed_beside():
+    values = dcd_values(diva6=(200.0, 160.0, 180.0))
+    text_lines = lines("dcd", log_of(values))
+    assert printed("track_pct", text_lines)[0] == pytest.approx(25.0 / 160.0 * 100, rel=1e-5)
+    assert printed("track_crossing_pct", text_lines)[0] == pytest.approx(
+        abs(184.5 - 171.0) / 171.0 * 100, rel=1e-5)
+
+
+def test_dcd_track_just_past_the_limit():
+    limit = locked_limit("dcd_tracking", "max")
+    at = dcd_values(dlya5=(170.0 * (1 + limit / 100), 180.0))
+    past = dcd_values(dlya5=(170.0 * (1 + limit / 100) + 0.01, 180.0))
+    assert printed("track_pct", lines("dcd", log_of(at)))[0] <= limit
+    assert printed("track_pct", lines("dcd", log_of(past)))[0] > limit
 
 
 # ----------------------------------------------------------------------------
@@ -99,10 +156,11 @@ def test_divider_direction_follows_the_level_after_the_first_edge():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, message", [
-    ("", "no line 'tcq_ffa_rise_ps"),
-    (log_of(td1_values()).replace("td1_fall_ps         =  1.90000e+02", "td1_fall_ps = failed"),
-     "td1_fall_ps is 'failed'"),
-    (log_of(td1_values()).replace("1.90000e+02", "nan"), "td1_fall_ps is 'nan'"),
+    ("", "no line 'ffa4_p_ps"),
+    (log_of(td1_values()).replace("td15_n_ps           =  1.86000e+02", "td15_n_ps = failed"),
+     "td15_n_ps is 'failed'"),
+    (log_of(td1_values()).replace("1.86000e+02", "nan"), "td15_n_ps is 'nan'"),
+    (log_of(td1_values()).replace("lat7_x_ps", "lat7_y_ps"), "no line 'lat7_x_ps"),
 ])
 def test_td1_refuses_a_missing_or_failed_measure(text, message):
     with pytest.raises(FigureError, match=message):
@@ -111,30 +169,32 @@ def test_td1_refuses_a_missing_or_failed_measure(text, message):
 
 def test_a_negative_delay_is_refused():
     with pytest.raises(FigureError, match="must be positive"):
-        td1_figures(td1_values(td1_rise_ps=-5.0))
+        td1_figures(td1_values(td14=(-5.0, 204.0)))
     with pytest.raises(FigureError, match="must be positive"):
-        dcd_figures(dcd_values(tcq_6_ps_b=0.0))
+        dcd_figures(dcd_values(divb6=(180.0, 0.0)))
 
 
 def test_the_last_printed_value_wins():
-    text = log_of(td1_values()) + "\ntd1_rise_ps = 2.1e+02\n"
-    assert read_log(text, TD1_NAMES)["td1_rise_ps"] == 210.0
+    text = log_of(td1_values()) + "\ntd14_p_ps = 2.1e+02\n"
+    assert read_log(text, TD1_NAMES)["td14_p_ps"] == 210.0
 
 
 def test_command_fails_without_a_log(tmp_path, capsys):
     assert main(["dcd", "--log", str(tmp_path / "run.log")]) == 1
     assert "is missing" in capsys.readouterr().err
-    (tmp_path / "run.log").write_text(log_of(dcd_values()).replace("after_4_b", "later_b"))
+    (tmp_path / "run.log").write_text(log_of(dcd_values()).replace("dlyb5_n_ps", "dlyb5_m_ps"))
     assert main(["dcd", "--log", str(tmp_path / "run.log")]) == 1
-    assert "after_4_b" in capsys.readouterr().err
+    assert "dlyb5_n_ps" in capsys.readouterr().err
+    assert set(DCD_NAMES) == set(dcd_values())
 
 
 # ----------------------------------------------------------------------------
 # Hand check on one transient
 # ----------------------------------------------------------------------------
 
-PROBES = {"td1": ("qa", "qan", "ql", "qln", "s", "sn"),
-          "dcd": ("qa", "qan", "ya", "yan", "qb", "qbn", "yb", "ybn")}
+PROBES = {"td1":  ("qa", "qan", "ql", "qln", "s", "sn"),
+          "dcd":  ("qa", "qan", "ya", "yan", "qb", "qbn", "yb", "ybn"),
+          "legs": ("qa", "qan", "y", "yn", "yb", "ybn")}
 
 
 def run_bench(bench, extracted, pdk_root, folder):
@@ -142,8 +202,8 @@ def run_bench(bench, extracted, pdk_root, folder):
     body = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
     body = body.rsplit(".end", 1)[0]
     probes = " ".join(f"v({name})" for name in PROBES[bench])
-    cells = "\n".join(f".include {extracted / f'{cell}.spice'}"
-                      for cell in ("edtree_dff_1", "edtree_dlat_1", "edtree_td1_1", "edtree_dcd_1"))
+    cells = "\n".join(f".include {extracted / f'{cell}.spice'}" for cell in
+                      ("edtree_dff_1", "edtree_dlat_1", "edtree_sel_1", "edtree_td1_1", "edtree_dcd_1"))
     deck = (f"{body}\n"
             f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
             f"{cells}\n.temp 25\n.param vdd=1.2\n"
@@ -164,45 +224,47 @@ def run_bench(bench, extracted, pdk_root, folder):
     return result.stdout, times, waves
 
 
-def crossing(times, waves, positive, negative, start, stop, rising):
-    """First crossing of the pair in [start, stop], by straight interpolation."""
-    difference = [p - n for p, n in zip(waves[positive], waves[negative])]
+def crossing(times, first, second, start, stop, rising=None):
+    """First time in [start, stop] where first - second changes sign (in the
+    given direction), by straight interpolation."""
+    difference = [a - b for a, b in zip(first, second)]
     for k in range(1, len(times)):
         if not start <= times[k] <= stop or times[k - 1] < start:
             continue
         before, after = difference[k - 1], difference[k]
-        if (before < 0 <= after) if rising else (before > 0 >= after):
+        up, down = before < 0 <= after, before > 0 >= after
+        if (up or down) if rising is None else (up if rising else down):
             return times[k - 1] + (times[k] - times[k - 1]) * before / (before - after)
-    pytest.fail(f"{positive}/{negative} has no {'rising' if rising else 'falling'} crossing "
-                f"between {start} and {stop}")
+    pytest.fail(f"no {'crossing' if rising is None else 'rising' if rising else 'falling'} "
+                f"crossing between {start} and {stop}")
+
+
+def leg(times, waves, name, start, rising=None, vdd=1.2):
+    """Delay in s of one leg's 50 % time after an input crossing at start."""
+    return crossing(times, waves[name], [vdd / 2] * len(times), start, start + NS, rising) - start
 
 
 def test_td1_ratio_by_hand(extracted, pdk_root, tmp_path):
     log, times, waves = run_bench("td1", extracted, pdk_root, tmp_path)
-    ns = 1e-9
-    ffa = max(crossing(times, waves, "qa", "qan", 4 * ns, 5 * ns, True) - 4 * ns,
-              crossing(times, waves, "qa", "qan", 6 * ns, 7 * ns, False) - 6 * ns)
-    latch = max(crossing(times, waves, "ql", "qln", 5 * ns, 6 * ns, True) - 5 * ns,
-                crossing(times, waves, "ql", "qln", 7 * ns, 8 * ns, False) - 7 * ns)
-    td1_rise = crossing(times, waves, "s", "sn", 4 * ns, 5 * ns, True) - 4 * ns
-    td1_fall = crossing(times, waves, "s", "sn", 5 * ns, 6 * ns, False) - 5 * ns
+    ffa = max(leg(times, waves, "qa", 4 * NS, True), leg(times, waves, "qan", 4 * NS, False),
+              leg(times, waves, "qa", 6 * NS, False), leg(times, waves, "qan", 6 * NS, True))
+    latch = max(leg(times, waves, "ql", 5 * NS, True), leg(times, waves, "qln", 5 * NS, False),
+                leg(times, waves, "ql", 7 * NS, False), leg(times, waves, "qln", 7 * NS, True))
+    td1_rise = min(leg(times, waves, "s", 4 * NS, True), leg(times, waves, "sn", 4 * NS, False))
+    td1_fall = min(leg(times, waves, "s", 5 * NS, False), leg(times, waves, "sn", 5 * NS, True))
 
-    printed = [float(line.split("=")[1]) for line in lines("td1", log) if line.startswith("ratio")]
-    assert printed == [pytest.approx(td1_rise / ffa, rel=0.005),
-                       pytest.approx(td1_fall / latch, rel=0.005)]
+    assert printed("ratio", lines("td1", log)) == [pytest.approx(td1_rise / ffa, rel=0.005),
+                                                   pytest.approx(td1_fall / latch, rel=0.005)]
 
 
 def test_dcd_track_by_hand(extracted, pdk_root, tmp_path):
     log, times, waves = run_bench("dcd", extracted, pdk_root, tmp_path)
-    ns = 1e-9
     tracks = []
     for q, y in (("qa", "ya"), ("qb", "yb")):
-        up_first = waves[q][min(range(len(times)), key=lambda k: abs(times[k] - 5.9 * ns))] > 0.6
-        divider = [crossing(times, waves, q, q + "n", 4 * ns, 5 * ns, up_first) - 4 * ns,
-                   crossing(times, waves, q, q + "n", 6 * ns, 7 * ns, not up_first) - 6 * ns]
-        cell = [crossing(times, waves, y, y + "n", 4 * ns, 5 * ns, True) - 4 * ns,
-                crossing(times, waves, y, y + "n", 5 * ns, 6 * ns, False) - 5 * ns]
+        divider = [leg(times, waves, name, start) for name in (q, q + "n")
+                   for start in (4 * NS, 6 * NS)]
+        cell = [leg(times, waves, y, 4 * NS, True), leg(times, waves, y + "n", 4 * NS, False),
+                leg(times, waves, y, 5 * NS, False), leg(times, waves, y + "n", 5 * NS, True)]
         tracks.append(max(abs(c - d) / d * 100 for c in cell for d in divider))
 
-    printed = [float(line.split("=")[1]) for line in lines("dcd", log) if line.startswith("track_pct")]
-    assert printed == [pytest.approx(track, abs=0.1) for track in tracks]
+    assert printed("track_pct", lines("dcd", log)) == [pytest.approx(track, abs=0.1) for track in tracks]
