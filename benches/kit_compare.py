@@ -105,6 +105,15 @@ class Binding:
     outputs: dict
     ties:    tuple = ()
 
+    @property
+    def main(self):
+        """The true output, which names the edge of every arc."""
+        true = [output for output, polarity in self.outputs.items() if polarity]
+        if len(true) != 1:
+            raise BenchError(f"outputs {' '.join(self.outputs)} hold {len(true)} true outputs, "
+                             f"not one")
+        return true[0]
+
 
 # Inputs map to a true and a complement pin, outputs to their polarity
 CELLS = {
@@ -159,6 +168,7 @@ class Probe:
     """One output edge to measure at one step."""
     step:         int
     arc_class:    str
+    arc_edge:     str
     output:       str
     edge:         str
     trigger:      str
@@ -198,7 +208,7 @@ def plan(binding):
                 trigger, trigger_rises = complement_pin, not input_rises
             else:
                 trigger, trigger_rises = true_pin, input_rises
-            probes.append(Probe(step, name, output, edge(output_rises),
+            probes.append(Probe(step, name, edge(value == 1), output, edge(output_rises),
                                 trigger, edge(trigger_rises)))
         stored = value
     return levels, probes
@@ -361,15 +371,16 @@ def check_levels(values, levels, outputs, vdd, deck):
 @dataclass(frozen=True)
 class Event:
     arc_class: str
-    edge:      str
+    arc_edge:  str
     output:    str
+    edge:      str
     step:      int
     delay:     float
     slew:      float
 
     @property
     def arc(self):
-        return f"{self.arc_class} {self.edge}"
+        return f"{self.arc_class} {self.arc_edge}"
 
 
 def events_of(values, probes, deck):
@@ -381,19 +392,43 @@ def events_of(values, probes, deck):
             raise BenchError(f"{deck}: delay {delay_name} = {delay:.4e} s lies outside its step")
         if not 0 < slew < SLOT - RAMP:
             raise BenchError(f"{deck}: transition {slew_name} = {slew:.4e} s lies outside its step")
-        events.append(Event(probe.arc_class, probe.edge, probe.output, probe.step, delay, slew))
+        events.append(Event(probe.arc_class, probe.arc_edge, probe.output, probe.edge,
+                            probe.step, delay, slew))
     return events
 
 
-def arc_delays(events):
-    """The slowest event of each arc, ties broken by output name and step."""
+def opposite(edge_name):
+    return "fall" if edge_name == "rise" else "rise"
+
+
+def arc_legs(events, outputs):
+    """The slowest event of every output leg of each arc, ties broken by step."""
     arcs = {}
     for event in events:
-        rank = (event.delay, event.output, event.step)
-        held = arcs.get(event.arc)
-        if held is None or rank > (held.delay, held.output, held.step):
-            arcs[event.arc] = event
-    return arcs
+        if event.output not in outputs:
+            raise BenchError(f"{event.arc} at step {event.step}: {event.output} "
+                             f"is no output of {' '.join(outputs)}")
+        wanted = event.arc_edge if outputs[event.output] else opposite(event.arc_edge)
+        if event.edge != wanted:
+            raise BenchError(f"{event.arc} at step {event.step}: {event.output} "
+                             f"gives a {event.edge} edge, not {wanted}")
+        legs = arcs.setdefault(event.arc, {})
+        held = legs.get(event.output)
+        if held is None or (event.delay, event.step) > (held.delay, held.step):
+            legs[event.output] = event
+
+    for arc, legs in arcs.items():
+        missing = [output for output in outputs if output not in legs]
+        if missing:
+            raise BenchError(f"{arc} has no event on {' '.join(missing)}")
+    return {arc: {output: legs[output] for output in outputs} for arc, legs in arcs.items()}
+
+
+def later_leg(legs):
+    """Name of the leg with the largest delay, ties broken by name."""
+    if not legs:
+        raise BenchError("no leg to pick from")
+    return max(legs, key=lambda output: (legs[output].delay, output))
 
 
 def slowest(delays):
@@ -407,28 +442,44 @@ def gate_holds(ours, kit):
     return ours <= kit
 
 
-def compare(ours, kit):
-    """Arc table of one cell pair at one corner, with its worst arc and largest ratio."""
+def leg_row(event):
+    return {"edge":     event.edge,
+            "delay_ps": event.delay * 1e12,
+            "slew_ps":  event.slew * 1e12,
+            "step":     event.step}
+
+
+def compare(ours, kit, kit_main):
+    """Arc table of one cell pair at one corner, with its worst arc and largest ratio.
+
+    Our delay of an arc is that of its later leg, and the kit's is that of
+    its true output kit_main, while every other kit leg is only reported.
+    """
     if set(ours) != set(kit):
         raise BenchError(f"arcs differ: ours {sorted(ours)}, kit {sorted(kit)}")
     rows = {}
+    judged = {}
     for arc in sorted(ours):
+        if kit_main not in kit[arc]:
+            raise BenchError(f"{arc} has no kit event on {kit_main}")
+        later = later_leg(ours[arc])
+        judged[arc] = (ours[arc][later].delay, kit[arc][kit_main].delay)
         rows[arc] = {
-            "ours_ps":      ours[arc].delay * 1e12,
-            "kit_ps":       kit[arc].delay * 1e12,
-            "ratio":        ours[arc].delay / kit[arc].delay,
-            "ours_slew_ps": ours[arc].slew * 1e12,
-            "kit_slew_ps":  kit[arc].slew * 1e12,
-            "ours_event":   f"{ours[arc].output} at step {ours[arc].step}",
-            "kit_event":    f"{kit[arc].output} at step {kit[arc].step}",
+            "ours_legs": {output: leg_row(event) for output, event in ours[arc].items()},
+            "kit_legs":  {output: leg_row(event) for output, event in kit[arc].items()},
+            "later_leg": later,
+            "kit_leg":   kit_main,
+            "ours_ps":   judged[arc][0] * 1e12,
+            "kit_ps":    judged[arc][1] * 1e12,
+            "ratio":     judged[arc][0] / judged[arc][1],
         }
-    worst = slowest({arc: ours[arc].delay for arc in ours})
+    worst = slowest({arc: delays[0] for arc, delays in judged.items()})
     largest = slowest({arc: row["ratio"] for arc, row in rows.items()})
     return {
         "arcs":  rows,
-        "worst": {"arc": worst, "ours_ps": rows[worst]["ours_ps"],
-                  "kit_ps": rows[worst]["kit_ps"], "ratio": rows[worst]["ratio"],
-                  "holds": gate_holds(ours[worst].delay, kit[worst].delay)},
+        "worst": {"arc": worst, "leg": rows[worst]["later_leg"],
+                  "ours_ps": rows[worst]["ours_ps"], "kit_ps": rows[worst]["kit_ps"],
+                  "ratio": rows[worst]["ratio"], "holds": gate_holds(*judged[worst])},
         "largest_ratio": {"arc": largest, "ratio": rows[largest]["ratio"]},
     }
 
@@ -464,11 +515,15 @@ def run_deck(job):
                  for output in binding.outputs]
     values = parse_log(text, result.returncode, expected, deck)
     check_levels(values, levels, binding.outputs, corner.vdd, deck)
-    return arc_delays(events_of(values, probes, deck))
+    return arc_legs(events_of(values, probes, deck), binding.outputs)
 
 
-def worker_count(jobs):
-    return max(1, min(os.cpu_count() or 1, MAX_WORKERS, jobs))
+def worker_count(jobs, workers=None):
+    """Runs at once: as asked, else one per core this process may use."""
+    if workers is not None and workers < 1:
+        raise BenchError(f"{workers} workers asked for, at least one is needed")
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    return max(1, min(workers or cores or 1, MAX_WORKERS, jobs))
 
 
 def kit_folder(pdk_root):
@@ -486,24 +541,27 @@ def netlist_paths(netlists, cells):
     return paths
 
 
-def run_cells(paths, work, corners, pdk_root=None):
+def run_cells(paths, work, corners, pdk_root=None, workers=None):
     """Arcs of every cell at every corner, one deck each."""
     pdk_root = kit_folder(pdk_root)
     jobs = [(cell, CORNERS[name], path, Path(work) / f"{cell}.{name}", pdk_root)
             for name in corners for cell, path in paths.items()]
-    with ThreadPoolExecutor(max_workers=worker_count(len(jobs))) as pool:
+    with ThreadPoolExecutor(max_workers=worker_count(len(jobs), workers)) as pool:
         results = list(pool.map(run_deck, jobs))
     return {(job[0], job[1].name): result for job, result in zip(jobs, results)}
 
 
-def run_bench(netlists, work, corners=tuple(CORNERS), pairs=PAIRS, pdk_root=None):
+def run_bench(netlists, work, corners=tuple(CORNERS), pairs=PAIRS, pdk_root=None,
+              workers=None):
     """Arc tables of every pair at every corner, as a report dictionary."""
     cells = list(dict.fromkeys(cell for pair in pairs for cell in pair))
     paths = netlist_paths(netlists, cells)
-    arcs = run_cells(paths, work, corners, pdk_root)
+    workers = worker_count(len(cells) * len(corners), workers)
+    arcs = run_cells(paths, work, corners, pdk_root, workers)
 
     report = {
         "netlists": {cell: str(path) for cell, path in paths.items()},
+        "workers":  workers,
         "load_fF":  LOAD * 1e15,
         "slew_ps":  SLEW * 1e12,
         "corners":  {name: asdict(CORNERS[name]) for name in corners},
@@ -513,7 +571,7 @@ def run_bench(netlists, work, corners=tuple(CORNERS), pairs=PAIRS, pdk_root=None
     for name in corners:
         for ours, kit in pairs:
             entry = {"ours": ours, "kit": kit, "corner": name}
-            entry.update(compare(arcs[(ours, name)], arcs[(kit, name)]))
+            entry.update(compare(arcs[(ours, name)], arcs[(kit, name)], CELLS[kit].main))
             report["pairs"].append(entry)
     return report
 
@@ -522,24 +580,43 @@ def run_bench(netlists, work, corners=tuple(CORNERS), pairs=PAIRS, pdk_root=None
 # Table
 # ----------------------------------------------------------------------------
 
+LEG_WIDTH = 20
+
+
+def leg_cell(leg):
+    text = f"{leg['edge']} {leg['delay_ps']:.1f}/{leg['slew_ps']:.1f} @{leg['step']}"
+    return f"{text:<{LEG_WIDTH}}"
+
+
 def table(report):
     lines = []
     for entry in report["pairs"]:
         corner = report["corners"][entry["corner"]]
+        rows = entry["arcs"]
+        first = next(iter(rows.values()))
+        ours_legs = list(first["ours_legs"])
+        kit_legs = list(first["kit_legs"])
+
         lines.append(f"{entry['ours']} against {entry['kit']} at {corner['name']} "
                      f"({corner['vdd']:.2f} V, {corner['temp']:g} C), "
                      f"{report['load_fF']:g} fF, {report['slew_ps']:g} ps")
-        lines.append(f"  {'arc':<8} {'ours ps':>8} {'kit ps':>8} {'ratio':>6} "
-                     f"{'ours tr ps':>10} {'kit tr ps':>10}   {'ours event':<12} kit event")
-        for arc, row in entry["arcs"].items():
-            lines.append(f"  {arc:<8} {row['ours_ps']:8.1f} {row['kit_ps']:8.1f} "
-                         f"{row['ratio']:6.3f} {row['ours_slew_ps']:10.1f} "
-                         f"{row['kit_slew_ps']:10.1f}   {row['ours_event']:<12} "
-                         f"{row['kit_event']}")
+        lines.append("  each leg: edge, delay/transition in ps, @step")
+        heads = [f"{leg:<{LEG_WIDTH}}" for leg in ours_legs]
+        heads += [f"{'kit ' + leg:<{LEG_WIDTH}}" for leg in kit_legs]
+        lines.append(f"  {'arc':<8} {''.join(heads)}{'later':<10}{'ps':>7}{'kit ps':>8}"
+                     f"{'ratio':>7}")
+        for arc, row in rows.items():
+            cells = [leg_cell(row["ours_legs"][leg]) for leg in ours_legs]
+            cells += [leg_cell(row["kit_legs"][leg]) for leg in kit_legs]
+            lines.append(f"  {arc:<8} {''.join(cells)}{row['later_leg']:<10}"
+                         f"{row['ours_ps']:7.1f}{row['kit_ps']:8.1f}{row['ratio']:7.3f}")
+
         worst = entry["worst"]
+        kit_leg = rows[worst["arc"]]["kit_leg"]
         verdict = "no slower" if worst["holds"] else "slower"
-        lines.append(f"  worst arc {worst['arc']}: ours {worst['ours_ps']:.1f} ps, kit "
-                     f"{worst['kit_ps']:.1f} ps, ratio {worst['ratio']:.3f} ({verdict})")
+        lines.append(f"  worst arc {worst['arc']}: ours {worst['leg']} {worst['ours_ps']:.1f} ps, "
+                     f"kit {kit_leg} {worst['kit_ps']:.1f} ps, ratio {worst['ratio']:.3f} "
+                     f"({verdict})")
         lines.append(f"  largest ratio {entry['largest_ratio']['ratio']:.3f} "
                      f"at {entry['largest_ratio']['arc']}")
         lines.append("")
@@ -560,12 +637,15 @@ def main(argv=None):
                         help="folder of the run folders")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
                         help="corner to run (default: all)")
+    parser.add_argument("--workers", type=int,
+                        help="ngspice runs at once (default: one per usable core, at most "
+                             f"{MAX_WORKERS})")
     options = parser.parse_args(argv)
 
     corners = tuple(options.corner or CORNERS)
     start = time.monotonic()
     try:
-        report = run_bench(options.netlists, options.work, corners)
+        report = run_bench(options.netlists, options.work, corners, workers=options.workers)
     except BenchError as error:
         print(f"kit_compare: {error}", file=sys.stderr)
         return 1
@@ -577,7 +657,8 @@ def main(argv=None):
     output = Path(options.report)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(report, indent=2) + "\n")
-    print(f"wrote {output} after {time.monotonic() - start:.1f} s")
+    print(f"wrote {output} after {time.monotonic() - start:.1f} s "
+          f"with {report['workers']} ngspice runs at once")
     return 0
 
 

@@ -25,6 +25,11 @@ KIT_LOAD = 0.005
 # swapped edge even when the bench is honestly 9 % off.
 LIBERTY_TOLERANCE = 0.09
 
+# The transient reading interpolates the same time points as .meas, so the
+# two agree to well under 0.1 ps. Legs or edges more than twice this apart
+# cannot pass for each other.
+READING_TOLERANCE_PS = 0.5
+
 PS = 1e-12
 
 
@@ -55,8 +60,17 @@ def load_module(path, name):
     return module
 
 
-def event(arc_class, edge, output, step, delay_ps, slew_ps=30.0):
-    return bench.Event(arc_class, edge, output, step, delay_ps * PS, slew_ps * PS)
+def event(arc, output, step, delay_ps, slew_ps=30.0):
+    """One measured edge; an output named ...N is a complement leg."""
+    arc_class, arc_edge = arc.split()
+    edge = bench.opposite(arc_edge) if output.endswith("N") else arc_edge
+    return bench.Event(arc_class, arc_edge, output, edge, step, delay_ps * PS, slew_ps * PS)
+
+
+SEL_LEGS = bench.CELLS["edtree_sel_1"].outputs
+MUX_LEGS = bench.CELLS["sg13g2_mux2_1"].outputs
+DFF_LEGS = bench.CELLS["edtree_dff_1"].outputs
+KIT_LEGS = bench.CELLS["sg13g2_dfrbp_1"].outputs
 
 
 def write_netlist(folder, cell, ports):
@@ -111,6 +125,53 @@ def test_exit_code_refused():
         bench.parse_log((CASES / "measured.txt").read_text(), 1, EXPECTED, "case.sp")
 
 
+TWO_LEGS = """
+  Measurements for Transient Analysis
+
+d5_q                =  9.994012e-11 targ=  5.133274e-09 trig=  5.033334e-09
+t5_q                =  3.634760e-11 targ=  5.146861e-09 trig=  5.110513e-09
+d5_qn               =  1.201604e-10 targ=  5.153494e-09 trig=  5.033334e-09
+t5_qn               =  3.431778e-11 targ=  5.170040e-09 trig=  5.135722e-09
+"""
+TWO_LEGS_EXPECTED = ("d5_q", "t5_q", "d5_qn", "t5_qn")
+
+
+def test_log_read_both_legs():
+    values = bench.parse_log(TWO_LEGS, 0, TWO_LEGS_EXPECTED, "case.sp")
+    assert values["d5_qn"] == pytest.approx(120.1604 * PS, rel=1e-9)
+    assert values["t5_qn"] == pytest.approx(34.31778 * PS, rel=1e-9)
+    assert values["d5_q"] == pytest.approx(99.94012 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("d5_qn", "1.201604e-10", None,           ["missing"]),
+    ("t5_qn", "3.431778e-11", "3.43l778e-11", ["not a number"]),
+    ("d5_qn", "1.201604e-10", "nan",          ["not finite"]),
+])
+def test_log_refuses_bad_complement_leg(name, old, new, words):
+    line = f"{name:<20}=  {old}"
+    assert TWO_LEGS.count(line) == 1
+    text = TWO_LEGS.replace(line, "" if new is None else f"{name:<20}=  {new}")
+    with pytest.raises(bench.BenchError) as caught:
+        bench.parse_log(text, 0, TWO_LEGS_EXPECTED, "case.sp")
+    for word in ["case.sp", name, *words]:
+        assert word in str(caught.value)
+
+
+def test_every_leg_measured_in_deck(tmp_path):
+    ports = "D DN CK CKN Q QN VDD VSS".split()
+    path = write_netlist(tmp_path, "edtree_dlat_1", ports)
+    deck, _, probes = bench.write_deck("edtree_dlat_1", bench.CELLS["edtree_dlat_1"], ports,
+                                       path, bench.CORNERS["tt"], tmp_path)
+    for probe in probes:
+        delay, slew = bench.measure_names(probe)
+        assert f".meas tran {delay} " in deck and f".meas tran {slew} " in deck
+    assert {probe.output for probe in probes} == {"Q", "QN"}
+    slews = [line for line in deck.splitlines() if line.startswith(".meas tran t5_qn ")]
+    assert slews == [".meas tran t5_qn trig v(QN) val=0.9600 td=5.000000e-09 fall=1 "
+                     "targ v(QN) val=0.2400 td=5.000000e-09 fall=1"]
+
+
 # ----------------------------------------------------------------------------
 # Limits of a measurement
 # ----------------------------------------------------------------------------
@@ -133,7 +194,7 @@ def test_level_band():
     (-1e-12, False),
 ])
 def test_delay_within_step(delay, accepted):
-    probe = bench.Probe(1, "A", "X", "rise", "A1", "rise")
+    probe = bench.Probe(1, "A", "rise", "X", "rise", "A1", "rise")
     values = {"d1_x": delay, "t1_x": 30e-12}
     if accepted:
         assert bench.events_of(values, [probe], "case.sp")[0].delay == delay
@@ -146,17 +207,55 @@ def test_delay_within_step(delay, accepted):
 # Worst picking
 # ----------------------------------------------------------------------------
 
-def test_arc_takes_slowest_event_in_either_order():
-    events = [event("A", "rise", "Y", 1, 120.0), event("A", "rise", "YN", 4, 121.0)]
+def test_leg_takes_slowest_step_in_either_order():
+    events = [event("A rise", "Y", 1, 120.0), event("A rise", "Y", 4, 121.0),
+              event("A rise", "YN", 1, 131.0), event("A rise", "YN", 4, 130.0)]
     for ordered in (events, events[::-1]):
-        picked = bench.arc_delays(ordered)["A rise"]
-        assert (picked.output, picked.step) == ("YN", 4)
+        legs = bench.arc_legs(ordered, SEL_LEGS)["A rise"]
+        assert (legs["Y"].step, legs["YN"].step) == (4, 1)
+        assert list(legs) == ["Y", "YN"]
 
 
-def test_arc_tie_picks_same_event_in_either_order():
-    events = [event("S", "fall", "Y", 6, 130.0), event("S", "fall", "YN", 9, 130.0)]
-    picks = {bench.arc_delays(ordered)["S fall"] for ordered in (events, events[::-1])}
+def test_leg_tie_picks_same_step_in_either_order():
+    events = [event("S fall", "YN", 6, 130.0), event("S fall", "YN", 9, 130.0),
+              event("S fall", "Y", 6, 120.0)]
+    picks = {bench.arc_legs(ordered, SEL_LEGS)["S fall"]["YN"]
+             for ordered in (events, events[::-1])}
     assert len(picks) == 1
+
+
+def test_arc_without_complement_leg_refused():
+    events = [event("CK rise", "Q", 4, 135.0), event("CK fall", "Q", 7, 160.0),
+              event("CK fall", "QN", 7, 110.0)]
+    with pytest.raises(bench.BenchError, match="CK rise has no event on QN"):
+        bench.arc_legs(events, DFF_LEGS)
+
+
+def test_leg_with_wrong_edge_refused():
+    wrong = bench.Event("CK", "rise", "QN", "rise", 4, 130 * PS, 30 * PS)
+    with pytest.raises(bench.BenchError, match="QN gives a rise edge, not fall"):
+        bench.arc_legs([event("CK rise", "Q", 4, 135.0), wrong], DFF_LEGS)
+
+
+def test_foreign_leg_refused():
+    with pytest.raises(bench.BenchError, match="Q_N is no output of Q QN"):
+        bench.arc_legs([event("CK rise", "Q_N", 4, 135.0)], DFF_LEGS)
+
+
+@pytest.mark.parametrize("q, qn, later", [
+    (135.0, 134.0, "Q"),
+    (134.0, 135.0, "QN"),
+    (135.0, 135.0, "QN"),
+])
+def test_later_leg_in_either_order(q, qn, later):
+    legs = {"Q": event("CK rise", "Q", 4, q), "QN": event("CK rise", "QN", 4, qn)}
+    assert bench.later_leg(legs) == later
+    assert bench.later_leg(dict(reversed(legs.items()))) == later
+
+
+def test_later_leg_of_nothing_refused():
+    with pytest.raises(bench.BenchError):
+        bench.later_leg({})
 
 
 @pytest.mark.parametrize("delays, worst", [
@@ -174,27 +273,100 @@ def test_slowest_of_nothing_refused():
         bench.slowest({})
 
 
-def test_compare_in_either_order():
-    ours = [event("A", "rise", "Y", 1, 150.0), event("B", "fall", "YN", 7, 120.0)]
-    kit = [event("A", "rise", "X", 1, 140.0), event("B", "fall", "X", 7, 60.0)]
-    results = []
-    for ours_order, kit_order in ((ours, kit), (ours[::-1], kit[::-1])):
-        result = bench.compare(bench.arc_delays(ours_order), bench.arc_delays(kit_order))
-        results.append(result)
+def compare_both_orders(ours, kit, ours_legs, kit_legs, kit_main):
+    results = [bench.compare(bench.arc_legs(ours_order, ours_legs),
+                             bench.arc_legs(kit_order, kit_legs), kit_main)
+               for ours_order, kit_order in ((ours, kit), (ours[::-1], kit[::-1]))]
     assert results[0] == results[1]
+    return results[0]
 
-    result = results[0]
-    assert result["worst"]["arc"] == "A rise"
-    assert result["worst"]["kit_ps"] == pytest.approx(140.0)
-    assert not result["worst"]["holds"]
+
+def test_compare_judges_later_leg():
+    ours = [event("A rise", "Y", 1, 150.0), event("A rise", "YN", 1, 140.0),
+            event("B fall", "Y", 7, 100.0), event("B fall", "YN", 7, 120.0, slew_ps=41.0)]
+    kit = [event("A rise", "X", 1, 140.0), event("B fall", "X", 7, 60.0)]
+    result = compare_both_orders(ours, kit, SEL_LEGS, MUX_LEGS, "X")
+
+    late_q, late_qn = result["arcs"]["A rise"], result["arcs"]["B fall"]
+    assert (late_q["later_leg"], late_q["ours_ps"]) == ("Y", pytest.approx(150.0))
+    assert (late_qn["later_leg"], late_qn["ours_ps"]) == ("YN", pytest.approx(120.0))
+    assert late_qn["ours_legs"]["Y"] == {"edge": "fall", "delay_ps": pytest.approx(100.0),
+                                         "slew_ps": pytest.approx(30.0), "step": 7}
+    assert late_qn["ours_legs"]["YN"] == {"edge": "rise", "delay_ps": pytest.approx(120.0),
+                                          "slew_ps": pytest.approx(41.0), "step": 7}
+    assert result["worst"] == {"arc": "A rise", "leg": "Y", "ours_ps": pytest.approx(150.0),
+                               "kit_ps": pytest.approx(140.0), "ratio": pytest.approx(150 / 140),
+                               "holds": False}
     assert result["largest_ratio"] == {"arc": "B fall", "ratio": pytest.approx(2.0)}
 
 
+def test_worst_arc_follows_late_complement_leg():
+    ours = [event("CK rise", "Q", 4, 130.0), event("CK rise", "QN", 4, 170.0),
+            event("CK fall", "Q", 7, 160.0), event("CK fall", "QN", 7, 100.0)]
+    kit = [event("CK rise", "Q", 4, 165.0), event("CK rise", "Q_N", 4, 150.0),
+           event("CK fall", "Q", 7, 180.0), event("CK fall", "Q_N", 7, 150.0)]
+    result = compare_both_orders(ours, kit, DFF_LEGS, KIT_LEGS, "Q")
+    assert (result["worst"]["arc"], result["worst"]["leg"]) == ("CK rise", "QN")
+    assert result["worst"]["ours_ps"] == pytest.approx(170.0)
+    assert not result["worst"]["holds"]
+
+
+def test_kit_judged_on_true_output_only():
+    ours = [event("CK rise", "Q", 4, 150.0), event("CK rise", "QN", 4, 140.0)]
+    kit = [event("CK rise", "Q", 4, 145.0, slew_ps=32.0),
+           event("CK rise", "Q_N", 4, 160.0, slew_ps=48.0)]
+    result = compare_both_orders(ours, kit, DFF_LEGS, KIT_LEGS, "Q")
+    row = result["arcs"]["CK rise"]
+    assert (row["kit_leg"], row["kit_ps"]) == ("Q", pytest.approx(145.0))
+    assert row["kit_legs"]["Q_N"] == {"edge": "fall", "delay_ps": pytest.approx(160.0),
+                                      "slew_ps": pytest.approx(48.0), "step": 4}
+    assert not result["worst"]["holds"]
+
+
+@pytest.mark.parametrize("qn, holds", [
+    (100.0, True),
+    (100.0 * (1 + 1e-9), False),
+])
+def test_later_leg_at_and_past_kit(qn, holds):
+    ours = [event("D rise", "Q", 1, 90.0), event("D rise", "QN", 1, qn)]
+    kit = [event("D rise", "Q", 1, 100.0)]
+    result = compare_both_orders(ours, kit, DFF_LEGS, {"Q": True}, "Q")
+    assert result["worst"]["leg"] == "QN"
+    assert result["worst"]["holds"] is holds
+
+
 def test_compare_refuses_unmatched_arcs():
-    ours = bench.arc_delays([event("A", "rise", "Y", 1, 150.0)])
-    kit = bench.arc_delays([event("A", "fall", "X", 2, 140.0)])
+    ours = bench.arc_legs([event("A rise", "Y", 1, 150.0), event("A rise", "YN", 1, 150.0)],
+                          SEL_LEGS)
+    kit = bench.arc_legs([event("A fall", "X", 2, 140.0)], MUX_LEGS)
     with pytest.raises(bench.BenchError, match="arcs differ"):
-        bench.compare(ours, kit)
+        bench.compare(ours, kit, "X")
+
+
+def test_compare_refuses_kit_without_true_output():
+    ours = bench.arc_legs([event("A rise", "Y", 1, 150.0), event("A rise", "YN", 1, 150.0)],
+                          SEL_LEGS)
+    kit = {"A rise": {"XN": event("A rise", "XN", 1, 140.0)}}
+    with pytest.raises(bench.BenchError, match="no kit event on X"):
+        bench.compare(ours, kit, "X")
+
+
+def test_true_output_of_every_cell():
+    assert {cell: binding.main for cell, binding in bench.CELLS.items()} == {
+        "edtree_sel_1": "Y", "sg13g2_mux2_1": "X", "edtree_dlat_1": "Q",
+        "sg13g2_dlhq_1": "Q", "edtree_dff_1": "Q", "sg13g2_dfrbp_1": "Q"}
+    with pytest.raises(bench.BenchError, match="2 true outputs"):
+        bench.Binding(bench.LATCH, {}, {"Q": True, "QN": True}).main
+
+
+@pytest.mark.parametrize("jobs, workers, count", [(6, 2, 2), (1, 2, 1), (12, 20, 8)])
+def test_worker_count(jobs, workers, count):
+    assert bench.worker_count(jobs, workers) == count
+
+
+def test_worker_count_of_zero_refused():
+    with pytest.raises(bench.BenchError, match="0 workers"):
+        bench.worker_count(6, 0)
 
 
 def test_gate_at_and_past_limit():
@@ -236,6 +408,13 @@ def test_command_prints_netlists_and_writes_report(tmp_path, extracted):
     assert [(entry["ours"], entry["corner"]) for entry in written["pairs"]] == [
         ("edtree_sel_1", "tt"), ("edtree_dlat_1", "tt"), ("edtree_dff_1", "tt")]
     assert "worst arc" in result.stdout and "largest ratio" in result.stdout
+
+    heads = [line.split() for line in result.stdout.splitlines()
+             if line.strip().startswith("arc ")]
+    assert heads == [["arc", "Y", "YN", "kit", "X", "later", "ps", "kit", "ps", "ratio"],
+                     ["arc", "Q", "QN", "kit", "Q", "later", "ps", "kit", "ps", "ratio"],
+                     ["arc", "Q", "QN", "kit", "Q", "kit", "Q_N", "later", "ps", "kit", "ps",
+                      "ratio"]]
 
 
 def test_netlist_without_cell_refused(tmp_path):
@@ -284,7 +463,10 @@ def test_every_arc_planned_on_every_output(cell, classes):
     _, probes = bench.plan(binding)
     wanted = {(name, edge, output) for name in classes.split() for edge in ("rise", "fall")
               for output in binding.outputs}
-    assert {(probe.arc_class, probe.edge, probe.output) for probe in probes} == wanted
+    assert {(probe.arc_class, probe.arc_edge, probe.output) for probe in probes} == wanted
+    for probe in probes:
+        flipped = not binding.outputs[probe.output]
+        assert probe.edge == (bench.opposite(probe.arc_edge) if flipped else probe.arc_edge)
 
 
 def test_flip_flop_state_unknown_until_first_capture():
@@ -407,9 +589,9 @@ def test_bench_against_kit_liberty(report, kit_delays):
 
 def test_cross_check_catches_swapped_edge(tmp_path, extracted, pdk_root, kit_delays):
     source = (ROOT / "benches" / "kit_compare.py").read_text()
-    original = "events.append(Event(probe.arc_class, probe.edge,"
-    planted = ('events.append(Event(probe.arc_class, '
-               '{"rise": "fall", "fall": "rise"}[probe.edge],')
+    original = "Event(probe.arc_class, probe.arc_edge, probe.output, probe.edge,"
+    planted = ("Event(probe.arc_class, opposite(probe.arc_edge), probe.output, "
+               "opposite(probe.edge),")
     assert source.count(original) == 1
     copy = tmp_path / "kit_compare_swapped.py"
     copy.write_text(source.replace(original, planted))
@@ -417,8 +599,76 @@ def test_cross_check_catches_swapped_edge(tmp_path, extracted, pdk_root, kit_del
 
     paths = swapped.netlist_paths(extracted, ["sg13g2_mux2_1"])
     arcs = swapped.run_cells(paths, tmp_path / "runs", ["tt"], pdk_root)[("sg13g2_mux2_1", "tt")]
-    measured = {edge: arcs[f"A {edge}"].delay / PS for edge in ("rise", "fall")}
+    measured = {edge: arcs[f"A {edge}"]["X"].delay / PS for edge in ("rise", "fall")}
     assert len(disagreements(measured, kit_delays)) == 2
+
+
+# ----------------------------------------------------------------------------
+# Complement leg against a reading of the transient
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Every vector of an ASCII ngspice raw file, by name."""
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:"))
+                    .split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1]
+                 for index in range(count)]
+        first = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        pytest.fail(f"{path}: no raw header: {error}")
+
+    # Each point starts with its index, then one value a line, time first
+    numbers = []
+    for line in lines[first:]:
+        fields = line.split()
+        if fields:
+            numbers.append(float(fields[-1]))
+    if not numbers or len(numbers) % count:
+        pytest.fail(f"{path}: {len(numbers)} values do not fill rows of {count}")
+    rows = [numbers[start:start + count] for start in range(0, len(numbers), count)]
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def crossing(times, volts, level, rises, after):
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        low, high = volts[index - 1], volts[index]
+        if (low < level <= high) if rises else (low > level >= high):
+            share = (level - low) / (high - low)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    pytest.fail(f"no {bench.edge(rises)} crossing of {level} V after {after:.3e} s")
+
+
+def test_complement_leg_against_transient(report, extracted, pdk_root, tmp_path):
+    cell, corner, arc = "edtree_dlat_1", bench.CORNERS["tt"], "CK rise"
+    row = entry_of(report, cell, corner.name)["arcs"][arc]
+    leg = row["ours_legs"]["QN"]
+    assert leg["edge"] == "fall"
+
+    netlist = extracted / f"{cell}.spice"
+    ports = bench.read_ports(netlist, cell)
+    deck, _, _ = bench.write_deck(cell, bench.CELLS[cell], ports, netlist, corner, pdk_root)
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(bench.spiceinit(pdk_root) + "set filetype=ascii\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp", "-r", "deck.raw"], cwd=tmp_path,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    vectors = read_raw(tmp_path / "deck.raw")
+
+    start, half = leg["step"] * bench.SLOT, corner.vdd / 2
+    clock = crossing(vectors["time"], vectors["v(ck)"], half, True, start)
+    falls = crossing(vectors["time"], vectors["v(qn)"], half, False, start)
+    reading = (falls - clock) / PS
+    assert abs(leg["delay_ps"] - reading) <= READING_TOLERANCE_PS, (leg, reading)
+
+    # A swapped leg would report Q of this arc, a swapped edge QN of the other
+    for name, wrong in (("Q", row["ours_legs"]["Q"]["delay_ps"]),
+                        ("QN rising", entry_of(report, cell, corner.name)["arcs"]["CK fall"]
+                         ["ours_legs"]["QN"]["delay_ps"])):
+        assert abs(wrong - reading) > 2 * READING_TOLERANCE_PS, (name, wrong, reading)
 
 
 # ----------------------------------------------------------------------------
@@ -433,6 +683,7 @@ def test_worst_arc_no_slower_than_kit(report, pending, ours, kit, corner):
     worst = entry["worst"]
     failure = None
     if not bench.gate_holds(worst["ours_ps"], worst["kit_ps"]):
-        failure = (f"{ours} worst arc {worst['arc']} at {corner}: {worst['ours_ps']:.1f} ps, "
-                   f"{kit} {worst['kit_ps']:.1f} ps, ratio {worst['ratio']:.3f}")
+        failure = (f"{ours} worst arc {worst['arc']} on {worst['leg']} at {corner}: "
+                   f"{worst['ours_ps']:.1f} ps, {kit} {worst['kit_ps']:.1f} ps, "
+                   f"ratio {worst['ratio']:.3f}")
     pending(f"kit:{ours}:{corner}", failure)
