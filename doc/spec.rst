@@ -358,8 +358,10 @@ The coupling of each listed pair is at most 0.40 fF in the netlist that
 the output inverter that X drives (3.7 fF for W = 1.86 um and L = 0.13 um,
 at 15.4 fF/um2 from the 2.24 nm oxide of the kit's sg13_lv models). X also
 carries keeper or AOI gates, drains and wire, so the doubled coupling stays
-under a fifth of the node's own load. The pairs held to
-this bound are listed below. A pair over the bound stays in signoff/pending
+under a fifth of the node's own load. The pairs held to this bound are
+listed below. They are every pair of storage nodes of a cell, the master
+and slave nodes of the flip-flop included, and each clock or select net with
+the storage nodes of its cell. A pair over the bound stays in signoff/pending
 with its measured coupling.
 
 .. list-table::
@@ -373,8 +375,8 @@ with its measured coupling.
    * - edtree_sel_1
      - X and XN, S and X, S and XN, SN and X, SN and XN
    * - edtree_dff_1
-     - XM and XMN, XS and XSN, each of CK and CKN with each of XM, XMN, XS
-       and XSN
+     - XM and XMN, XS and XSN, each of XS and XSN with each of XM and XMN,
+       each of CK and CKN with each of XM, XMN, XS and XSN
    * - edtree_td1_1
      - X and XN
    * - edtree_dcd_1
@@ -418,9 +420,15 @@ pin pairs and their rules are listed below.
        for the selector and the module
 
 The pairs are declared to signoff with ``legal = "(D ^ DN) & (CK ^ CKN)"``
-and switch together in its simulations. A pair's delay is measured where the
-pair crosses (X = XN), because the following transmission gates switch there.
-This removes most of the rise and fall asymmetry of a single output.
+and switch together in its simulations.
+
+Each half of a following cell reads one leg of a pair (the Y half of the
+selector reads A, B and S, and its YN half reads AN, BN and SN). Every delay
+is therefore judged on each leg at its own 50 % point, and a figure that
+compares two delays takes the worst legs against each other. The crossing of
+a pair is printed beside the legs but judges nothing, because it averages a
+late leg with an early one. The two legs of every output pair of every cell
+differ by at most the leg_skew row of section 5.1.
 
 Liberty gives each flip-flop and latch its arcs and its setup and hold checks
 from both CK and CKN, each on its own edge (CKN on the edge opposite to CK).
@@ -524,15 +532,16 @@ characterisation budget of 35 CPU-minutes for every cell of build stages 1 and
 
 The limits below are the rows of the locked limits file. They were fixed
 before any cell was simulated. Every row holds on extracted netlists at tt
-and ss unless its corners say otherwise. The rows of td1 and the distributor
-delay cell are measured by the benches of section 6, and the others wait for
-edtree_td2_1, the distributor bench and the margins bench.
+and ss unless its corners say otherwise. The rows of td1, the distributor
+delay cell and the leg skew are measured by the benches of section 6, and the
+others wait for edtree_td2_1, edtree_div2_1, the distributor bench and the
+margins bench.
 
 Each ratio is computed for every pair of clock and data edges that meet in the
-tree, and the worst pair is reported. For td1 this is the td1 delay after a
-clock edge over the slower data edge of the clock-to-Q that the same edge
-launches. The mismatch rows run 30 samples with fixed seeds at tt, and every
-sample must hold.
+tree, on every leg, and the worst pair is reported. For td1 this is the
+earlier td1 leg after a clock edge over the latest data leg of the clock-to-Q
+that the same edge launches. The mismatch rows run 30 samples with fixed seeds
+at tt, and every sample must hold.
 
 5.1 Delay invariants
 --------------------
@@ -587,6 +596,14 @@ rate.
      - The largest CK1, CK2 and CK3 delay difference over their mean is
        taken with the loads of the tree, because unequal buffer loads alone
        shift one clock by far more than this limit.
+   * - leg_skew
+     - legs.skew_pct
+     - at most 10 %
+     - tt, ss
+     - The largest difference of an output pair's two legs at 50 %, over
+       the pair delay, for every cell at its tree load. Each half of the
+       next cell reads one leg, and clock legs that part let a bit race
+       through a master and its slave.
 
 5.2 Full-rate margins
 ---------------------
@@ -671,6 +688,48 @@ not binding. They are printed and gate nothing.
 The 0.5 UI margins and the 0.05 UI spread that the reference reports are
 context and not pass marks.
 
+5.3 Divide-by-2
+---------------
+
+The level-a divider takes the full-rate clock, so the binding rates need it
+to toggle at 3 GHz at tt and 2 GHz at ss. The rows below ask 10 % more, and
+its start-up from every state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 26 10 24
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - div2_toggle_tt
+     - div2.fmax_ghz
+     - at least 3.3 GHz
+     - tt
+     - The highest input clock at which the divider divides by exactly two
+       at its tree load.
+   * - div2_toggle_ss
+     - div2.fmax_ghz
+     - at least 2.2 GHz
+     - ss
+     - The same at the slow corner, whose binding rates are lower.
+   * - div2_startup
+     - div2.start_cycles
+     - at most 2
+     - tt, ss
+     - Input cycles before the first correct toggle, the worst of the four
+       (Q, QN) states and mid-rail, because the divider has no reset.
+   * - div2_startup_mismatch
+     - div2.start_cycles
+     - at most 2 in each of 30 samples
+     - tt
+     - The start-up must not rest on chance asymmetries of the layout.
+
+These rows wait for edtree_div2_1 and its two benches, and stand in
+signoff/pending until then.
+
 
 6 Benches
 =========
@@ -691,6 +750,9 @@ cells. They are listed below.
    * - dcd
      - edtree_dff_1, edtree_dcd_1
      - tcq_ps, dcd_ps, track_pct
+   * - legs
+     - every cell of build stage 1, each at its tree load
+     - skew_pct, with the cell, arc and edge of the worst pair
    * - td2
      - edtree_td1_1, edtree_sel_1, edtree_td2_1
      - td1_ps, tsel_ps, td2_ps, cover
@@ -700,6 +762,9 @@ cells. They are listed below.
    * - margins
      - stages 4 and 5 with the distributor and both td2 lines
      - setup_ui, hold_ui, at rate_gbps
+   * - div2, startup
+     - edtree_div2_1 at its tree load
+     - fmax_ghz, start_cycles
 
 Each bench holds only the cells that its rows need, because any ngspice error
 voids the whole run. Every cell in a bench drives the load it has in the
@@ -709,14 +774,16 @@ that net in the routed block.
 Until edtree_div2_1 exists, the dcd bench compares the distributor delay cell
 with the clock-to-Q of edtree_dff_1, and afterwards with that of the divider.
 
-The td1 and dcd benches (benches/td1.sp and benches/dcd.sp) drive their cells
-from an ideal clock pair with 80 ps ramps and a 2 ns period, and every delay
-runs from the crossing of the clock pair to the crossing of the output pair.
-Each output is loaded with the typical Liberty pin capacitance of its sinks
-in block/generated/loads.spice, at both corners and without wire until the
-block is routed. benches/delay_figures.py reads the deck's measures from the
-log and prints the figures below, one value per clock edge or distributor
-level, and signoff judges every value that is printed.
+The td1, dcd and legs benches (benches/td1.sp, benches/dcd.sp and
+benches/legs.sp) drive their cells from ideal input pairs with 80 ps ramps
+and a 2 ns clock period. Every delay runs from the crossing of the input pair
+to the 50 % point of each output leg, and to the crossing of the output pair,
+which is printed beside the legs and judges nothing. Each output is loaded
+with the typical Liberty pin capacitance of its sinks in
+block/generated/loads.spice, at both corners and without wire until the
+block is routed. benches/delay_figures.py and benches/legs_figures.py read
+the deck's measures from the log and print the figures below, and signoff
+judges every value that is printed under a figure's name.
 
 .. list-table::
    :header-rows: 1
@@ -728,18 +795,27 @@ level, and signoff judges every value that is printed.
    * - td1.ratio
      - flip-flop A, the latch (clocked crossed) and td1 of a stage-4 module,
        each driving its selector pins
-     - On the rising clock edge, the td1 rise over the slower of the
-       flip-flop's rise and fall. On the falling clock edge, the td1 fall
-       over the slower of the latch's rise and fall, since the latch opens
-       on that edge.
+     - On the rising clock edge, the earlier of td1's two legs over the
+       latest of the four legs of the flip-flop's rise and fall. On the
+       falling clock edge, the earlier td1 leg over the latest leg of the
+       latch's rise and fall, since the latch opens on that edge.
    * - dcd.track_pct
      - a divider (edtree_dff_1 with crossed feedback) and a delay cell at
        each distributor level, with the loads of dccd_a23 and dccd_a1
        (level a) and of dccd_b3 and dccd_b1 (level b)
-     - At each level, the largest of abs(dcd - tcq) / tcq x 100 over both
-       edges of the delay cell and both edges of the divider. The delay
-       cell's falling edge is included because the falling edge of CK2
-       passes through it.
+     - At each level, the largest of abs(dcd - tcq) / tcq x 100 over the
+       four legs of the delay cell (both edges) and the four legs of the
+       divider (both edges). The delay cell's falling edge is included
+       because the falling edge of CK2 passes through it.
+   * - legs.skew_pct
+     - the module's two flip-flops, latch, td1 and selector at stage-4
+       loads, the delay cell at levels a and b, and the dividers of levels
+       a and b and of R/8 and R/16, each at the load of its tree net
+     - The largest abs(positive leg - negative leg) over the pair delay, x
+       100, over both output edges of every arc that the tree uses. These
+       are the rising clock edge of the flip-flops and dividers, the
+       opening edge of the latch, both edges of td1 and the delay cell,
+       and both select edges of the selector with each data pattern.
 
 The figures below come from ``signoff run signoff/edtree.toml`` on commit
 138745e. Each mismatch row ran 30 samples at tt with signoff's fixed seeds.

@@ -44,7 +44,7 @@ The specification limits in signoff/edtree.limits.toml are a locked copy and are
 
 ## Benches
 
-The delay rows of the specification are measured by the ngspice benches benches/td1.sp and benches/dcd.sp, which `signoff run` simulates on the extracted cells at tt and ss and in 30 mismatch samples at tt. Each cell drives the pin capacitance of its sinks in the tree, read from block/generated/loads.spice, and benches/delay_figures.py turns the deck's measures into the figures td1.ratio and dcd.track_pct. While a cell is being designed, `signoff sim signoff/edtree.toml td1 --corner tt` prints everything that one bench measures. Section 6 of doc/spec.rst defines the figures and gives the measured values.
+The delay rows of the specification are measured by the ngspice benches benches/td1.sp, benches/dcd.sp and benches/legs.sp, which `signoff run` simulates on the extracted cells at tt and ss, and the first two also in 30 mismatch samples at tt. Each cell drives the pin capacitance of its sinks in the tree, read from block/generated/loads.spice. Every delay is taken on each output leg at its own 50 % point, because each half of the next cell reads one leg. benches/delay_figures.py turns the deck's measures into the figures td1.ratio and dcd.track_pct, and benches/legs_figures.py into legs.skew_pct, the largest difference between the two legs of any output pair. The crossing of each pair is printed beside the legs and judges nothing. While a cell is being designed, `signoff sim signoff/edtree.toml legs --corner tt` prints everything that one bench measures, and the log of the figure script (post.log in the run folder) names the cell and edge of every skew. Section 6 of doc/spec.rst defines the figures and gives the measured values.
 
 ## Repository
 
