@@ -14,7 +14,8 @@ them. The second reading covered the plan and the specification, and its five
 cases are entries 14 to 18. Entries 19 to 21 were found while the first two
 cells were sized and drawn. A third reading of the plan, before the routed
 block, gave entries 22 to 26, and entries 27 and 28 came from the delay
-benches of step 3.
+benches of step 3. Entry 29 came from a reading of the stage-2 plan with
+second simulations of the stage-1 cells on their extracted netlists.
 
 The figures in entries 1 to 13 are estimates and pre-layout probes of the
 first reading, and the project's benches have not reproduced them yet. Entries
@@ -362,3 +363,22 @@ another document is named.
      - edtree_td2_1 is sized against the td2 bench rather than taken as a
        fixed number of latches.
      - spec:td2_cover at tt and ss (step 4, Stage-2 cells).
+   * - 29
+     - Every delay figure was taken where the pair crosses, which averages
+       a late leg with an early one. When Q of edtree_dff_1 fell, its Q leg
+       came 55 ps after QN at tt and 90 ps at ss, because XS carried 8.2 fF
+       of wiring against 4.0 fF on XSN. Judged on its legs, td1.ratio was
+       1.11 on the rising edge at tt and dcd.track_pct 32.6 % at level a,
+       while the crossings gave 1.45 and 1.6 % and reported both rows as
+       met (per-leg figures on commit 2487002).
+     - high
+     - Every delay is judged per leg, and a figure takes the worst legs
+       against each other (section 2.4). The row leg_skew bounds the two
+       legs of every output pair at 10 % of the pair delay, the cells are
+       sized and placed for equal legs at their tree loads (section 2.2),
+       and the coupling list holds every pair of storage nodes (section
+       2.3).
+     - spec:leg_skew on the legs bench, the per-leg td1 and dcd figures
+       with fixtures whose legs differ in both orders, a hand check of
+       each figure on one transient, and the coupling test over the
+       extended list (step 3, Delay benches).

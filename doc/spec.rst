@@ -231,10 +231,12 @@ simulation and has been routed in the block.
      - A AN B BN CK CKN Q QN
      - none
 
-The flip-flop, the latch and the selector are sized alike, so that their
-delays align as Section III of the reference requires. A transparent latch is
-the D-latch with its clock tied on, so td1, td2 and the distributor delay cell
-reuse the devices of the latch and track it over corners. The divider has no
+The flip-flop, the latch and the selector are built from the same stages, so
+that their delays align as Section III of the reference requires, and each
+stage is sized for equal legs at the cell's tree load (section 2.2). A
+transparent latch is the D-latch with its clock tied on, so td1, td2 and the
+distributor delay cell reuse the circuit of the latch and track it over
+corners. The divider has no
 reset and declares a legal power-up state to signoff with ``start``.
 
 Release 2 adds the three-stage CML output driver of Fig. 6 of the reference
@@ -260,26 +262,30 @@ listed below.
      - clocked inverter from D onto X (NMOS gate CK, PMOS gate CKN), keeper
        of two minimum devices in series from XN onto X, output inverter
        Q = !X
-     - 20, PMOS 1.12 um, NMOS 0.78 um, output NMOS 0.74 um, keepers
-       0.15 um
+     - 20, PMOS 1.12 um, NMOS 0.78 um, output PMOS 0.55 um and NMOS
+       0.74 um, keepers 0.15 um
    * - edtree_sel_1
      - AOI22 X = !(S & A | SN & B), output inverter Y = !X
-     - 20, PMOS 1.12 um, NMOS 0.78 um, output NMOS 0.74 um
+     - 20, PMOS 1.12 um, NMOS 0.78 um, 0.55 um on B and BN, output PMOS
+       0.95 um (Y) and 0.75 um (YN), output NMOS 0.78 um
    * - edtree_dff_1
      - master: the latch's clocked inverter and keepers with the clock
        roles swapped, writing XM = !D while CK is low; slave: the latch
        from XMN onto XS while CK is high, output inverter Q = !XS
-     - 36, sized as edtree_dlat_1
+     - 36, master PMOS 1.12 um and NMOS 0.70 um, slave PMOS 0.92 um and
+       NMOS 0.45 um writing XS, 1.20 um and 0.60 um writing XSN, output
+       PMOS 1.06 um and NMOS 0.70 um, keepers 0.15 um
    * - edtree_td1_1
      - one latch of edtree_dlat_1 with CK tied to VDD and CKN to VSS onto M
        and MN, then two inverters Z = !M and Y = !Z, ZN = !MN and YN = !ZN
-     - 28, sized as edtree_dlat_1, inverters PMOS 1.12 um and NMOS
-       0.74 um
+     - 28, latch PMOS 1.24 um and NMOS 0.66 um, its output PMOS
+       0.90 um, inverters PMOS 1.24 um and NMOS 0.66 um, keepers 0.15 um
    * - edtree_dcd_1
      - one latch of edtree_dlat_1 with CK tied to VDD and CKN to VSS onto M
        and MN, then 1X inverters Y = !MN and YN = !M
-     - 24, sized as edtree_dlat_1, 1X inverter PMOS 1.12 um and NMOS
-       0.74 um
+     - 24, latch PMOS 1.24 um and NMOS 0.66 um, its output PMOS
+       1.00 um, 1X inverter PMOS 1.24 um and NMOS 0.66 um, keepers
+       0.15 um
 
 The two keepers of the latch cross-couple X and XN, so they hold the state
 while CK is low and make X = XN unstable. A selector built from clocked
@@ -307,10 +313,24 @@ on a free track, and the stub is part of the pin. Every Via1 cut is listed
 in the LEF, a pin's cuts under its PORT and the others under OBS, so a
 router keeps its own cuts clear of them.
 
-The NMOS of the clocked inverters and of the AOI22 are 0.78 um wide, the
-widest that leaves room for separate P and N gate contacts beside 1.12 um
-PMOS in one column. The latch needs such split columns for CK and CKN, and the
-selector keeps the same widths so that the two cells stay sized alike.
+The widest PMOS and the widest NMOS of a cell add up to at most 1.90 um,
+which leaves room for separate P and N gate contacts in one column, and the
+PMOS row holds at most 1.24 um. The latch needs such split columns for CK and
+CKN.
+
+Each cell is sized for equal legs at its tree load. A leg passes stages that
+switch in turn, so the leg through a falling first stage and a rising output
+equals the other leg only when every stage has the same difference between
+its rise and fall delays, or the differences cancel over the stages. The two
+series PMOS of a clocked inverter or an AOI22 rise more slowly than their
+NMOS fall, so the output PMOS of the latch is narrowed to 0.55 um, which
+also unloads X and XN. The latches of td1 and the delay cell balance their
+own stage instead, with 1.24 um PMOS over 0.66 um NMOS. In the selector the middle node PM slows the rise
+when S falls and the fall when S rises, so the B and BN pull-downs are
+narrowed, and the Y output, which carries the larger tree load, has the
+wider PMOS. The flip-flop's two slave halves are sized apart, because XSN
+carries about 1.9 fF more wiring than XS in the row that keeps both short.
+The legs measured on the legs bench are given in section 6.
 
 A gate tied to a rail is strapped to that rail by Metal1 in its own column
 when no other gate contact stands in the way. Otherwise it is joined over a
@@ -329,7 +349,11 @@ The clock nets of the flip-flop join PMOS gates of the master with NMOS gates
 of the slave. A gate contact with another one in its column reaches only the
 tracks on its own side, so every clocked inverter of the master and of the
 slave takes the placement of the transparent latch of td1, and the clock
-gates reach every track. For this reason edtree_dff_1 is 24.00 um wide.
+gates reach every track. The slave sits at one end of the row, with its two
+keepers and output inverters beyond it, so neither XS nor XSN crosses the
+master. A row symmetric about its middle sends all four storage nets and
+both clocks across the middle, where six Metal2 tracks cannot keep them
+apart. edtree_dff_1 is 23.04 um wide.
 
 The AOI22 pull-up is (S | A) in series with (B | SN), so its middle node PM
 joins four PMOS. When A switches while S is high, PM is charged or discharged

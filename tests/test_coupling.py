@@ -13,6 +13,7 @@ PAIRS = {
     "edtree_dlat_1": [("X", "XN"), ("CK", "X"), ("CK", "XN"), ("CKN", "X"), ("CKN", "XN")],
     "edtree_sel_1":  [("X", "XN"), ("S", "X"), ("S", "XN"), ("SN", "X"), ("SN", "XN")],
     "edtree_dff_1":  [("XM", "XMN"), ("XS", "XSN"),
+                      ("XS", "XM"), ("XS", "XMN"), ("XSN", "XM"), ("XSN", "XMN"),
                       ("CK", "XM"), ("CK", "XMN"), ("CKN", "XM"), ("CKN", "XMN"),
                       ("CK", "XS"), ("CK", "XSN"), ("CKN", "XS"), ("CKN", "XSN")],
     "edtree_td1_1":  [("X", "XN")],

@@ -18,7 +18,7 @@ module edtree_dcd_1 (A, AN, Y, YN);
 
   // Timing
   specify
-    (A => Y) = (0.241161, 0.203823);
-    (A => YN) = (0.238234, 0.200988);
+    (A => Y) = (0.226567, 0.22436);
+    (A => YN) = (0.226768, 0.224598);
   endspecify
 endmodule

@@ -29,15 +29,15 @@ module edtree_dff_1 (D, DN, CK, CKN, Q, QN);
 
   // Timing
   specify
-    (posedge CK => (Q : D)) = (0.218167, 0.243585);
-    (negedge CKN => (Q : D)) = (0.218167, 0.243585);
-    (posedge CK => (QN : D)) = (0.186848, 0.209169);
-    (negedge CKN => (QN : D)) = (0.186848, 0.209169);
-    $setup(posedge D, posedge CK, 0.191406);
-    $setup(negedge D, posedge CK, 0.172363);
-    $hold(posedge CK, D, -0.144043);
-    $setup(posedge D, negedge CKN, 0.191406);
-    $setup(negedge D, negedge CKN, 0.172363);
-    $hold(negedge CKN, D, -0.144043);
+    (posedge CK => (Q : D)) = (0.227592, 0.223821);
+    (negedge CKN => (Q : D)) = (0.227592, 0.223821);
+    (posedge CK => (QN : D)) = (0.226653, 0.225491);
+    (negedge CKN => (QN : D)) = (0.226653, 0.225491);
+    $setup(D, posedge CK, 0.190674);
+    $hold(posedge CK, posedge D, -0.1521);
+    $hold(posedge CK, negedge D, -0.150635);
+    $setup(D, negedge CKN, 0.190674);
+    $hold(negedge CKN, posedge D, -0.1521);
+    $hold(negedge CKN, negedge D, -0.150635);
   endspecify
 endmodule

@@ -30,18 +30,18 @@ module edtree_dlat_1 (D, DN, CK, CKN, Q, QN);
 
   // Timing
   specify
-    (D => Q) = (0.184392, 0.201802);
-    (posedge CK => (Q : D)) = (0.1778, 0.188309);
-    (negedge CKN => (Q : D)) = (0.1778, 0.188309);
-    (D => QN) = (0.184202, 0.201746);
-    (posedge CK => (QN : D)) = (0.174528, 0.191954);
-    (negedge CKN => (QN : D)) = (0.174528, 0.191954);
-    $setup(posedge D, negedge CK, 0.161377);
-    $setup(negedge D, negedge CK, 0.164307);
+    (D => Q) = (0.253242, 0.194455);
+    (posedge CK => (Q : D)) = (0.246578, 0.181082);
+    (negedge CKN => (Q : D)) = (0.246578, 0.181082);
+    (D => QN) = (0.252407, 0.19433);
+    (posedge CK => (QN : D)) = (0.242669, 0.184641);
+    (negedge CKN => (QN : D)) = (0.242669, 0.184641);
+    $setup(posedge D, negedge CK, 0.15625);
+    $setup(negedge D, negedge CK, 0.15918);
     $hold(negedge CK, posedge D, -0.119141);
     $hold(negedge CK, negedge D, -0.122803);
-    $setup(posedge D, posedge CKN, 0.161377);
-    $setup(negedge D, posedge CKN, 0.164307);
+    $setup(posedge D, posedge CKN, 0.15625);
+    $setup(negedge D, posedge CKN, 0.15918);
     $hold(posedge CKN, posedge D, -0.119141);
     $hold(posedge CKN, negedge D, -0.122803);
   endspecify

@@ -18,7 +18,7 @@ module edtree_td1_1 (A, AN, Y, YN);
 
   // Timing
   specify
-    (A => Y) = (0.24012, 0.256086);
-    (A => YN) = (0.237031, 0.252959);
+    (A => Y) = (0.251185, 0.252772);
+    (A => YN) = (0.250412, 0.252326);
   endspecify
 endmodule
