@@ -224,12 +224,13 @@ bench at both corners.
 =========
 
 Every figure of this section comes from one run of the bench at tt and ss
-on the cells of commit 7b6c383, on the netlists that ``signoff extract``
-wrote for that commit, with two ngspice runs at once. This run is named run
-7b6c383 below. Delays and transitions are in ps at 5 fF and 40 ps, and the
-ratio is the later leg's delay over the kit delay of the arc.
+on the cells of commit 73fe88c, whose legs are balanced at their tree loads,
+on the netlists that ``signoff extract`` wrote for that commit, with four
+ngspice runs at once. This run is named run 73fe88c below. Delays and
+transitions are in ps at 5 fF and 40 ps, and the ratio is the later leg's
+delay over the kit delay of the arc.
 
-The worst arc of each cell in run 7b6c383 is given first.
+The worst arc of each cell in run 73fe88c is given first.
 
 .. list-table::
    :header-rows: 1
@@ -244,55 +245,55 @@ The worst arc of each cell in run 7b6c383 is given first.
      - Verdict
    * - edtree_sel_1
      - tt
-     - A fall
-     - Y, 135.1
-     - X, 128.4
-     - 1.052
+     - A rise
+     - YN, 128.3
+     - X, 99.5
+     - 1.289
      - slower
    * - edtree_sel_1
      - ss
-     - A fall
-     - Y, 210.5
-     - X, 199.0
-     - 1.058
+     - A rise
+     - YN, 198.4
+     - X, 154.3
+     - 1.286
      - slower
    * - edtree_dlat_1
      - tt
      - D rise
-     - QN, 133.8
+     - Q, 127.6
      - Q, 198.4
-     - 0.675
+     - 0.643
      - no slower
    * - edtree_dlat_1
      - ss
      - D rise
-     - QN, 207.5
+     - Q, 199.3
      - Q, 308.5
-     - 0.673
+     - 0.646
      - no slower
    * - edtree_dff_1
      - tt
-     - CK fall
-     - Q, 164.3
-     - Q, 178.0
-     - 0.923
+     - CK rise
+     - QN, 146.8
+     - Q, 178.5
+     - 0.822
      - no slower
    * - edtree_dff_1
      - ss
-     - CK fall
-     - Q, 259.9
-     - Q, 280.6
-     - 0.926
+     - CK rise
+     - Q, 228.6
+     - Q, 276.4
+     - 0.827
      - no slower
 
 Both rows of the selector stay in signoff/pending because it misses the kit
-at both corners. The latch and the flip-flop are no slower than the kit at
-either corner. The selector's largest ratio is 1.343 at tt and 1.342 at ss,
-both on the YN leg of "A rise", and its B rise arc is slower than the kit's
-on YN as well (1.170 at tt and 1.171 at ss). The A arcs are slower than the
-B and S arcs for the reason given in edtree Specification, Section 2.2.
+at both corners. Its worst arc is "A rise" on the YN leg, at 1.289 of the
+kit at tt and 1.286 at ss, and its B rise arc is slower than the kit's as
+well (1.110 at tt and 1.129 at ss). The A arcs are slower than the B and S
+arcs for the reason given in edtree Specification, Section 2.2. The latch
+and the flip-flop are no slower than the kit at either corner.
 
-The selector's arcs in run 7b6c383 are given below.
+The selector's arcs in run 73fe88c are given below.
 
 .. list-table::
    :header-rows: 1
@@ -309,114 +310,114 @@ The selector's arcs in run 7b6c383 are given below.
      - Ratio
    * - tt
      - A fall
-     - 135.1
-     - 36.5
-     - 109.4
-     - 36.2
+     - 127.1
+     - 34.5
+     - 118.7
+     - 46.6
      - 128.4
      - 37.1
-     - 1.052
+     - 0.990
    * - tt
      - A rise
-     - 115.0
-     - 36.6
-     - 133.6
-     - 35.7
+     - 115.2
+     - 40.3
+     - 128.3
+     - 33.2
      - 99.5
      - 35.9
-     - 1.343
+     - 1.289
    * - tt
      - B fall
-     - 116.7
-     - 36.1
-     - 91.8
-     - 34.4
+     - 110.3
+     - 34.3
+     - 113.0
+     - 46.8
      - 121.6
      - 36.8
-     - 0.960
+     - 0.929
    * - tt
      - B rise
-     - 93.7
-     - 34.6
-     - 114.0
-     - 35.7
+     - 108.2
+     - 40.6
+     - 107.1
+     - 33.1
      - 97.5
      - 36.1
-     - 1.170
+     - 1.110
    * - tt
      - S fall
-     - 112.1
-     - 36.1
-     - 96.0
-     - 36.2
+     - 104.8
+     - 34.4
+     - 104.5
+     - 46.8
      - 163.1
      - 37.1
-     - 0.687
+     - 0.642
    * - tt
      - S rise
-     - 98.5
-     - 36.6
-     - 116.7
-     - 35.7
+     - 99.7
+     - 40.6
+     - 108.1
+     - 33.1
      - 139.8
      - 36.2
-     - 0.835
+     - 0.773
    * - ss
      - A fall
-     - 210.5
-     - 59.5
-     - 172.5
-     - 57.2
+     - 196.9
+     - 56.0
+     - 187.2
+     - 73.5
      - 199.0
      - 59.9
-     - 1.058
+     - 0.989
    * - ss
      - A rise
      - 181.7
-     - 57.9
-     - 207.0
-     - 58.1
+     - 63.6
+     - 198.4
+     - 54.0
      - 154.3
      - 56.5
-     - 1.342
+     - 1.286
    * - ss
      - B fall
-     - 181.1
-     - 58.7
-     - 142.8
-     - 54.3
+     - 170.7
+     - 55.8
+     - 177.8
+     - 73.9
      - 187.1
      - 59.3
-     - 0.968
+     - 0.950
    * - ss
      - B rise
-     - 146.1
-     - 54.7
-     - 176.6
-     - 58.0
+     - 170.2
+     - 64.3
+     - 165.6
+     - 53.7
      - 150.8
      - 57.0
-     - 1.171
+     - 1.129
    * - ss
      - S fall
-     - 173.2
-     - 58.7
-     - 149.6
-     - 57.3
+     - 161.7
+     - 55.8
+     - 164.0
+     - 73.9
      - 253.9
      - 59.9
-     - 0.682
+     - 0.646
    * - ss
      - S rise
-     - 154.0
-     - 57.9
-     - 181.4
-     - 58.1
+     - 156.6
+     - 64.3
+     - 167.9
+     - 53.8
      - 217.5
      - 57.0
-     - 0.834
+     - 0.772
 
-The latch's arcs in run 7b6c383 follow.
+The latch's arcs in run 73fe88c follow.
 
 .. list-table::
    :header-rows: 1
@@ -433,78 +434,78 @@ The latch's arcs in run 7b6c383 follow.
      - Ratio
    * - tt
      - CK fall
-     - 116.1
-     - 34.7
-     - 96.5
-     - 36.0
+     - 109.2
+     - 32.2
+     - 114.4
+     - 57.0
      - 193.6
      - 27.7
-     - 0.600
+     - 0.591
    * - tt
      - CK rise
-     - 99.9
-     - 36.3
-     - 120.2
-     - 34.3
+     - 118.4
+     - 57.6
+     - 113.2
+     - 31.9
      - 182.5
      - 32.3
-     - 0.659
+     - 0.649
    * - tt
      - D fall
-     - 132.3
-     - 34.4
-     - 107.7
-     - 36.3
+     - 125.3
+     - 31.9
+     - 125.7
+     - 57.2
      - 172.9
      - 27.6
-     - 0.765
+     - 0.727
    * - tt
      - D rise
-     - 109.0
-     - 36.7
-     - 133.8
-     - 34.2
+     - 127.6
+     - 57.9
+     - 126.7
+     - 31.7
      - 198.4
      - 32.2
-     - 0.675
+     - 0.643
    * - ss
      - CK fall
-     - 178.3
-     - 56.9
-     - 148.8
-     - 56.8
+     - 167.3
+     - 52.8
+     - 177.4
+     - 89.9
      - 304.7
      - 44.9
-     - 0.585
+     - 0.582
    * - ss
      - CK rise
-     - 154.7
-     - 57.3
-     - 185.2
-     - 56.3
+     - 184.2
+     - 90.9
+     - 174.1
+     - 52.3
      - 284.6
      - 50.2
-     - 0.651
+     - 0.647
    * - ss
      - D fall
-     - 205.2
-     - 56.4
-     - 167.5
-     - 57.2
+     - 194.1
+     - 52.3
+     - 196.3
+     - 90.3
      - 270.0
      - 44.7
-     - 0.760
+     - 0.727
    * - ss
      - D rise
-     - 169.6
-     - 58.0
-     - 207.5
-     - 56.1
+     - 199.3
+     - 91.4
+     - 196.2
+     - 52.0
      - 308.5
      - 50.2
-     - 0.673
+     - 0.646
 
-The flip-flop's arcs in run 7b6c383 are given below, with the kit's Q_N
+The flip-flop's arcs in run 73fe88c are given below, with the kit's Q_N
 beside its Q.
 
 .. list-table::
@@ -524,50 +525,53 @@ beside its Q.
      - Ratio
    * - tt
      - CK fall
-     - 164.3
-     - 43.7
-     - 107.0
-     - 38.6
+     - 145.0
+     - 39.9
+     - 141.2
+     - 45.1
      - 178.0
      - 25.9
      - 154.4
      - 43.1
-     - 0.923
+     - 0.814
    * - tt
      - CK rise
-     - 135.8
-     - 44.1
-     - 134.4
-     - 38.0
+     - 143.3
+     - 43.7
+     - 146.8
+     - 41.6
      - 178.5
      - 31.8
      - 153.1
      - 48.3
-     - 0.761
+     - 0.822
    * - ss
      - CK fall
-     - 259.9
-     - 72.0
-     - 166.4
-     - 60.8
+     - 223.5
+     - 65.7
+     - 225.3
+     - 71.7
      - 280.6
      - 42.3
      - 241.9
      - 68.6
-     - 0.926
+     - 0.803
    * - ss
      - CK rise
-     - 218.7
-     - 70.6
-     - 207.4
-     - 62.5
+     - 228.6
+     - 69.3
+     - 227.7
+     - 68.5
      - 276.4
      - 49.5
      - 235.8
      - 77.2
-     - 0.791
+     - 0.827
 
-In the latch the complement leg is the later one whenever the true output
-rises, by 20 ps to 25 ps at tt and by 30 ps to 38 ps at ss. In the
-flip-flop the true leg is the later one on both arcs. Its QN delay on
-"CK rise" is 1.4 ps under the Q delay at tt and 11.3 ps under it at ss.
+At 5 fF the two legs of the latch differ by at most 5.2 ps at tt and 10.1 ps
+at ss, and those of the flip-flop by at most 3.8 ps at tt and 1.8 ps at ss.
+In the run of the bench on commit 7b6c383, before the legs were balanced,
+the latch's complement leg was the later one by 20 ps to 25 ps at tt
+whenever the true output rose, and the flip-flop's Q leg fell 57.3 ps after
+QN rose at tt. The selector's worst arc was then "A rise" on YN at 1.343 of
+the kit at tt and 1.342 at ss.

@@ -841,8 +841,9 @@ judges every value that is printed under a figure's name.
        opening edge of the latch, both edges of td1 and the delay cell,
        and both select edges of the selector with each data pattern.
 
-The figures below come from ``signoff run signoff/edtree.toml`` on commit
-138745e. Each mismatch row ran 30 samples at tt with signoff's fixed seeds.
+The figures below come from ``signoff run signoff/edtree.toml`` on the
+sources of commit 73fe88c, whose cells are sized for equal legs. Each
+mismatch row ran 30 samples at tt with signoff's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -854,36 +855,96 @@ The figures below come from ``signoff run signoff/edtree.toml`` on commit
      - Limit
      - 30 samples at tt
    * - td1.ratio, rising clock edge
-     - 1.450
-     - 1.466
+     - 1.351
+     - 1.376
      - 1.25 to 2.00
-     - 1.412 to 1.822 over both edges, against at least 1.10
+     - 1.269 (sample 16) to 1.804 over both edges, against at least 1.10
    * - td1.ratio, falling clock edge
-     - 1.764
-     - 1.820
+     - 1.747
+     - 1.830
      - 1.25 to 2.00
      -
    * - dcd.track_pct, level a
-     - 1.58 %
-     - 2.10 %
+     - 4.05 %
+     - 3.47 %
      - at most 8 %
-     - 0.52 % to 6.60 % over both levels, against at most 12 %
+     - 2.64 % to 9.54 % (sample 13) over both levels, against at most 12 %
    * - dcd.track_pct, level b
-     - 2.05 %
-     - 1.16 %
+     - 4.49 %
+     - 4.52 %
      - at most 8 %
      -
+   * - legs.skew_pct
+     - 6.38 %
+     - 6.45 %
+     - at most 10 %
+     - not a mismatch row
 
-At tt, td1 is 186 ps on both edges against a clock-to-Q of 128.5 ps
-(flip-flop A) and 105.5 ps (latch). The delay cell is 176.8 ps at level a
-against 174.0 ps and 177.9 ps of the divider, and 190.4 ps at level b
-against 189.3 ps and 194.4 ps.
+At tt, the earlier td1 leg is 188.7 ps after the rising clock edge against a
+latest flip-flop leg of 139.6 ps, and 186.8 ps after the falling edge against
+a latest latch leg of 106.9 ps. The worst tracking pair at level a is the
+delay cell's 178.8 ps leg against the divider's 186.3 ps leg. The crossings,
+printed beside, give td1.ratio 1.369 and 1.777 and dcd.track_pct 1.44 % and
+2.29 % at tt.
 
-Both dividers of the dcd bench start from Q = 0 by an initial condition,
-because a divider with no defined start can rest at Q = QN until a clock edge
-upsets it. A test recomputes both figures from the waveforms of one transient
-at tt with its own crossing search, and requires them to agree with the
-script's within 0.5 % (td1.ratio) and 0.1 percentage point (dcd.track_pct).
+The largest leg skew of each cell is listed below, before the cells were
+sized for equal legs (commit 7b6c383, from ``signoff sim signoff/edtree.toml
+legs``) and after (commit 73fe88c, from ``signoff run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Cell
+     - Before, tt
+     - Before, ss
+     - After, tt
+     - After, ss
+     - Worst arc after
+   * - edtree_dff_1
+     - 44.0 %
+     - 46.4 %
+     - 3.36 %
+     - 4.53 %
+     - level-b divider, Q fall
+   * - edtree_dlat_1
+     - 20.4 %
+     - 20.0 %
+     - 1.69 %
+     - 0.35 %
+     - opening edge, Q rise
+   * - edtree_sel_1
+     - 25.6 %
+     - 26.2 %
+     - 6.38 %
+     - 6.45 %
+     - S rise with A = 0, Y fall
+   * - edtree_td1_1
+     - 16.6 %
+     - 16.7 %
+     - 2.01 %
+     - 0.98 %
+     - A fall
+   * - edtree_dcd_1
+     - 19.6 %
+     - 18.1 %
+     - 2.81 %
+     - 2.94 %
+     - level b, A rise
+
+Before, the flip-flop's Q leg came 55 ps after QN at tt when Q fell, and
+judged on its legs td1.ratio was 1.115 on the rising edge at tt and
+dcd.track_pct 32.6 % at level a, where the crossings had given 1.450 and
+1.58 %. The selector's worst arc is limited by its AOI22 middle node PM,
+which slows the rise when S falls and the fall when S rises.
+
+Every divider of the dcd and legs benches starts from Q = 0 by an initial
+condition, because a divider with no defined start can rest at Q = QN until
+a clock edge upsets it. Tests recompute td1.ratio, dcd.track_pct and the leg
+delays of three arcs of the legs bench from the waveforms of one transient
+at tt with their own threshold search, and require them to agree with the
+scripts within 0.5 % (td1.ratio), 0.1 percentage point (dcd.track_pct) and
+0.5 ps (each leg).
 
 The margins bench drives stage 4 with PRBS data. At the D pin of the retimer
 it measures the time from each data crossing to the sampling edge (setup) and
