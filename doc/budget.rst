@@ -11,12 +11,11 @@ a step measures that step again and replaces its row below.
 
 ``make check`` prints the wall and CPU time of each of its steps (the build,
 the unit tests, pytest and the sign-off), as GNU time counts them with every
-process that the step waits for. The rows below come from two clean-clone CI
-runs on an 8-core machine. The run of commit 955d9c0 had the machine to
-itself and gives the unit test and pytest rows. The run of commit 99a2b1d
-gives the characterisation and sign-off rows, and a build of the generator
-that shared the machine with the first minutes of that run gives the first
-row. The rule cases were timed on commit 1cf8e5d, and no change since has
+process that the step waits for. The rows below come from the clean-clone CI
+run of commit ba6ea14 on an 8-core machine with no other heavy load, in which
+the cells are sized for equal legs and the legs bench joins the sign-off.
+The build row is the time of ``make all`` less the characteriser's own
+count. The rule cases were timed on commit 1cf8e5d, and no change since has
 touched them.
 
 .. list-table::
@@ -29,17 +28,17 @@ touched them.
      - Note
    * - Build of edtree and generation of all cells
      - 3
-     - 2.39
-     - the generator 2.35, the five cells 0.04
+     - 3.08
+     - the generator, the five cells and ``signoff extract`` of each;
+       ``make all`` took 12.72 and 148 s wall
    * - Rule cases in one run_drc.py run
      - 1
      - 0.55
      - 33 rules, 66 windows, one worker
    * - signoff extract and characterisation at two corners
      - 35
-     - 8.64
-     - 2700 simulations and 518.1 s of CPU in edtree char; signoff
-       extract takes under a second a cell
+     - 9.64
+     - 2700 simulations and 578.6 s of CPU in edtree char
    * - Both block builds, STA and Icarus
      - 16
      - 0.15
@@ -52,14 +51,14 @@ touched them.
      - no block yet
    * - Unit tests and pytest
      - 4
-     - 4.73
+     - 7.95
      - over its row, and listed in signoff/pending; compiling the unit
-       tests takes 0.84 and pytest 3.89, of which the kit DRC and LVS runs
-       of the drawn cases, the characteriser tests and the kit comparison
-       take most. The run of commit 99a2b1d, with a build beside it, took
-       0.96 and 5.01
+       tests takes 1.08 and pytest 6.87 (297 s wall). The kit DRC and LVS
+       runs of the drawn cases, the rule windows, the characteriser tests,
+       the kit comparison and the hand checks of the three delay benches
+       take most. The run of commit 955d9c0 took 0.84 and 3.89
    * - signoff run with its faults
      - 35
-     - 13.9
-     - 152 s wall; five cells, the td1 and dcd benches at tt, ss and 30
-       samples each, and three faults
+     - 16.4
+     - 222 s wall; five cells, the td1 and dcd benches at tt, ss and 30
+       samples each, the legs bench at tt and ss, and three faults
