@@ -33,6 +33,11 @@ def read_log(text, names):
     return values
 
 
+def leg_names(events):
+    """Measures of each event: positive leg, negative leg and pair crossing."""
+    return tuple(f"{event}_{leg}_ps" for event in events for leg in "pnx")
+
+
 def positive(values):
     for name, value in values.items():
         if not value > 0:

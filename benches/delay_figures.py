@@ -5,24 +5,20 @@
 import argparse
 import sys
 
-from bench_log import positive, read_log, run
+from bench_log import leg_names, positive, read_log, run
 
 LEVELS = ("a", "b")
 LEGS   = ("p", "n")
 
 
-def names(events):
-    return tuple(f"{event}_{leg}_ps" for event in events for leg in (*LEGS, "x"))
-
-
 # Clock edge: the td1 event and the data events that the same edge launches
 TD1_EDGES = {"rising": ("td14", ("ffa4", "ffa6")), "falling": ("td15", ("lat5", "lat7"))}
-TD1_NAMES = names(("ffa4", "ffa6", "lat5", "lat7", "td14", "td15"))
+TD1_NAMES = leg_names(("ffa4", "ffa6", "lat5", "lat7", "td14", "td15"))
 
 # Level: the delay-cell events and the divider events
 DCD_LEVELS = {level: ((f"dly{level}4", f"dly{level}5"), (f"div{level}4", f"div{level}6"))
               for level in LEVELS}
-DCD_NAMES  = names(event for cells, dividers in DCD_LEVELS.values() for event in cells + dividers)
+DCD_NAMES  = leg_names(event for cells, dividers in DCD_LEVELS.values() for event in cells + dividers)
 
 
 def legs(values, events):

@@ -6,7 +6,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from bench_log import FigureError, positive, read_log, run
+from bench_log import FigureError, leg_names, positive, read_log, run
 
 
 @dataclass(frozen=True)
@@ -52,8 +52,8 @@ DIVIDERS = {"diva": ("diva4", "diva6"), "divb": ("divb4", "divb6"),
 
 
 def measure_names():
-    names = [f"{event.name}_{leg}_ps" for event in EVENTS for leg in "pnx"]
-    return tuple(names) + tuple(f"after_{first}" for first, _ in DIVIDERS.values())
+    return (leg_names(event.name for event in EVENTS)
+            + tuple(f"after_{first}" for first, _ in DIVIDERS.values()))
 
 
 # ----------------------------------------------------------------------------

@@ -183,14 +183,16 @@ edges are 19 % apart, and a copy of the bench with its edges swapped is
 shown to fail it.
 
 The second reference is the transient of the bench's own deck for
-edtree_dlat_1 at tt, written to a raw file and read point by point. The
-delay from the 50 % point of CK to the 50 % point of falling QN, at the
-event the report gives for the QN leg of the arc "CK rise", must agree with
-the report within 0.5 ps. Because the reading interpolates the same time
-points as the ngspice measurement, the two agree to well under 0.1 ps. The
-test also requires that the Q leg of that arc and the QN leg of "CK fall"
-lie more than twice 0.5 ps from the reading, which keeps a swapped leg or
-edge from passing.
+edtree_sel_1 at tt, written to a raw file and read point by point. The delay
+from the 50 % point of A to the 50 % point of falling YN, at the event the
+report gives for the YN leg of the arc "A rise", must agree with the report
+within 0.5 ps. Because the reading interpolates the same time points as the
+ngspice measurement, the two agree to well under 0.1 ps. The test also
+requires that the Y leg of that arc and the YN leg of "A fall" lie more than
+twice 0.5 ps from the reading, which keeps a swapped leg or edge from
+passing. The selector is read because its A arcs keep these delays about
+10 ps apart, while the legs of the balanced latch and flip-flop lie within a
+few ps of each other.
 
 The remaining tests feed the readers and the judging hand-made values. They
 cover a late Q and a late QN in both orders, a complement leg just past the

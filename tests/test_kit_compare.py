@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import kit_compare as bench    # noqa: E402
 import liberty_table as liberty  # noqa: E402
+from test_delay_benches import crossing  # noqa: E402
 
 CASES    = ROOT / "tests" / "cases" / "kit_compare"
 KIT_LIB  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -631,21 +632,13 @@ def read_raw(path):
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
-def crossing(times, volts, level, rises, after):
-    for index in range(1, len(times)):
-        if times[index] <= after:
-            continue
-        low, high = volts[index - 1], volts[index]
-        if (low < level <= high) if rises else (low > level >= high):
-            share = (level - low) / (high - low)
-            return times[index - 1] + share * (times[index] - times[index - 1])
-    pytest.fail(f"no {bench.edge(rises)} crossing of {level} V after {after:.3e} s")
-
-
 def test_complement_leg_against_transient(report, extracted, pdk_root, tmp_path):
-    cell, corner, arc = "edtree_dlat_1", bench.CORNERS["tt"], "CK rise"
-    row = entry_of(report, cell, corner.name)["arcs"][arc]
-    leg = row["ours_legs"]["QN"]
+    # The selector's A arcs keep their legs and edges far apart, while the
+    # balanced latch and flip-flop bring them within a few ps of each other.
+    cell, corner, arc = "edtree_sel_1", bench.CORNERS["tt"], "A rise"
+    entry = entry_of(report, cell, corner.name)
+    row = entry["arcs"][arc]
+    leg = row["ours_legs"]["YN"]
     assert leg["edge"] == "fall"
 
     netlist = extracted / f"{cell}.spice"
@@ -658,16 +651,17 @@ def test_complement_leg_against_transient(report, extracted, pdk_root, tmp_path)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     vectors = read_raw(tmp_path / "deck.raw")
 
-    start, half = leg["step"] * bench.SLOT, corner.vdd / 2
-    clock = crossing(vectors["time"], vectors["v(ck)"], half, True, start)
-    falls = crossing(vectors["time"], vectors["v(qn)"], half, False, start)
-    reading = (falls - clock) / PS
+    times = vectors["time"]
+    start, stop = leg["step"] * bench.SLOT, (leg["step"] + 1) * bench.SLOT
+    half = [corner.vdd / 2] * len(times)
+    rises = crossing(times, vectors["v(a)"], half, start, stop, rising=True)
+    falls = crossing(times, vectors["v(yn)"], half, start, stop, rising=False)
+    reading = (falls - rises) / PS
     assert abs(leg["delay_ps"] - reading) <= READING_TOLERANCE_PS, (leg, reading)
 
-    # A swapped leg would report Q of this arc, a swapped edge QN of the other
-    for name, wrong in (("Q", row["ours_legs"]["Q"]["delay_ps"]),
-                        ("QN rising", entry_of(report, cell, corner.name)["arcs"]["CK fall"]
-                         ["ours_legs"]["QN"]["delay_ps"])):
+    # A swapped leg would report Y of this arc, a swapped edge YN of the other
+    for name, wrong in (("Y", row["ours_legs"]["Y"]["delay_ps"]),
+                        ("YN rising", entry["arcs"]["A fall"]["ours_legs"]["YN"]["delay_ps"])):
         assert abs(wrong - reading) > 2 * READING_TOLERANCE_PS, (name, wrong, reading)
 
 
