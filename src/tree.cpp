@@ -1355,6 +1355,10 @@ std::string verilog_netlist(const Netlist& netlist, const TreeDescription& tree,
             out << "  assign " << yn->net << std::string(pad - yn->net.size(), ' ') << " = " << an->net << ";\n";
             continue;
         }
+        // Yosys keeps every instance of the hand-built edtree netlist, dummy
+        // loads with unread outputs included (architecture section 8).
+        if (compensated)
+            out << "  (* keep *)\n";
         out << "  " << instance.master << std::string(width - instance.master.size() + 1, ' ') << instance.name << " (";
         for (size_t k = 0; k < instance.pins.size(); ++k)
             out << (k ? ", " : "") << "." << instance.pins[k].pin << "(" << instance.pins[k].net << ")";

@@ -131,38 +131,69 @@ module edtree_ser16 (D, DN, CK, CKN, Q, QN, CK16, CK16N);
   wire s4_m0_y, s4_m0_yn;
 
   // Distributor
+  (* keep *)
   edtree_dcd_1  dccd_a1_dly (.A(CK), .AN(CKN), .Y(dccd_a1), .YN(dccd_a1n));
+  (* keep *)
   edtree_dff_1  dccd_a23_div (.D(dccd_a23n), .DN(dccd_a23), .CK(CK), .CKN(CKN), .Q(dccd_a23), .QN(dccd_a23n));
+  (* keep *)
   edtree_dcd_1  dccd_b1_dly (.A(dccd_a1), .AN(dccd_a1n), .Y(dccd_b1), .YN(dccd_b1n));
+  (* keep *)
   edtree_dcd_1  dccd_b2_dly (.A(dccd_a23), .AN(dccd_a23n), .Y(dccd_b2), .YN(dccd_b2n));
+  (* keep *)
   edtree_dff_1  dccd_b3_div (.D(dccd_b3n), .DN(dccd_b3), .CK(dccd_a23), .CKN(dccd_a23n), .Q(dccd_b3), .QN(dccd_b3n));
+  (* keep *)
   sg13g2_buf_8  dccd_buf1 (.A(dccd_b1), .X(ck1));
+  (* keep *)
   sg13g2_buf_8  dccd_buf1n (.A(dccd_b1n), .X(ck1n));
+  (* keep *)
   sg13g2_buf_8  dccd_buf2 (.A(dccd_b2), .X(ck2));
+  (* keep *)
   sg13g2_buf_8  dccd_buf2n (.A(dccd_b2n), .X(ck2n));
+  (* keep *)
   sg13g2_buf_8  dccd_buf3 (.A(dccd_b3), .X(ck3));
+  (* keep *)
   sg13g2_buf_8  dccd_buf3n (.A(dccd_b3n), .X(ck3n));
+  (* keep *)
   edtree_dff_1  dccd_dummy_a1 (.D(dccd_dummy_a1_qn), .DN(dccd_dummy_a1_q), .CK(dccd_a1), .CKN(dccd_a1n), .Q(dccd_dummy_a1_q), .QN(dccd_dummy_a1_qn));
+  (* keep *)
   edtree_dff_1  dccd_dummy_b1 (.D(dccd_dummy_b1_qn), .DN(dccd_dummy_b1_q), .CK(dccd_b1), .CKN(dccd_b1n), .Q(dccd_dummy_b1_q), .QN(dccd_dummy_b1_qn));
+  (* keep *)
   edtree_dff_1  dccd_dummy_b2 (.D(dccd_dummy_b2_qn), .DN(dccd_dummy_b2_q), .CK(dccd_b2), .CKN(dccd_b2n), .Q(dccd_dummy_b2_q), .QN(dccd_dummy_b2_qn));
+  (* keep *)
   edtree_dff_1  dccd_dummy_b3 (.D(dccd_dummy_b3_qn), .DN(dccd_dummy_b3_q), .CK(dccd_b3), .CKN(dccd_b3n), .Q(dccd_dummy_b3_q), .QN(dccd_dummy_b3_qn));
 
   // Distributor dummy loads
+  (* keep *)
   edtree_dff_1  dccd_load1_0 (.D(1'b0), .DN(1'b1), .CK(ck1), .CKN(ck1n), .Q(dccd_load1_0_q), .QN(dccd_load1_0_qn));
+  (* keep *)
   edtree_dff_1  dccd_load1_1 (.D(1'b0), .DN(1'b1), .CK(ck1), .CKN(ck1n), .Q(dccd_load1_1_q), .QN(dccd_load1_1_qn));
+  (* keep *)
   edtree_dff_1  dccd_load1_2 (.D(1'b0), .DN(1'b1), .CK(ck1), .CKN(ck1n), .Q(dccd_load1_2_q), .QN(dccd_load1_2_qn));
+  (* keep *)
   edtree_dff_1  dccd_load1_3 (.D(1'b0), .DN(1'b1), .CK(ck1), .CKN(ck1n), .Q(dccd_load1_3_q), .QN(dccd_load1_3_qn));
+  (* keep *)
   edtree_dff_1  dccd_load1_4 (.D(1'b0), .DN(1'b1), .CK(ck1), .CKN(ck1n), .Q(dccd_load1_4_q), .QN(dccd_load1_4_qn));
+  (* keep *)
   edtree_dlat_1 dccd_load1_5 (.D(1'b0), .DN(1'b1), .CK(ck1n), .CKN(ck1), .Q(dccd_load1_5_q), .QN(dccd_load1_5_qn));
+  (* keep *)
   edtree_dlat_1 dccd_load1_6 (.D(1'b0), .DN(1'b1), .CK(ck1n), .CKN(ck1), .Q(dccd_load1_6_q), .QN(dccd_load1_6_qn));
+  (* keep *)
   edtree_td1_1  dccd_load1_7 (.A(ck1), .AN(ck1n), .Y(dccd_load1_7_y), .YN(dccd_load1_7_yn));
+  (* keep *)
   edtree_dff_1  dccd_load2_0 (.D(1'b0), .DN(1'b1), .CK(ck2), .CKN(ck2n), .Q(dccd_load2_0_q), .QN(dccd_load2_0_qn));
+  (* keep *)
   edtree_dff_1  dccd_load2_1 (.D(1'b0), .DN(1'b1), .CK(ck2), .CKN(ck2n), .Q(dccd_load2_1_q), .QN(dccd_load2_1_qn));
+  (* keep *)
   edtree_dff_1  dccd_load2_2 (.D(1'b0), .DN(1'b1), .CK(ck2), .CKN(ck2n), .Q(dccd_load2_2_q), .QN(dccd_load2_2_qn));
+  (* keep *)
   edtree_dff_1  dccd_load2_3 (.D(1'b0), .DN(1'b1), .CK(ck2), .CKN(ck2n), .Q(dccd_load2_3_q), .QN(dccd_load2_3_qn));
+  (* keep *)
   edtree_dff_1  dccd_load2_4 (.D(1'b0), .DN(1'b1), .CK(ck2), .CKN(ck2n), .Q(dccd_load2_4_q), .QN(dccd_load2_4_qn));
+  (* keep *)
   edtree_dlat_1 dccd_load2_5 (.D(1'b0), .DN(1'b1), .CK(ck2n), .CKN(ck2), .Q(dccd_load2_5_q), .QN(dccd_load2_5_qn));
+  (* keep *)
   edtree_dlat_1 dccd_load2_6 (.D(1'b0), .DN(1'b1), .CK(ck2n), .CKN(ck2), .Q(dccd_load2_6_q), .QN(dccd_load2_6_qn));
+  (* keep *)
   edtree_td1_1  dccd_load2_7 (.A(ck2), .AN(ck2n), .Y(dccd_load2_7_y), .YN(dccd_load2_7_yn));
 
   // td2 lines
@@ -177,102 +208,187 @@ module edtree_ser16 (D, DN, CK, CKN, Q, QN, CK16, CK16N);
   assign ck1_td2bn = ck1_td2an;
 
   // td2 line dummy loads
+  (* keep *)
   edtree_dff_1  s5_load_0 (.D(1'b0), .DN(1'b1), .CK(ck1_td2an), .CKN(ck1_td2a), .Q(s5_load_0_q), .QN(s5_load_0_qn));
+  (* keep *)
   edtree_dff_1  s5_load_1 (.D(1'b0), .DN(1'b1), .CK(ck1_td2an), .CKN(ck1_td2a), .Q(s5_load_1_q), .QN(s5_load_1_qn));
+  (* keep *)
   edtree_dlat_1 s5_load_2 (.D(1'b0), .DN(1'b1), .CK(ck1_td2a), .CKN(ck1_td2an), .Q(s5_load_2_q), .QN(s5_load_2_qn));
 
   // Divided clocks
+  (* keep *)
   edtree_dff_1  div8 (.D(div8_qn), .DN(div8_q), .CK(ck3), .CKN(ck3n), .Q(div8_q), .QN(div8_qn));
+  (* keep *)
   sg13g2_buf_8  div8_buf (.A(div8_q), .X(ck8));
+  (* keep *)
   sg13g2_buf_8  div8_bufn (.A(div8_qn), .X(ck8n));
+  (* keep *)
   edtree_dff_1  div16 (.D(div16_qn), .DN(div16_q), .CK(ck8), .CKN(ck8n), .Q(div16_q), .QN(div16_qn));
+  (* keep *)
   sg13g2_buf_16 div16_buf (.A(div16_q), .X(CK16));
+  (* keep *)
   sg13g2_buf_16 div16_bufn (.A(div16_qn), .X(CK16N));
 
   // Stage 1
+  (* keep *)
   edtree_dff_1  s1_m0_ffa (.D(D[0]), .DN(DN[0]), .CK(CK16), .CKN(CK16N), .Q(s1_m0_a), .QN(s1_m0_an));
+  (* keep *)
   edtree_dff_1  s1_m0_ffb (.D(D[8]), .DN(DN[8]), .CK(CK16), .CKN(CK16N), .Q(s1_m0_b), .QN(s1_m0_bn));
+  (* keep *)
   edtree_dlat_1 s1_m0_lat (.D(s1_m0_b), .DN(s1_m0_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m0_l), .QN(s1_m0_ln));
+  (* keep *)
   edtree_td1_1  s1_m0_td1 (.A(CK16), .AN(CK16N), .Y(s1_m0_s), .YN(s1_m0_sn));
+  (* keep *)
   edtree_sel_1  s1_m0_sel (.A(s1_m0_a), .AN(s1_m0_an), .B(s1_m0_l), .BN(s1_m0_ln), .S(s1_m0_s), .SN(s1_m0_sn), .Y(s1_m0_y), .YN(s1_m0_yn));
+  (* keep *)
   edtree_dff_1  s1_m1_ffa (.D(D[4]), .DN(DN[4]), .CK(CK16), .CKN(CK16N), .Q(s1_m1_a), .QN(s1_m1_an));
+  (* keep *)
   edtree_dff_1  s1_m1_ffb (.D(D[12]), .DN(DN[12]), .CK(CK16), .CKN(CK16N), .Q(s1_m1_b), .QN(s1_m1_bn));
+  (* keep *)
   edtree_dlat_1 s1_m1_lat (.D(s1_m1_b), .DN(s1_m1_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m1_l), .QN(s1_m1_ln));
+  (* keep *)
   edtree_td1_1  s1_m1_td1 (.A(CK16), .AN(CK16N), .Y(s1_m1_s), .YN(s1_m1_sn));
+  (* keep *)
   edtree_sel_1  s1_m1_sel (.A(s1_m1_a), .AN(s1_m1_an), .B(s1_m1_l), .BN(s1_m1_ln), .S(s1_m1_s), .SN(s1_m1_sn), .Y(s1_m1_y), .YN(s1_m1_yn));
+  (* keep *)
   edtree_dff_1  s1_m2_ffa (.D(D[2]), .DN(DN[2]), .CK(CK16), .CKN(CK16N), .Q(s1_m2_a), .QN(s1_m2_an));
+  (* keep *)
   edtree_dff_1  s1_m2_ffb (.D(D[10]), .DN(DN[10]), .CK(CK16), .CKN(CK16N), .Q(s1_m2_b), .QN(s1_m2_bn));
+  (* keep *)
   edtree_dlat_1 s1_m2_lat (.D(s1_m2_b), .DN(s1_m2_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m2_l), .QN(s1_m2_ln));
+  (* keep *)
   edtree_td1_1  s1_m2_td1 (.A(CK16), .AN(CK16N), .Y(s1_m2_s), .YN(s1_m2_sn));
+  (* keep *)
   edtree_sel_1  s1_m2_sel (.A(s1_m2_a), .AN(s1_m2_an), .B(s1_m2_l), .BN(s1_m2_ln), .S(s1_m2_s), .SN(s1_m2_sn), .Y(s1_m2_y), .YN(s1_m2_yn));
+  (* keep *)
   edtree_dff_1  s1_m3_ffa (.D(D[6]), .DN(DN[6]), .CK(CK16), .CKN(CK16N), .Q(s1_m3_a), .QN(s1_m3_an));
+  (* keep *)
   edtree_dff_1  s1_m3_ffb (.D(D[14]), .DN(DN[14]), .CK(CK16), .CKN(CK16N), .Q(s1_m3_b), .QN(s1_m3_bn));
+  (* keep *)
   edtree_dlat_1 s1_m3_lat (.D(s1_m3_b), .DN(s1_m3_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m3_l), .QN(s1_m3_ln));
+  (* keep *)
   edtree_td1_1  s1_m3_td1 (.A(CK16), .AN(CK16N), .Y(s1_m3_s), .YN(s1_m3_sn));
+  (* keep *)
   edtree_sel_1  s1_m3_sel (.A(s1_m3_a), .AN(s1_m3_an), .B(s1_m3_l), .BN(s1_m3_ln), .S(s1_m3_s), .SN(s1_m3_sn), .Y(s1_m3_y), .YN(s1_m3_yn));
+  (* keep *)
   edtree_dff_1  s1_m4_ffa (.D(D[1]), .DN(DN[1]), .CK(CK16), .CKN(CK16N), .Q(s1_m4_a), .QN(s1_m4_an));
+  (* keep *)
   edtree_dff_1  s1_m4_ffb (.D(D[9]), .DN(DN[9]), .CK(CK16), .CKN(CK16N), .Q(s1_m4_b), .QN(s1_m4_bn));
+  (* keep *)
   edtree_dlat_1 s1_m4_lat (.D(s1_m4_b), .DN(s1_m4_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m4_l), .QN(s1_m4_ln));
+  (* keep *)
   edtree_td1_1  s1_m4_td1 (.A(CK16), .AN(CK16N), .Y(s1_m4_s), .YN(s1_m4_sn));
+  (* keep *)
   edtree_sel_1  s1_m4_sel (.A(s1_m4_a), .AN(s1_m4_an), .B(s1_m4_l), .BN(s1_m4_ln), .S(s1_m4_s), .SN(s1_m4_sn), .Y(s1_m4_y), .YN(s1_m4_yn));
+  (* keep *)
   edtree_dff_1  s1_m5_ffa (.D(D[5]), .DN(DN[5]), .CK(CK16), .CKN(CK16N), .Q(s1_m5_a), .QN(s1_m5_an));
+  (* keep *)
   edtree_dff_1  s1_m5_ffb (.D(D[13]), .DN(DN[13]), .CK(CK16), .CKN(CK16N), .Q(s1_m5_b), .QN(s1_m5_bn));
+  (* keep *)
   edtree_dlat_1 s1_m5_lat (.D(s1_m5_b), .DN(s1_m5_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m5_l), .QN(s1_m5_ln));
+  (* keep *)
   edtree_td1_1  s1_m5_td1 (.A(CK16), .AN(CK16N), .Y(s1_m5_s), .YN(s1_m5_sn));
+  (* keep *)
   edtree_sel_1  s1_m5_sel (.A(s1_m5_a), .AN(s1_m5_an), .B(s1_m5_l), .BN(s1_m5_ln), .S(s1_m5_s), .SN(s1_m5_sn), .Y(s1_m5_y), .YN(s1_m5_yn));
+  (* keep *)
   edtree_dff_1  s1_m6_ffa (.D(D[3]), .DN(DN[3]), .CK(CK16), .CKN(CK16N), .Q(s1_m6_a), .QN(s1_m6_an));
+  (* keep *)
   edtree_dff_1  s1_m6_ffb (.D(D[11]), .DN(DN[11]), .CK(CK16), .CKN(CK16N), .Q(s1_m6_b), .QN(s1_m6_bn));
+  (* keep *)
   edtree_dlat_1 s1_m6_lat (.D(s1_m6_b), .DN(s1_m6_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m6_l), .QN(s1_m6_ln));
+  (* keep *)
   edtree_td1_1  s1_m6_td1 (.A(CK16), .AN(CK16N), .Y(s1_m6_s), .YN(s1_m6_sn));
+  (* keep *)
   edtree_sel_1  s1_m6_sel (.A(s1_m6_a), .AN(s1_m6_an), .B(s1_m6_l), .BN(s1_m6_ln), .S(s1_m6_s), .SN(s1_m6_sn), .Y(s1_m6_y), .YN(s1_m6_yn));
+  (* keep *)
   edtree_dff_1  s1_m7_ffa (.D(D[7]), .DN(DN[7]), .CK(CK16), .CKN(CK16N), .Q(s1_m7_a), .QN(s1_m7_an));
+  (* keep *)
   edtree_dff_1  s1_m7_ffb (.D(D[15]), .DN(DN[15]), .CK(CK16), .CKN(CK16N), .Q(s1_m7_b), .QN(s1_m7_bn));
+  (* keep *)
   edtree_dlat_1 s1_m7_lat (.D(s1_m7_b), .DN(s1_m7_bn), .CK(CK16N), .CKN(CK16), .Q(s1_m7_l), .QN(s1_m7_ln));
+  (* keep *)
   edtree_td1_1  s1_m7_td1 (.A(CK16), .AN(CK16N), .Y(s1_m7_s), .YN(s1_m7_sn));
+  (* keep *)
   edtree_sel_1  s1_m7_sel (.A(s1_m7_a), .AN(s1_m7_an), .B(s1_m7_l), .BN(s1_m7_ln), .S(s1_m7_s), .SN(s1_m7_sn), .Y(s1_m7_y), .YN(s1_m7_yn));
 
   // Stage 2
+  (* keep *)
   edtree_dff_1  s2_m0_ffa (.D(s1_m0_y), .DN(s1_m0_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m0_a), .QN(s2_m0_an));
+  (* keep *)
   edtree_dff_1  s2_m0_ffb (.D(s1_m1_y), .DN(s1_m1_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m0_b), .QN(s2_m0_bn));
+  (* keep *)
   edtree_dlat_1 s2_m0_lat (.D(s2_m0_b), .DN(s2_m0_bn), .CK(ck8n), .CKN(ck8), .Q(s2_m0_l), .QN(s2_m0_ln));
+  (* keep *)
   edtree_td1_1  s2_m0_td1 (.A(ck8), .AN(ck8n), .Y(s2_m0_s), .YN(s2_m0_sn));
+  (* keep *)
   edtree_sel_1  s2_m0_sel (.A(s2_m0_a), .AN(s2_m0_an), .B(s2_m0_l), .BN(s2_m0_ln), .S(s2_m0_s), .SN(s2_m0_sn), .Y(s2_m0_y), .YN(s2_m0_yn));
+  (* keep *)
   edtree_dff_1  s2_m1_ffa (.D(s1_m2_y), .DN(s1_m2_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m1_a), .QN(s2_m1_an));
+  (* keep *)
   edtree_dff_1  s2_m1_ffb (.D(s1_m3_y), .DN(s1_m3_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m1_b), .QN(s2_m1_bn));
+  (* keep *)
   edtree_dlat_1 s2_m1_lat (.D(s2_m1_b), .DN(s2_m1_bn), .CK(ck8n), .CKN(ck8), .Q(s2_m1_l), .QN(s2_m1_ln));
+  (* keep *)
   edtree_td1_1  s2_m1_td1 (.A(ck8), .AN(ck8n), .Y(s2_m1_s), .YN(s2_m1_sn));
+  (* keep *)
   edtree_sel_1  s2_m1_sel (.A(s2_m1_a), .AN(s2_m1_an), .B(s2_m1_l), .BN(s2_m1_ln), .S(s2_m1_s), .SN(s2_m1_sn), .Y(s2_m1_y), .YN(s2_m1_yn));
+  (* keep *)
   edtree_dff_1  s2_m2_ffa (.D(s1_m4_y), .DN(s1_m4_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m2_a), .QN(s2_m2_an));
+  (* keep *)
   edtree_dff_1  s2_m2_ffb (.D(s1_m5_y), .DN(s1_m5_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m2_b), .QN(s2_m2_bn));
+  (* keep *)
   edtree_dlat_1 s2_m2_lat (.D(s2_m2_b), .DN(s2_m2_bn), .CK(ck8n), .CKN(ck8), .Q(s2_m2_l), .QN(s2_m2_ln));
+  (* keep *)
   edtree_td1_1  s2_m2_td1 (.A(ck8), .AN(ck8n), .Y(s2_m2_s), .YN(s2_m2_sn));
+  (* keep *)
   edtree_sel_1  s2_m2_sel (.A(s2_m2_a), .AN(s2_m2_an), .B(s2_m2_l), .BN(s2_m2_ln), .S(s2_m2_s), .SN(s2_m2_sn), .Y(s2_m2_y), .YN(s2_m2_yn));
+  (* keep *)
   edtree_dff_1  s2_m3_ffa (.D(s1_m6_y), .DN(s1_m6_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m3_a), .QN(s2_m3_an));
+  (* keep *)
   edtree_dff_1  s2_m3_ffb (.D(s1_m7_y), .DN(s1_m7_yn), .CK(ck8), .CKN(ck8n), .Q(s2_m3_b), .QN(s2_m3_bn));
+  (* keep *)
   edtree_dlat_1 s2_m3_lat (.D(s2_m3_b), .DN(s2_m3_bn), .CK(ck8n), .CKN(ck8), .Q(s2_m3_l), .QN(s2_m3_ln));
+  (* keep *)
   edtree_td1_1  s2_m3_td1 (.A(ck8), .AN(ck8n), .Y(s2_m3_s), .YN(s2_m3_sn));
+  (* keep *)
   edtree_sel_1  s2_m3_sel (.A(s2_m3_a), .AN(s2_m3_an), .B(s2_m3_l), .BN(s2_m3_ln), .S(s2_m3_s), .SN(s2_m3_sn), .Y(s2_m3_y), .YN(s2_m3_yn));
 
   // Stage 3
+  (* keep *)
   edtree_dff_1  s3_m0_ffa (.D(s2_m0_y), .DN(s2_m0_yn), .CK(ck3), .CKN(ck3n), .Q(s3_m0_a), .QN(s3_m0_an));
+  (* keep *)
   edtree_dff_1  s3_m0_ffb (.D(s2_m1_y), .DN(s2_m1_yn), .CK(ck3), .CKN(ck3n), .Q(s3_m0_b), .QN(s3_m0_bn));
+  (* keep *)
   edtree_dlat_1 s3_m0_lat (.D(s3_m0_b), .DN(s3_m0_bn), .CK(ck3n), .CKN(ck3), .Q(s3_m0_l), .QN(s3_m0_ln));
+  (* keep *)
   edtree_td1_1  s3_m0_td1 (.A(ck3), .AN(ck3n), .Y(s3_m0_s), .YN(s3_m0_sn));
+  (* keep *)
   edtree_sel_1  s3_m0_sel (.A(s3_m0_a), .AN(s3_m0_an), .B(s3_m0_l), .BN(s3_m0_ln), .S(s3_m0_s), .SN(s3_m0_sn), .Y(s3_m0_y), .YN(s3_m0_yn));
+  (* keep *)
   edtree_dff_1  s3_m1_ffa (.D(s2_m2_y), .DN(s2_m2_yn), .CK(ck3), .CKN(ck3n), .Q(s3_m1_a), .QN(s3_m1_an));
+  (* keep *)
   edtree_dff_1  s3_m1_ffb (.D(s2_m3_y), .DN(s2_m3_yn), .CK(ck3), .CKN(ck3n), .Q(s3_m1_b), .QN(s3_m1_bn));
+  (* keep *)
   edtree_dlat_1 s3_m1_lat (.D(s3_m1_b), .DN(s3_m1_bn), .CK(ck3n), .CKN(ck3), .Q(s3_m1_l), .QN(s3_m1_ln));
+  (* keep *)
   edtree_td1_1  s3_m1_td1 (.A(ck3), .AN(ck3n), .Y(s3_m1_s), .YN(s3_m1_sn));
+  (* keep *)
   edtree_sel_1  s3_m1_sel (.A(s3_m1_a), .AN(s3_m1_an), .B(s3_m1_l), .BN(s3_m1_ln), .S(s3_m1_s), .SN(s3_m1_sn), .Y(s3_m1_y), .YN(s3_m1_yn));
 
   // Stage 4
+  (* keep *)
   edtree_dff_1  s4_m0_ffa (.D(s3_m0_y), .DN(s3_m0_yn), .CK(ck2_td2n), .CKN(ck2_td2), .Q(s4_m0_a), .QN(s4_m0_an));
+  (* keep *)
   edtree_dff_1  s4_m0_ffb (.D(s3_m1_y), .DN(s3_m1_yn), .CK(ck2_td2n), .CKN(ck2_td2), .Q(s4_m0_b), .QN(s4_m0_bn));
+  (* keep *)
   edtree_dlat_1 s4_m0_lat (.D(s4_m0_b), .DN(s4_m0_bn), .CK(ck2_td2), .CKN(ck2_td2n), .Q(s4_m0_l), .QN(s4_m0_ln));
+  (* keep *)
   edtree_td1_1  s4_m0_td1 (.A(ck2_td2n), .AN(ck2_td2), .Y(s4_m0_s), .YN(s4_m0_sn));
+  (* keep *)
   edtree_sel_1  s4_m0_sel (.A(s4_m0_a), .AN(s4_m0_an), .B(s4_m0_l), .BN(s4_m0_ln), .S(s4_m0_s), .SN(s4_m0_sn), .Y(s4_m0_y), .YN(s4_m0_yn));
 
   // Stage 5 retimer
+  (* keep *)
   edtree_dff_1  s5_ret (.D(s4_m0_y), .DN(s4_m0_yn), .CK(ck1_td2bn), .CKN(ck1_td2b), .Q(Q), .QN(QN));
 
 endmodule
