@@ -16,9 +16,11 @@ TYPICAL   := $(BUILD)/liberty/edtree_typ_1p20V_25C.lib
 LIBERTY   := $(TYPICAL) $(BUILD)/liberty/edtree_slow_1p08V_125C.lib
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all install generator views liberty verilog commit-views rules tree unit pytest prbs signoff check clean
+.PHONY: all cells install generator views liberty verilog commit-views rules tree block density unit pytest prbs signoff check clean
 
-all: install views liberty verilog
+all: cells block
+
+cells: install views liberty verilog
 
 install:
 	@bash .ci/install
@@ -89,6 +91,31 @@ tree: $(EDTREE)
 	$(EDTREE) tree --tree block/tree.toml --out block/generated
 
 # ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+# The edtree build through OpenROAD-flow-scripts. The flow's own dependency
+# tracking does not see the project's step scripts, so any change to an input
+# rebuilds the block from synthesis.
+BLOCK_WORK   := $(BUILD)/block
+BLOCK_RESULT := $(BLOCK_WORK)/results/ihp-sg13g2/edtree_ser16/base
+BLOCK_JOBS   ?= $(JOBS)
+BLOCK_INPUTS := block/config.mk block/constraint.sdc $(wildcard block/*.tcl) \
+                block/generated/edtree_ser16.v rules/sg13g2.rules \
+                $(wildcard views/lef/*.lef) $(wildcard views/liberty/*.lib)
+
+block: $(BLOCK_RESULT)/6_final.gds
+
+$(BLOCK_RESULT)/6_final.gds: $(BLOCK_INPUTS) $(GDS)
+	rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports $(BLOCK_WORK)/objects
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk \
+	  WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_JOBS) finish
+
+# The kit's filler and its DRC deck with density, on a copy of the routed GDS
+density: $(BLOCK_RESULT)/6_final.gds
+	python3 block/density.py --gds $< --out $(BUILD)/density --threads $(BLOCK_JOBS)
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
@@ -96,26 +123,31 @@ unit: $(EDTREE)
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target edtree_unit
 	ctest --test-dir $(BUILD)/cmake --output-on-failure
 
-pytest: views liberty verilog
+pytest: views liberty verilog block
 	python3 -m pytest -q tests
 
 # Icarus PRBS run of both serialiser builds; pytest runs it too.
 prbs:
 	python3 block/prbs.py
 
-signoff: views liberty verilog
+signoff: views liberty verilog block
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
 	signoff run signoff/edtree.toml
 
-# Each step is timed for its row of doc/budget.rst; GNU time counts the CPU
-# time of every process that the step waits for.
+# Each step is timed against its row of the CI budget in CPU-minutes (doc/
+# budget.rst); GNU time counts the CPU time of every process that the step
+# waits for. The unit tests and pytest share one row.
+BUDGET := cells:38 block:16 density:4 unit:4 pytest:4 signoff:35
+
 check:
-	@for step in all unit pytest signoff; do \
-	  command time -f "check: make $$step took %e s wall and %U + %S s CPU" \
+	@for entry in $(BUDGET); do \
+	  step=$${entry%%:*}; row=$${entry#*:}; \
+	  command time -f "check: make $$step took %e s wall and %U + %S s CPU, against a row of $$row CPU-minutes" \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	done
+	@echo "check: the cells row is the build's 3 and characterisation's 35; unit and pytest share one row of 4"
 
 clean:
 	rm -rf $(BUILD)

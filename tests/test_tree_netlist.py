@@ -28,20 +28,27 @@ INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$")
 PIN      = re.compile(r"\.(\w+)\(([^()]*)\)")
 GAP      = re.compile(r"^\s*//\s*(\w+): (\w+) is a gap, wired through\s*$")
 ASSIGN   = re.compile(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;\s*$")
+KEEP     = re.compile(r"^\s*\(\*\s*keep\s*\*\)\s*$")
 
 
 class Cell:
-    def __init__(self, name, master, pins, gap=False):
+    def __init__(self, name, master, pins, gap=False, keep=False):
         self.name   = name
         self.master = master
         self.pins   = pins
         self.gap    = gap
+        self.keep   = keep
 
 
 def read_netlist(text):
     """Cells by name; a gap's two assigns become one cell with its pins."""
-    cells, gap = {}, None
+    cells, gap, keep = {}, None, False
     for number, line in enumerate(text.splitlines(), 1):
+        if KEEP.match(line):
+            keep = True
+            continue
+        if keep and not INSTANCE.match(line):
+            raise ValueError(f"line {number}: a keep attribute without its instance")
         if match := GAP.match(line):
             gap = Cell(match[1], match[2], {}, gap=True)
             continue
@@ -60,7 +67,8 @@ def read_netlist(text):
             raise ValueError(f"line {number}: unread line: {line.strip()}")
         if match[2] in cells:
             raise ValueError(f"line {number}: instance {match[2]} twice")
-        cells[match[2]] = Cell(match[2], match[1], dict(PIN.findall(match[3])))
+        cells[match[2]] = Cell(match[2], match[1], dict(PIN.findall(match[3])), keep=keep)
+        keep = False
     if gap is not None:
         raise ValueError(f"gap {gap.name} is not wired through on both legs")
     return cells
@@ -106,6 +114,16 @@ def cells():
 def test_reader_refuses_a_loose_assign():
     with pytest.raises(ValueError, match="assign outside a gap"):
         read_netlist("module m (a, b);\n  assign a = b;\nendmodule\n")
+
+
+def test_reader_refuses_a_keep_without_instance():
+    with pytest.raises(ValueError, match="keep attribute without its instance"):
+        read_netlist("module m (a);\n  (* keep *)\n  wire a;\nendmodule\n")
+
+
+def test_every_instance_of_the_edtree_build_is_kept(cells):
+    loose = [cell.name for cell in cells.values() if not cell.gap and not cell.keep]
+    assert cells and not loose, f"instances without (* keep *): {loose}"
 
 
 def test_reader_refuses_an_unread_line():
