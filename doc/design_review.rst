@@ -18,11 +18,14 @@ benches of step 3. Entry 29 came from a reading of the stage-2 plan with
 second simulations of the stage-1 cells on their extracted netlists.
 
 The figures in entries 1 to 13 are estimates and pre-layout probes of the
-first reading, and the project's benches have not reproduced them yet. Entries
+first reading, and the project's benches have not reproduced them yet. The
+figures in entries 22 to 26 are estimates of the third reading and timings of
+its trial block, and no block of the project has reproduced them. Entries
 14 to 18 were found by reading alone and concern parts that are not built, so
 their severity is given as not yet simulated and each stands in
 signoff/pending. Where a test or run named in the last column does not exist
-yet, the step of the order of work that will add it is given.
+yet, the step of the order of work that will add it is given, and the row of
+signoff/pending that holds it where there is one.
 
 
 2 Order of work
@@ -294,54 +297,95 @@ another document is named.
      - spec:td1_ratio and spec:td1_ratio_mismatch at every run, and the
        fault td1_one_latch (step 3, Delay benches).
    * - 22
-     - The dummy loads were fixed cells chosen before any wire existed, so
-       60 um to 150 um of extra CK3 wire behind a kit buffer would move
-       CK3 by 25 ps to 75 ps against a 3 % limit of 7 ps to 14 ps, while a
-       load test of cell pins alone passed.
+     - The dummy loads of CK1 and CK2 were picked as cells before any wire
+       was drawn, while CK3 reaches two stage-3 modules and the R/8 divider
+       across the block. 60 um to 150 um of extra CK3 wire behind a kit
+       buffer would move CK3 by 25 ps to 75 ps against a 3 % limit of 7 ps
+       to 14 ps, and a load test of levels a and b on cell pins alone
+       passed.
      - high
-     - The load test covers the three buffer outputs and both td2 outputs
-       with routed wire, and the dummy loads are balanced on routed
-       capacitance (sections 1.4 and 8).
-     - The distributor load test on the routed block and the dccd bench
-       with routed loads (step 5, Full proof).
+     - The load match extends to the three buffer outputs and both td2
+       outputs, and the dummy loads are balanced on pin and routed wire
+       capacitance together (edtree Architecture, sections 2.4 and 8).
+     - tests/test_tree_loads.py compares the Liberty pin capacitance that
+       ``edtree tree`` sums for each distributor node at levels a and b, the
+       buffer outputs and the td2 outputs. The buffer and td2 outputs stand
+       in signoff/pending as block:load_match:buffer and
+       block:load_match:td2 while edtree_td2_1 is a gap. The routed wire
+       capacitance is open until a block is routed (edtree:routed:run), and
+       so is the dccd bench with routed loads (edtree:spec:dccd_skew, step
+       5, Full proof).
    * - 23
-     - The flow's floorplan and placement steps resize, swap and remove
-       cells and buffer ports before any step of the project runs. A
-       resized instance keeps its name and nets, so a test of connections
-       alone passes.
+     - The floorplan step of the flow repairs timing by removing, upsizing
+       and swapping cells, and global placement removes buffers and buffers
+       the ports, all before the first step of the project runs. The three
+       drives of the edtree flip-flop have the same pins and function, so
+       the flow can put one in place of another, and it can resize a kit
+       buffer of the distributor. Such an instance keeps its name and its
+       nets, which a test of connections alone cannot tell from the
+       generated netlist.
      - high
-     - dont_touch on every instance and net of the edtree build before the
-       first step that can change it, no port buffers, and a test that the
-       Yosys and routed netlists equal the generated one, master by master
-       (section 8).
-     - That netlist test, with an inserted buffer, a resized instance and
-       a port buffer that must fail (step 5, Full proof).
+     - Every instance and net of the edtree build is set dont_touch before
+       the floorplan, no port is buffered, and a test compares the netlist
+       after Yosys and after routing with the generated one, instance by
+       instance with its master and net by net (edtree Architecture,
+       section 8).
+     - block/dont_touch.tcl sets dont_touch on every instance and net as
+       soon as the flow has loaded the netlist, ahead of the floorplan, and
+       block/config.mk turns off port buffering and the later repair steps
+       of the flow. The netlist test, with fixtures of an inserted buffer, a
+       changed master and a port buffer that must fail and a garbled
+       netlist that must be refused, is not in the repository yet (step 3,
+       Delay benches, with its routed block), and no block has run through
+       the flow (edtree:routed:run).
    * - 24
-     - Clock tree synthesis built separate trees for the two legs of a
-       clock pair, so they could differ by tens of picoseconds, and Liberty
-       gives each leg its own arcs, so STA never compares them.
+     - In a trial block, clock tree synthesis cloned the CKN inverter and
+       built separate trees for CK and CKN, so the legs of the R/8 and R/16
+       pairs could differ by tens of picoseconds. While the legs overlap,
+       the NMOS devices in the clocked inverters of master and slave conduct
+       at once and a bit can pass both. Liberty times each leg on
+       its own arcs and signoff switches the pairs together, so neither
+       compares the two legs.
      - medium to high
-     - No clock tree synthesis on the edtree build. Every clock pair is
-       driven by its own cells, both legs alike, and a test bounds the leg
-       difference from the STA arrival times (section 8).
-     - The leg-skew test at tt and ss and the flip-flop skew bench that
-       sets its bound (step 5, Full proof).
+     - The edtree build has no clock tree synthesis. Every clock pair, the
+       R/8 and R/16 pairs included, is driven by its own cells with both
+       legs alike, and a test bounds the difference between the OpenSTA
+       arrival times of the two legs at every cell by the leg skew that a
+       flip-flop bench shows the cells tolerate (edtree Architecture,
+       section 8).
+     - block/skip_cts.tcl ends the clock tree step of the flow before clock
+       tree synthesis and passes the placed database on unchanged. The
+       leg-skew test, run at tt and ss and checked by a fixture with one
+       late leg, is not built yet, and neither is the flip-flop bench that
+       gives its bound (step 5, Full proof).
    * - 25
-     - One trial block build took 218 s on 4 threads, so two builds, STA
-       and three Icarus runs did not fit the block row, and fill with the
-       density deck was in no row.
+     - One trial block build took 218 s on 4 threads, so the two builds
+       with STA at both corners and three Icarus runs would overrun the
+       block row, and fill with the kit's density deck belonged to no row.
      - medium to high
-     - The block row is 16 CPU-minutes, density has its own row, and CI
-       prints the CPU time of every step (doc/budget.rst).
-     - The step times that ``make check`` prints at every landing.
+     - The block row is 16 CPU-minutes, fill and density have a row of
+       their own, and CI prints the CPU time of every step, so a step over
+       its row becomes a listed miss (edtree CI Budget, section 1).
+     - ``make check`` prints the wall and CPU time of each of its steps at
+       every landing, and the edtree CI Budget records them. The block row
+       holds only the Icarus runs of the generated netlists so far, because
+       neither build has been through the flow (block:tree).
    * - 26
-     - With the flow's synthesis netlist setting, synthesis copies the
-       netlist and exits, so Yosys never reads the edtree build and its keep
-       attributes are never exercised.
+     - When the flow is given a finished synthesis netlist, its synthesis
+       step copies that netlist and ends. Yosys then never reads the edtree
+       build and nothing checks that it honours the keep attributes,
+       although Yosys must build both trees.
      - medium
-     - Both builds pass through Yosys, the edtree build with keep on every
-       instance (section 8).
-     - The netlist test on the Yosys netlist (step 5, Full proof).
+     - Yosys synthesises both builds, and every instance of the edtree
+       build carries a keep attribute. The netlist test reads the output of
+       Yosys as well as the routed netlist (edtree Architecture, section
+       8).
+     - ``edtree tree`` writes a keep attribute on every instance of the
+       edtree build, and block/config.mk gives the flow that Verilog as its
+       source for Yosys. The netlist test on the Yosys netlist is not in the
+       repository yet (step 3, Delay benches), no build has run through the
+       flow (edtree:routed:run), and the kit build has no flow configuration
+       yet (block:tree, step 5, Full proof).
    * - 27
      - The distributor delay cell measured 13.3 % above the divider's
        clock-to-Q at tt and 14.5 % at ss with the tree loads, against the

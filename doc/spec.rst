@@ -36,19 +36,19 @@ The stages are listed below for a serial rate R.
      - R/16
      - R/8
      - plain divider
-     - uncrossed
+     - straight
    * - 2
      - 4
      - R/8
      - R/4
      - plain divider
-     - uncrossed
+     - straight
    * - 3
      - 2
      - R/4 (CK3)
      - R/2
      - distributor
-     - uncrossed
+     - straight
    * - 4
      - 1
      - R/2 (CK2)
@@ -73,24 +73,34 @@ Stages 1 to 3 have no td2, as in Section II.1.c of the reference.
 1.2 Capture phase
 -----------------
 
-Delay compensation aligns every data transition at the inputs of stages 4 and
-5 with an edge of that stage's clock. These stages capture on the opposite
-phase, which places the sampling edge in the middle of the bit at every rate.
-A cell that captures on the opposite phase receives its clock pair crossed
-(the net CKN on its CK pin and the net CK on its CKN pin), which costs no
-extra cell.
+Stages 1 to 3 are clocked without compensation and work as ordinary
+synchronous stages. The previous stage launches new data after one rising
+edge of the stage clock, and the stage captures it on the next. The launching
+path (divider, td1 and selector) therefore sets the hold time, and the
+remainder of the clock period is left for setup. The 16 lanes enter stage 1
+in the same way from a source on the same R/16 pair (CK16 and CK16N), so the
+clock-to-Q of that source is the hold of stage 1. These three stages receive
+their clock pair straight, which is uncrossed (the net CK on the CK pin and
+the net CKN on the CKN pin).
 
-Stages 2 and 3 have no td2, so their input data changes a divider delay plus
-td1 + tsel after their own clock edge. At ss this delay is estimated to
-reach the opposite clock edge within the binding rates. Stages 2 and 3
-therefore capture on the uncrossed phase, each on the rising edge of its own
-clock, which makes hold equal to the launching path delay and leaves the rest
-of the period for setup. Stage 1 captures the 16 lanes in the same way from a
-source that is clocked by the same R/16 pair (CK16 and CK16N), so its hold is
-the clock-to-Q of that source.
+Stages 4 and 5 are compensated. td2 delays their clocks (once for stage 4 and
+twice for stage 5) until each data transition at their inputs falls on a
+rising edge of the delayed clock. Both therefore capture on the opposite
+phase, half a clock period from that edge, which centres the sampling edge in
+the bit whatever the rate. A compensated stage receives its clock pair
+crossed (the net CKN on its CK pin and the net CK on its CKN pin), which
+costs no extra cell because every clock is a pair.
 
-block/tree.toml states the phase of every clock pin. Every stage of the routed
-edtree build must show positive setup and hold slack at tt and at ss.
+block/tree.toml states the phase of every stage and of every clock pin inside
+a module, against the module clock. The latch of a module is crossed against
+its module clock and the flip-flops and td1 are straight, so in stage 4 the
+latch receives the pair uncrossed. A pytest case reads these phases back from
+the generated netlist of the edtree build.
+
+Every stage of the routed edtree build must show positive setup and hold
+slack at tt and at ss. The slack of each stage needs STA on the routed block,
+which is not built yet, so this requirement stands in signoff/pending as
+review:stage_capture_phase.
 
 1.3 2:1 MUX module
 ------------------
