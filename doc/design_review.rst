@@ -174,7 +174,7 @@ another document is named.
        searches, and the fast corner is deferred (section 4, and edtree
        Architecture, sections 6, 9 and 11).
      - The simulation count and CPU time that ``edtree char`` prints, and
-       the CI time recorded at every step in doc/budget.rst.
+       the CI time recorded at every step in edtree CI Budget, section 1.
    * - 10
      - A static divider from the planned latch stopped toggling at about
        3.8 GHz at tt and 2.3 GHz at ss before extraction, while the binding

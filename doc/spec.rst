@@ -1036,34 +1036,37 @@ block/tree.toml, and the two builds are listed below.
      - conventional, without delay compensation
 
 The platform's tap script only cuts rows, so the flow has its own step that
-places sg13g2_fill_2 as taps in a checkerboard before placement. The pitch is
-taken from LU.a and LU.b and leaves room for the widest cell between two
-taps. Rows are finished with sg13g2_fill cells.
+places sg13g2_fill_2 as taps in a checkerboard before placement. The tap
+distance is taken from LU.a and LU.b and the row height, and leaves room for
+the widest edtree cell between two taps of a row. Rows are finished with the
+kit's filler cells.
 
 Dummy dividers, dummy loads and delay cells have no logical purpose, so
-synthesis would delete them and the resizer would change them. The protected
-set contains:
+synthesis would delete them and the resizer would change them. The edtree
+build is therefore a hand-built netlist from end to end. It passes through
+Yosys with a keep attribute on every instance, and the flow sets dont_touch
+on every instance and net before its first step that can change a netlist.
+No port is buffered and no clock tree synthesis runs, so every clock pair,
+the R/8 and R/16 pairs included, is driven by the cells that block/tree.toml
+names, both legs alike. A test reads the Yosys netlist and the routed netlist
+and requires each to equal the generated netlist instance by instance with
+its master and net by net, apart from tap and filler cells.
 
-- every cell and net of the distributor, its dummy dividers and dummy loads,
-- both td2 lines, with the two flip-flops and the latch between the td2 cells
-  of stage 5,
-- the clock and data pairs of stages 3 to 5.
-
-Every cell of the protected set carries a keep attribute. The flow sets
-dont_touch on the cells and nets of the set and leaves those nets out of
-clock tree synthesis. A test reads the routed netlist and requires every net of the
-protected set to connect exactly the cells that block/tree.toml gives it,
-with no inserted buffer.
-
-The distributor is placed as a fixed symmetric group, and its pairs are
-routed as matched pairs. A second test sums the Liberty pin capacitance and
-the routed wire capacitance of each distributor node and requires the three
-paths to match within 2 % at each level.
+The distributor is placed as a fixed group before global placement, with its
+three paths on rows mirrored about the CK2 row. A second test sums the
+Liberty pin capacitance and the routed wire capacitance of each distributor
+node and requires the three paths to match within 2 % at each level, at the
+buffer outputs and at the two td2 outputs. A third test bounds the difference
+between the OpenSTA arrival times of the two legs of every clock pair by the
+leg skew that a flip-flop bench shows the cells tolerate.
 
 OpenSTA reports the setup and hold slack of every stage of both builds at tt
 and ss, with parasitics extracted from the routed layout, at the serial rate
 set in the block's SDC. The routed edtree build is the block that signoff's
-routed check reads, and the density rules are judged on it.
+routed check reads. signoff does not judge its density, so a copy of its GDS
+is filled with the kit's filler script and checked with the kit's deck with
+density on. The built flow and its results are described in the document
+edtree Routed Block.
 
 Icarus runs a 2^16-1 PRBS (x^16 + x^14 + x^13 + x^11 + 1) through the routed
 netlist of each build, with cell models whose specify delays come from

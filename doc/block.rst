@@ -1,0 +1,201 @@
+=======================
+edtree Routed Block
+=======================
+
+The edtree build of the 16:1 tree is placed and routed by Yosys and OpenROAD
+through OpenROAD-flow-scripts on the ihp-sg13g2 platform. ``make block``
+runs the flow on block/generated/edtree_ser16.v, which ``edtree tree`` writes
+from block/tree.toml, and signoff's routed check reads the result. The kit
+build of the tree is not built through the flow yet (pending row
+block:tree).
+
+
+1 Flow
+======
+
+1.1 Configuration
+-----------------
+
+block/config.mk holds the flow's variables, and the scripts below are
+sourced by the flow at its hooks. The edtree LEF and Liberty are the
+committed views, and the GDS is the one that ``make views`` draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - File
+     - Flow hook
+     - Action
+   * - block/constraint.sdc
+     - SDC_FILE
+     - the CK and CKN legs as two 3 GHz clocks half a period apart, and a
+       generated clock on each output of every divider
+   * - block/dont_touch.tcl
+     - PRE_FLOORPLAN_TCL
+     - joins every supply pin to VDD and VSS, then sets dont_touch on every
+       instance and net
+   * - block/tapcell.tcl
+     - TAPCELL_TCL
+     - cuts the rows and places sg13g2_fill_2 taps in a checkerboard
+   * - block/place_distributor.tcl
+     - POST_TAPCELL_TCL
+     - places the distributor's cells at fixed sites
+   * - block/skip_cts.tcl
+     - PRE_CTS_TCL
+     - writes the placed database as the result of the CTS step and ends it
+
+The netlist is hand-built, so nothing in the flow may change it. Every
+instance carries a keep attribute for Yosys, which maps only the constant
+inputs of the dummy loads to one sg13g2_tielo and one sg13g2_tiehi. The
+floorplan step runs repair_timing before any project step, so dont_touch is
+set right after the synthesised netlist is loaded. global_connect skips
+dont_touch instances, which is why the supply pins are joined first. Port
+buffering, timing-driven placement, tie fan-out repair and the repair steps
+after placement and global routing are switched off in block/config.mk, and
+no clock tree synthesis runs.
+
+1.2 Taps
+--------
+
+edtree cells carry no well or substrate ties. Every point of a row lies within
+one row height of the rail of its tap and at most the tap distance from it
+along the row, so block/tap_distance.tcl takes the largest multiple of the
+site width that keeps the hypotenuse within both LU.a and LU.b of
+rules/sg13g2.rules. With LU.a and LU.b of 20 um and a row height of 3.78 um
+the reach is 19.64 um, and the tap distance is 19.20 um. Taps of one row are
+twice that apart, which leaves 37.44 um for edtree_dff_1 (23.04 um), the
+widest cell. The step stops with an error if the widest edtree cell of the
+netlist does not fit.
+
+1.3 Distributor placement
+-------------------------
+
+Free placement cannot hold the three distributor paths within the 2 % load
+match, so each path takes one row with its cells in the same columns.
+The CK2 path takes the middle row of the core and the CK1 and CK3 paths the
+rows two below and two above it, so the three rows have one orientation and
+one tap pattern. The table below gives the columns from left to right. The
+clock runs from right to left, so the two narrow buffers take the span
+between the core's edge and the first tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Path
+     - Negative buffer
+     - Positive buffer
+     - Level-b dummy
+     - Level b
+     - Level-a dummy
+     - Level a
+   * - CK3
+     - dccd_buf3n
+     - dccd_buf3
+     - dccd_dummy_b3
+     - dccd_b3_div
+     - (none)
+     - (shared with CK2)
+   * - CK2
+     - dccd_buf2n
+     - dccd_buf2
+     - dccd_dummy_b2
+     - dccd_b2_dly
+     - (none)
+     - dccd_a23_div
+   * - CK1
+     - dccd_buf1n
+     - dccd_buf1
+     - dccd_dummy_b1
+     - dccd_b1_dly
+     - dccd_dummy_a1
+     - dccd_a1_dly
+
+Each column is as wide as its widest cell and starts just past any tap it
+would cover. The instances are FIRM, so detailed placement keeps them. The
+dummy loads of CK1 and CK2 are placed freely, and the pairs are routed by the
+flow's router like every other net.
+
+2 Checks
+========
+
+Four checks read the routed block. signoff's routed check requires every row
+cell to be used as now drawn, and runs the kit's DRC deck and LVS on the
+block's GDS. The other three are the project's own and run in pytest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Check
+     - Requirement
+   * - block/netlist_compare.py
+     - the Yosys netlist and the routed netlist each equal the generated
+       netlist, instance by instance with its master and net by net as sets
+       of pins, apart from tap and filler cells; the constant inputs must sit
+       on kit tie cells of the right kind
+   * - block/distributor_sites.py
+     - the distributor's instances are fixed, on three rows mirrored about
+       the CK2 row, with one orientation and every column at one x
+   * - block/density.py
+     - a filled copy of the routed GDS has no marker in the kit's deck with
+       density on (section 3.3)
+
+tests/test_block_netlist.py plants an inserted buffer on ck3, a master
+changed from edtree_dff_1 to edtree_dlat_1 on either side, a buffer on port
+D[3] and a garbled netlist, and each must fail.
+
+3 Results
+=========
+
+3.1 Block
+---------
+
+The figures below come from ``make block`` on 8 cores, on the sources of
+commit d79b275.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Figure
+     - Value
+   * - Netlist instances
+     - 116 edtree and kit cells, and one sg13g2_tielo and one sg13g2_tiehi
+   * - edtree cells
+     - 51 edtree_dff_1, 20 edtree_dlat_1, 17 edtree_td1_1, 15 edtree_sel_1,
+       3 edtree_dcd_1
+   * - Kit buffers
+     - 8 sg13g2_buf_8, 2 sg13g2_buf_16
+   * - Taps
+     - 92 sg13g2_fill_2
+   * - Fillers
+     - 71 sg13g2_fill_2, 90 sg13g2_fill_1, 41 sg13g2_decap_4,
+       354 sg13g2_decap_8
+   * - Core and die
+     - 165.12 um by 79.38 um in a die of 200.79 um by 117.90 um
+   * - Utilisation
+     - 58 % (7559 um\ :sup:`2` of cells over 13107 um\ :sup:`2` of core,
+       taps left out), at a core aspect ratio
+       of 0.5 that gives the distributor rows their width
+   * - Routed wire
+     - 7430 um and 1524 vias
+   * - Wall time
+     - 283 s
+   * - CPU time
+     - 13.4 CPU-minutes (773 s user and 29 s system)
+
+Pin access takes most of the time. It runs once before global routing and
+once more in detailed routing, and took 286 s and 296 s of CPU of the 802 s.
+Global placement took 68 s and 62 s of CPU on 8 threads. The routing of the
+block itself took seconds.
+
+3.2 Checks
+----------
+
+In the same run, ``signoff run signoff/edtree.toml --only routed`` passed
+with 3922 devices matched in LVS and no DRC violation, in 45 s. Both netlists
+were equal to the generated one (116 instances and 256 nets), and the
+distributor's 15 instances were on mirrored rows with aligned columns.
+

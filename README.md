@@ -12,10 +12,12 @@ The commands below are used from the repository root.
 
 | Command | Action |
 |---|---|
-| `make` | installs what is missing and builds every view: GDS, CDL, LEF, the extracted netlists, Liberty at tt and ss and Verilog (the datasheets and the blocks are on the pending list) |
+| `make` | installs what is missing, builds every view (GDS, CDL, LEF, the extracted netlists, Liberty at tt and ss and Verilog) and the routed edtree build of the tree; the datasheets and the kit build are on the pending list |
+| `make block` | places and routes the edtree build of block/generated/edtree_ser16.v through OpenROAD-flow-scripts with block/config.mk into build/block, as the document edtree Routed Block describes |
+| `make density` | fills a copy of the routed block's GDS with the kit's filler script and runs the kit's DRC deck with density on it in build/density |
 | `make tree` | runs `edtree tree`, which writes the structural Verilog of both tree builds, the distributor subcircuit and the net loads from block/tree.toml into block/generated (doc/tree.rst) |
 | `make prbs` | runs the PRBS run of both tree builds in Icarus on the netlists in block/generated with zero-delay cell models, and prints the latency and mismatches of each run, as the document edtree PRBS Run describes |
-| `make check` | builds everything, then runs the unit tests, pytest and the whole `signoff run signoff/edtree.toml`, and prints the wall and CPU time of each of these steps |
+| `make check` | builds everything, runs the density step, the unit tests, pytest and the whole `signoff run signoff/edtree.toml`, and prints the wall and CPU time of each step against its row of the CI budget |
 
 The views are built into build/. The committed CDL, LEF, Liberty and Verilog in views/ are copies that `make commit-views` refreshes after a change to a sizing file or to the generator, and signoff's rebuilt check compares the two. The rule table rules/sg13g2.rules is written by `make rules` from the kit and committed, and a test compares it with a fresh one.
 
@@ -76,6 +78,7 @@ The project needs the tools below.
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | Yosys, OpenROAD, OpenSTA | both block builds through OpenROAD-flow-scripts, and their timing |
 | Icarus Verilog | the PRBS run of both tree builds, and the test of the Verilog models |
+| Tcl 8.6 (tclsh) | the tests of the block's tap distance procedures |
 | `signoff` | the sign-off of the library |
 
 Every package that the specification names is served on the project's machines, so no substitute was needed.
