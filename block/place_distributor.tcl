@@ -1,22 +1,15 @@
 # ============================================================================
 # place_distributor.tcl : the clock distributor at fixed, mirrored sites
 # ============================================================================
-# Sourced by the flow as POST_TAPCELL_TCL, after the taps and before global
-# placement. Free placement cannot hold the three distributor paths within
-# the 2 % load match (architecture sections 2.4 and 8), so each path takes
-# one row with its cells in the same columns. The clock runs from right to
-# left: level a, its dummy divider, level b, its dummy divider, then the
-# buffer of each leg, so the two narrow buffers take the short span between
-# the core's edge and the first tap of the row. The CK2 path sits
-# in the middle row and the CK1 and CK3 paths two rows below and above it,
-# so the three rows have one orientation and one tap pattern, and the CK1
-# and CK3 rows are mirror images of each other about the CK2 row. A column
-# is as wide as its widest cell, and a column that would cover a tap starts
-# just past it. Every instance is FIRM, so detailed placement cannot move it.
+# Free placement cannot hold the three distributor paths within the 2 % load
+# match, so each path takes one row with its cells in the same columns, and
+# the CK1 and CK3 rows sit two rows below and above the CK2 row, which gives
+# the three rows one orientation and one tap pattern. The instances are FIRM,
+# so detailed placement keeps them.
 
-# Path rows from bottom to top; "-" is an empty slot of that column. The
-# level-a divider is shared by CK2 and CK3, and CK1's level-a delay cell has
-# its own dummy divider (block/tree.toml, [distributor]).
+# Path rows from bottom to top, "-" for an empty slot. The clock runs from
+# right to left, so the two narrow buffers take the short span between the
+# core's edge and the first tap. CK2 and CK3 share the level-a divider.
 set paths {
   ck1 {dccd_buf1n dccd_buf1 dccd_dummy_b1 dccd_b1_dly dccd_dummy_a1 dccd_a1_dly}
   ck2 {dccd_buf2n dccd_buf2 dccd_dummy_b2 dccd_b2_dly -             dccd_a23_div}
@@ -58,20 +51,15 @@ for { set c 0 } { $c < $columns } { incr c } {
   lappend widths $width
 }
 
-# Rows: the middle row of the core holds CK2
+# Rows: cut_rows may split a row into segments, so rows are told apart by
+# their height, and the middle one holds CK2
 set rows [$block getRows]
-set middle [expr { [llength $rows] / 2 }]
-if { $middle - $row_step < 0 || $middle + $row_step >= [llength $rows] } {
-  error "place_distributor.tcl: the core has [llength $rows] rows, too few for the distributor"
-}
 proc row_at_y { rows y } {
   foreach row $rows {
     if { [lindex [$row getOrigin] 1] == $y } { return $row }
   }
   return ""
 }
-# Rows after cut_rows are split at taps-free gaps; pick the full-height row
-# origins of the three path rows and every row segment at those heights.
 set ys {}
 foreach row $rows { lappend ys [lindex [$row getOrigin] 1] }
 set ys [lsort -integer -unique $ys]
@@ -101,9 +89,8 @@ foreach y $path_ys {
   }
 }
 
-# Column x positions: walk from the left of the core, starting a column
-# just past any tap that it would cover, then move the group towards the
-# middle of the core by whole tap pitches, which keeps the same taps skipped
+# Column x positions: a column that would cover a tap starts just past it,
+# and the group moves towards the middle by whole tap pitches
 if { [llength $taps] < 2 } {
   error "place_distributor.tcl: the path rows hold fewer than two taps"
 }

@@ -1,11 +1,9 @@
 # ============================================================================
 # skip_cts.tcl : no clock tree synthesis on the edtree build
 # ============================================================================
-# Sourced by the flow as PRE_CTS_TCL, after the placed database is loaded
-# and before repair_clock_inverters and clock_tree_synthesis. Every clock
-# pair of the edtree build is driven by the cells that block/tree.toml names,
-# both legs alike (architecture section 8), so this step writes the placed
-# database unchanged as the step's result and ends the step.
+# Every clock pair is driven by the cells that block/tree.toml names, both
+# legs alike, so the placed database is written as the CTS step's result and
+# the step ends before repair_clock_inverters and clock_tree_synthesis.
 
 orfs_write_db $::env(RESULTS_DIR)/4_1_cts.odb
 orfs_write_sdc $::env(RESULTS_DIR)/4_cts.sdc
