@@ -111,9 +111,11 @@ $(BLOCK_RESULT)/6_final.gds: $(BLOCK_INPUTS) $(GDS)
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk \
 	  WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_JOBS) finish
 
-# The kit's filler and its DRC deck with density, on a copy of the routed GDS
+# The kit's filler and its DRC deck with density, on a copy of the routed GDS.
+# Exit 1 means markers, which pytest judges against signoff/pending; exit 2
+# means the run could not be judged.
 density: $(BLOCK_RESULT)/6_final.gds
-	python3 block/density.py --gds $< --out $(BUILD)/density --threads $(BLOCK_JOBS)
+	python3 block/density.py --gds $< --out $(BUILD)/density --threads 1 || [ $$? -eq 1 ]
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -199,3 +199,70 @@ with 3922 devices matched in LVS and no DRC violation, in 45 s. Both netlists
 were equal to the generated one (116 instances and 256 nets), and the
 distributor's 15 instances were on mirrored rows with aligned columns.
 
+3.3 Density
+-----------
+
+signoff does not judge the block's density, so ``make density`` copies the
+routed GDS into build/density, fills the copy with the kit's filler script
+and runs the kit's deck with density on (run_drc.py with --density_only).
+block/density.py reads the deck's log and result database and writes
+build/density/report.txt, and a pytest case judges each rule of the report
+against signoff/pending.
+
+The kit's filler scripts fill only inside an EdgeSeal ring, and a block has
+none, so the filler placed no shape. The table below gives the rules that
+failed on the routed GDS of the block run of section 3.1, in the run of
+block/density.py on one thread (17 s of CPU for fill and deck). Every other
+rule of the deck passed, and each failed rule is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Rule
+     - Layer
+     - Density of the block (%)
+     - Limit (%)
+   * - AFil.g
+     - Activ
+     - 19.62
+     - at least 35
+   * - GFil.g
+     - GatPoly
+     - 12.06
+     - at least 15
+   * - M1.j
+     - Metal1
+     - 19.68
+     - at least 35
+   * - M2.j
+     - Metal2
+     - 6.22
+     - at least 35
+   * - M3.j
+     - Metal3
+     - 3.85
+     - at least 35
+   * - M4.j
+     - Metal4
+     - 2.31
+     - at least 35
+   * - M5.j
+     - Metal5
+     - 0.83
+     - at least 35
+   * - TM1.c
+     - TopMetal1
+     - 14.13
+     - at least 25
+   * - TM2.c
+     - TopMetal2
+     - 19.83
+     - at least 25
+
+On a scratch copy with an EdgeSeal frame and a prBoundary drawn around the
+block, which is not part of any build, the filler did place shapes. Activ,
+GatPoly, TopMetal1 and TopMetal2 then passed, while Metal1 to Metal5 stayed
+at 33.21 %, 24.91 %, 20.51 %, 21.93 % and 33.20 %, below the 35 % of M1.j to
+M5.j. The deck's 800 um window rules keep only windows that lie inside the
+chip, so on a block of about 200 um by 118 um they cannot give a marker.

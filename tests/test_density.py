@@ -271,3 +271,36 @@ def test_densities_equal_the_hand_calculation(tmp_path, pdk_root, capsys):
     _, markers = density.read_database(database, CASE_TOP)
     assert {marker.ratio for marker in markers["M3Fil.h"]} == {24.96}
     assert "density: fill took" in printed.out and "density: deck took" in printed.out
+
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+REPORT     = ROOT / "build" / "density" / "report.txt"
+RULE_NAMES = [rule[0] for rule in density.RULES]
+
+
+def block_rules():
+    """Rule to (result, markers, density, limit) from the routed block's report."""
+    if not REPORT.is_file():
+        pytest.fail(f"{REPORT} is missing; run make density")
+    rules = {}
+    for line in REPORT.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 5 and fields[0] in RULE_NAMES and fields[1] in ("pass", "fail"):
+            limit = " ".join(fields[4:6]) if fields[4] in ("min", "max") else "-"
+            rules[fields[0]] = (fields[1], int(fields[2]), fields[3], limit)
+    missing = sorted(set(RULE_NAMES) - set(rules))
+    if missing:
+        pytest.fail(f"{REPORT} lacks the rules {missing}")
+    return rules
+
+
+@pytest.mark.parametrize("rule", RULE_NAMES)
+def test_routed_block_density(pending, rule):
+    result, markers, density, limit = block_rules()[rule]
+    failure = None
+    if result != "pass" or markers:
+        failure = f"{rule}: {markers} markers at {density} % against {limit} %"
+    pending(f"block:density:{rule}", failure)
