@@ -82,8 +82,10 @@ CONNECTION = re.compile(r"\.\s*(?P<pin>[A-Za-z_][\w$]*)\s*\((?P<net>[^()]*)\)")
 
 
 def strip_comments(text):
+    """Comments and attributes such as (* keep *), which carry no connection."""
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    return re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"//[^\n]*", "", text)
+    return re.sub(r"\(\*\s*[A-Za-z_][^*]*\*\)", " ", text)
 
 
 def read_modules(text):

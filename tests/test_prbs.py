@@ -393,3 +393,8 @@ def test_generated_build_with_a_negative_leg_miswired_fails(icarus, pdk_root, tm
     netlist.write_text(text.replace(old, ".A(div16_q), .X(CK16N)"))
     with pytest.raises(PrbsError, match="CK16N not the complement"):
         prbs.run_build("edtree", netlist, tmp_path / "run", "zeros", pdk_root, bits=SHORT)
+
+
+def test_reader_passes_over_attributes_and_keeps_their_instances():
+    text = "module m (a, y);\n  input a;\n  output y;\n  (* keep *)\n  inv_1 u0 (.A(a), .Y(y));\nendmodule\n"
+    assert prbs.read_modules(text) == {"m": [("inv_1", "u0", {"A": "a", "Y": "y"})]}
