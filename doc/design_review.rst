@@ -312,9 +312,9 @@ another document is named.
        buffer outputs and the td2 outputs. The buffer and td2 outputs stand
        in signoff/pending as block:load_match:buffer and
        block:load_match:td2 while edtree_td2_1 is a gap. The routed wire
-       capacitance is open until a block is routed (edtree:routed:run), and
-       so is the dccd bench with routed loads (edtree:spec:dccd_skew, step
-       5, Full proof).
+       capacitance of the routed block (``make block``) is not yet summed
+       into that test, and the dccd bench with routed loads is not built
+       (edtree:spec:dccd_skew, step 5, Full proof).
    * - 23
      - The floorplan step of the flow repairs timing by removing, upsizing
        and swapping cells, and global placement removes buffers and buffers
@@ -335,9 +335,9 @@ another document is named.
        block/config.mk turns off port buffering and the later repair steps
        of the flow. The netlist test, with fixtures of an inserted buffer, a
        changed master and a port buffer that must fail and a garbled
-       netlist that must be refused, is not in the repository yet (step 3,
-       Delay benches, with its routed block), and no block has run through
-       the flow (edtree:routed:run).
+       netlist that must be refused, is tests/test_block_netlist.py, and it
+       reads the Yosys and routed netlists of ``make block`` in every CI
+       run.
    * - 24
      - In a trial block, clock tree synthesis cloned the CKN inverter and
        built separate trees for CK and CKN, so the legs of the R/8 and R/16
@@ -367,9 +367,11 @@ another document is named.
        their own, and CI prints the CPU time of every step, so a step over
        its row becomes a listed miss (edtree CI Budget, section 1).
      - ``make check`` prints the wall and CPU time of each of its steps at
-       every landing, and the edtree CI Budget records them. The block row
-       holds only the Icarus runs of the generated netlists so far, because
-       neither build has been through the flow (block:tree).
+       every landing, and the edtree CI Budget records them. In the
+       clean-clone CI run of commit 2f160c1 the edtree build took 12.12
+       CPU-minutes of the block row and fill with density 0.27. The kit
+       build, STA and the Icarus runs of the routed netlists are not built
+       (block:tree).
    * - 26
      - When the flow is given a finished synthesis netlist, its synthesis
        step copies that netlist and ends. Yosys then never reads the edtree
@@ -382,10 +384,9 @@ another document is named.
        8).
      - ``edtree tree`` writes a keep attribute on every instance of the
        edtree build, and block/config.mk gives the flow that Verilog as its
-       source for Yosys. The netlist test on the Yosys netlist is not in the
-       repository yet (step 3, Delay benches), no build has run through the
-       flow (edtree:routed:run), and the kit build has no flow configuration
-       yet (block:tree, step 5, Full proof).
+       source for Yosys. The netlist test compares the Yosys netlist with
+       the generated one in every CI run. The kit build has no flow
+       configuration yet (block:tree, step 5, Full proof).
    * - 27
      - The distributor delay cell measured 13.3 % above the divider's
        clock-to-Q at tt and 14.5 % at ss with the tree loads, against the

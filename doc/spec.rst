@@ -99,7 +99,7 @@ the generated netlist of the edtree build.
 
 Every stage of the routed edtree build must show positive setup and hold
 slack at tt and at ss. The slack of each stage needs STA on the routed block,
-which is not built yet, so this requirement stands in signoff/pending as
+which is not run yet, so this requirement stands in signoff/pending as
 review:stage_capture_phase.
 
 1.3 2:1 MUX module
@@ -1058,7 +1058,9 @@ Liberty pin capacitance and the routed wire capacitance of each distributor
 node and requires the three paths to match within 2 % at each level, at the
 buffer outputs and at the two td2 outputs. A third test bounds the difference
 between the OpenSTA arrival times of the two legs of every clock pair by the
-leg skew that a flip-flop bench shows the cells tolerate.
+leg skew that a flip-flop bench shows the cells tolerate. Neither test is
+built yet, and both stand in signoff/pending (block:load_match:buffer,
+block:load_match:td2 and block:leg_skew_sta).
 
 OpenSTA reports the setup and hold slack of every stage of both builds at tt
 and ss, with parasitics extracted from the routed layout, at the serial rate
