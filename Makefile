@@ -113,8 +113,12 @@ $(BLOCK_RESULT)/6_final.gds: $(BLOCK_INPUTS) $(GDS)
 
 # The kit's filler and its DRC deck with density, on a copy of the routed GDS.
 # Exit 1 means markers, which pytest judges against signoff/pending; exit 2
-# means the run could not be judged.
-density: $(BLOCK_RESULT)/6_final.gds
+# means the run could not be judged, and leaves no report.
+DENSITY := $(BUILD)/density/report.txt
+
+density: $(DENSITY)
+
+$(DENSITY): $(BLOCK_RESULT)/6_final.gds block/density.py
 	python3 block/density.py --gds $< --out $(BUILD)/density --threads 1 || [ $$? -eq 1 ]
 
 # ----------------------------------------------------------------------------
@@ -125,7 +129,7 @@ unit: $(EDTREE)
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target edtree_unit
 	ctest --test-dir $(BUILD)/cmake --output-on-failure
 
-pytest: views liberty verilog block
+pytest: views liberty verilog block density
 	python3 -m pytest -q tests
 
 # Icarus PRBS run of both serialiser builds; pytest runs it too.
@@ -138,9 +142,9 @@ signoff: views liberty verilog block
 	@echo "-------------------------"
 	signoff run signoff/edtree.toml
 
-# Each step is timed against its row of the CI budget in CPU-minutes (doc/
-# budget.rst); GNU time counts the CPU time of every process that the step
-# waits for. The unit tests and pytest share one row.
+# Each step is timed against its row of edtree CI Budget in CPU-minutes; GNU
+# time counts the CPU time of every process that the step waits for. The unit
+# tests and pytest share one row.
 BUDGET := cells:38 block:16 density:4 unit:4 pytest:4 signoff:35
 
 check:

@@ -1,14 +1,9 @@
 # ============================================================================
 # constraint.sdc : clocks of the edtree build
 # ============================================================================
-# The full-rate clock pair enters at CK and CKN at 3 Gb/s, the binding rate
-# at tt (specification, rate rows), so CK1 is a 3 GHz clock. Each leg is its
-# own clock, CKN half a period after CK, because every cell of the build
-# times from both legs (architecture section 2.5). Every divider's outputs
-# are generated clocks of the leg that its CK pin receives; the delay cells,
-# td1 cells and buffers pass clocks on through their arcs. The capture phase
-# of each stage is in the netlist itself: a crossed stage receives the
-# negative leg on its CK pin (block/tree.toml, [[stage]] phase).
+# 3 Gb/s at tt needs a 3 GHz full-rate clock. Each leg is its own clock,
+# because every cell times from both legs; a crossed stage receives the
+# negative leg on its CK pin in the netlist itself.
 
 set period 0.3333
 create_clock -name ck  -period $period -waveform [list 0 [expr { $period / 2 }]] [get_ports CK]
@@ -23,7 +18,7 @@ foreach divider {dccd_a23_div dccd_b3_div div8 div16 \
     [get_pins $divider/QN]
 }
 
-# The 16 lanes come from a source on the R/16 clock pair, which leaves the
-# block at CK16 and CK16N; the serial pair leaves at Q and QN.
+# Lane and serial port budgets are not set yet, because STA of the block is
+# not built (signoff/pending, block:tree).
 set_input_transition 0.05 [all_inputs]
 set_load 0.005 [all_outputs]

@@ -1355,8 +1355,8 @@ std::string verilog_netlist(const Netlist& netlist, const TreeDescription& tree,
             out << "  assign " << yn->net << std::string(pad - yn->net.size(), ' ') << " = " << an->net << ";\n";
             continue;
         }
-        // Yosys keeps every instance of the hand-built edtree netlist, dummy
-        // loads with unread outputs included (architecture section 8).
+        // Without keep, Yosys removes the dummy loads, whose outputs are
+        // never read.
         if (compensated)
             out << "  (* keep *)\n";
         out << "  " << instance.master << std::string(width - instance.master.size() + 1, ' ') << instance.name << " (";
