@@ -643,10 +643,11 @@ rate.
 ---------------------
 
 The margin rows are measured at the data pin of the full-rate retimer
-(stages 4 and 5, extracted) at the serial rates given. The binding rates sit
-below the static divider's toggle limit, which is estimated before extraction
-at about 3.8 GHz at tt and 2.3 GHz at ss. Stretch rows lie beyond it and are
-not binding. They are printed and gate nothing.
+(stages 4 and 5, extracted) at the serial rates given. The divider of the
+built tree (edtree_dff_1 with crossed feedback) fails to divide by two at
+3 GHz at tt and at 2 GHz at ss, so the built tree fails its binding rates of
+3 Gb/s at tt and 2 Gb/s at ss. Stretch rows lie above the binding rates and
+are not binding. They are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -665,8 +666,7 @@ not binding. They are printed and gate nothing.
      - tt
      - 1, 2 and 3 Gb/s
      - yes
-     - Setup is bound over the tt rate range, which stays below the toggle
-       limit at tt.
+     - Setup is bound over the tt rate range.
    * - hold_margin_tt
      - margins.hold_ui
      - at least 0.35 UI
@@ -681,8 +681,8 @@ not binding. They are printed and gate nothing.
      - ss
      - 1 and 2 Gb/s
      - yes
-     - Each corner has its own rate range, and the ss range stays below the
-       lower toggle limit at ss.
+     - Each corner has its own rate range, and the ss range is the lower
+       one.
    * - hold_margin_ss
      - margins.hold_ui
      - at least 0.35 UI
@@ -696,28 +696,28 @@ not binding. They are printed and gate nothing.
      - tt
      - 4 and 5 Gb/s
      - no, stretch
-     - These rates lie beyond the estimated toggle limit at tt.
+     - These rates lie above the binding tt range.
    * - hold_margin_tt_fast
      - margins.hold_ui
      - at least 0.35 UI
      - tt
      - 4 and 5 Gb/s
      - no, stretch
-     - These rates lie beyond the estimated toggle limit at tt.
+     - These rates lie above the binding tt range.
    * - setup_margin_ss_fast
      - margins.setup_ui
      - at least 0.35 UI
      - ss
      - 2.5 and 3.2 Gb/s
      - no, stretch
-     - These rates lie beyond the estimated toggle limit at ss.
+     - These rates lie above the binding ss range.
    * - hold_margin_ss_fast
      - margins.hold_ui
      - at least 0.35 UI
      - ss
      - 2.5 and 3.2 Gb/s
      - no, stretch
-     - These rates lie beyond the estimated toggle limit at ss.
+     - These rates lie above the binding ss range.
 
 The 0.5 UI margins and the 0.05 UI spread that the reference reports are
 context and not pass marks.
@@ -761,8 +761,10 @@ its start-up from every state.
      - tt
      - The start-up must not rest on chance asymmetries of the layout.
 
-These rows wait for edtree_div2_1 and its two benches, and stand in
-signoff/pending until then.
+These rows wait for edtree_div2_1 and its two benches. The stand-in divider
+of the built tree (edtree_dff_1 with crossed feedback) fails all four of them,
+because it does not divide by two at the binding rates and can need more than
+two input cycles to start. All four stand in signoff/pending.
 
 
 6 Benches
@@ -801,9 +803,8 @@ cells. They are listed below.
      - fmax_ghz, start_cycles
 
 Each bench holds only the cells that its rows need, because any ngspice error
-voids the whole run. Every cell in a bench drives the load it has in the
-tree, which is its fan-out from block/tree.toml plus the wire capacitance of
-that net in the routed block.
+voids the whole run. Every cell in a bench drives the Liberty pin load of its
+fan-out from block/tree.toml, without routed wire.
 
 Until edtree_div2_1 exists, the dcd bench compares the distributor delay cell
 with the clock-to-Q of edtree_dff_1, and afterwards with that of the divider.
@@ -814,10 +815,10 @@ and a 2 ns clock period. Every delay runs from the crossing of the input pair
 to the 50 % point of each output leg, and to the crossing of the output pair,
 which is printed beside the legs and judges nothing. Each output is loaded
 with the typical Liberty pin capacitance of its sinks in
-block/generated/loads.spice, at both corners and without wire until the
-block is routed. benches/delay_figures.py and benches/legs_figures.py read
-the deck's measures from the log and print the figures below, and signoff
-judges every value that is printed under a figure's name.
+block/generated/loads.spice, at both corners and without routed wire.
+benches/delay_figures.py and benches/legs_figures.py read the deck's
+measures from the log and print the figures below, and signoff judges every
+value that is printed under a figure's name.
 
 .. list-table::
    :header-rows: 1
@@ -840,7 +841,11 @@ judges every value that is printed under a figure's name.
      - At each level, the largest of abs(dcd - tcq) / tcq x 100 over the
        four legs of the delay cell (both edges) and the four legs of the
        divider (both edges). The delay cell's falling edge is included
-       because the falling edge of CK2 passes through it.
+       because the falling edge of CK2 passes through it. Each level is
+       driven from its own ideal pair, while in the built distributor the
+       level-b divider is clocked by the slower output edges of the level-a
+       divider, so CK3 leaves after CK1 and CK2 and the distributor fails
+       dccd_skew.
    * - legs.skew_pct
      - the module's two flip-flops, latch, td1 and selector at stage-4
        loads, the delay cell at levels a and b, and the dividers of levels

@@ -282,6 +282,9 @@ Every sg13g2_dfrbp_1 takes RESET_B from the port.
 
 The divider role of the compensated build is edtree_dff_1 with crossed
 feedback (D from its own QN, DN from its own Q) until edtree_div2_1 exists.
+At its tree load this stand-in fails to divide by two at 3 GHz at tt and at
+2 GHz at ss, so the built tree fails its binding rates of 3 Gb/s at tt and
+2 Gb/s at ss.
 edtree_td2_1 has no sizing file or Liberty yet, so block/tree.toml lists it
 under ``gaps``. Each td2 position (``s4_td2``, ``s5_td2a``, ``s5_td2b``) is
 then wired through with one ``assign`` per leg under a comment that names
